@@ -1,0 +1,184 @@
+#!/usr/bin/env python3
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from measure import leakage, pattern, wrdata  # noqa: E402
+from measure.waveform import check_covered, check_time  # noqa: E402
+
+ROWS = COLUMNS = 16
+SCHEDULE = "benches/standby.schedule.csv"
+LEVELS = ["spice/bittle_tile.spice", "spice/bittle_array.spice", "spice/bittle_column.spice", "spice/bittle.spice"]
+FIXTURE = ["benches/macro_fixture.spice", "benches/cells_checkerboard.nodeset.spice", "benches/standby.stim.spice"]
+SUPPLY = "i(vdda)"
+
+# The standby is quiescent, so the step grows to this cap there. The wake-up cycles are
+# stepped by the truncation error control from the breakpoints of every input edge.
+MAX_STEP_NS = 10.0
+
+# An operating point found only by ngspice's transient fallback leaves latches and VSSV unsettled.
+FAILURES = re.compile(r"(?im)^(.*(transient op (started|finished)|optran is deselected|simulation\(s\) aborted|"
+                      r"timestep too small).*|\s*(error|fatal)\b.*)$")
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set")
+    header, netlist, folder = (Path(os.environ[name]) for name in names[:3])
+    for path in (header, netlist, folder, *(ROOT / name for name in [SCHEDULE, *LEVELS, *FIXTURE])):
+        if not path.exists():
+            raise BenchError(f"{path} is missing")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD is not a number ({os.environ['SIGNOFF_VDD']})") from None
+    return header, netlist, folder, vdd
+
+
+def windows(schedule):
+    """Standby averaging window (ns) and the reads of the wake-up, from the bench's schedule."""
+    idle = [cycle for cycle in schedule if cycle.op == "idle"]
+    reads = [cycle for cycle in schedule if cycle.op == "read"]
+    if len(idle) != 1 or schedule[0] is not idle[0] or len(reads) != 2:
+        raise BenchError(f"{SCHEDULE} must open with one standby stop and hold two reads")
+    if len({cycle.address for cycle in schedule[1:]}) != 1:
+        raise BenchError(f"{SCHEDULE} must wake up a single word")
+    # end the window before the inputs of the first wake-up cycle move, 4 ns ahead of its edge
+    start = (idle[0].start_ns + idle[0].end_ns) / 2
+    stop = idle[0].end_ns - 5.0
+    return (start, stop), reads, schedule[-1].end_ns
+
+
+def includes(header, netlist, levels):
+    return [f'.include "{header}"', f'.include "{netlist}"', *(f".include {level}" for level in levels)]
+
+
+def macro_deck(header, netlist, row, stop_ns):
+    cell = f"xdut.xarray.xt{row // 4}_0.xc{row % 4}_0"
+    probes = ["v(clk)", *(f"v(q{bit})" for bit in range(COLUMNS)), "i(vdd)", SUPPLY, f"v(xdut.xarray.vssv{row})",
+              "v(xdut.pchb)", "v(xdut.wlen)", "v(xdut.sae)", "v(xdut.wde)", f"v(xdut.rwl{row})", f"v(xdut.wwl{row})",
+              f"v(xdut.xwl{row})", "v(xdut.bl0)", "v(xdut.blb0)", f"v({cell}.q)", f"v({cell}.qb)"]
+    lines = ["BITTLE standby: the macro held in standby from its operating point, then a read, a write and a read back", "",
+             *includes(header, netlist, LEVELS + FIXTURE), "",
+             "* supplies", "vdd vdd 0 {vdd}", "vdda vdda 0 {vdd}", "vbench vbench 0 {vdd}", "",
+             ".control", f"save {' '.join(probes)}", f"tran 1n {stop_ns:g}n 0 {MAX_STEP_NS:g}n",
+             "set wr_singlescale", "set wr_vecnames", f"wrdata standby_macro.dat {' '.join(probes)}",
+             ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def reference_deck(header, netlist, row, stop_ns):
+    ports = " ".join([*(f"bl{c}" for c in range(COLUMNS)), *(f"blb{c}" for c in range(COLUMNS)),
+                      *["VSS"] * (2 * ROWS), *["VDD"] * ROWS, "VDDA VSS"])
+    columns = []
+    for column in range(COLUMNS):
+        columns.append(f"xpre{column} bl{column} blb{column} VSS VDDA bittle_precharge")
+        columns.append(f"xwd{column} bl{column} blb{column} VDD VSS VDDA VDD VSS bittle_wdrv")
+    probes = [SUPPLY, f"v(xdut.xarray.vssv{row})"]
+    lines = ["BITTLE standby reference: the macro's array with every tail held on, and its precharge and write drivers", "",
+             *includes(header, netlist, LEVELS[:2]), ".include benches/cells_checkerboard.nodeset.spice", "",
+             "* array and columns",
+             "* wordlines low, tail gates at vdd, precharge on, write pulse off",
+             "* xdut.xarray as in the macro, so that the macro's nodesets reach these cells",
+             ".subckt standby_reference VDD VDDA VSS", f"xarray {ports} bittle_array", *columns, ".ends standby_reference", "",
+             "* supplies", "vdd vdd 0 {vdd}", "vdda vdda 0 {vdd}", "",
+             "xdut vdd vdda 0 standby_reference", "",
+             ".control", f"save {' '.join(probes)}", f"tran 1n {stop_ns:g}n 0 {MAX_STEP_NS:g}n",
+             "set wr_singlescale", "set wr_vecnames", f"wrdata standby_reference.dat {' '.join(probes)}",
+             ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit():
+    return "\n".join(["set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1",
+                      f"setcs sourcepath = ( $sourcepath '{ROOT}' )"]) + "\n"
+
+
+def log_failures(text):
+    """Lines of an ngspice log that void its run."""
+    return [match.group(0).strip() for match in FAILURES.finditer(text)]
+
+
+def simulate(folder, name, deck):
+    """Run one deck in batch mode and return its CPU seconds and peak memory in MB."""
+    (folder / f"{name}.sp").write_text(deck)
+    log = folder / f"{name}.log"
+    (folder / f"{name}.dat").unlink(missing_ok=True)
+    with open(log, "wb") as stream:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdin=subprocess.DEVNULL,
+                                   stdout=stream, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    text = log.read_text(errors="replace")
+    if process.returncode != 0:
+        raise BenchError(f"ngspice exited with {process.returncode} on {name}.sp; see {log}")
+    if failures := log_failures(text):
+        raise BenchError(f"{name}.sp: {failures[0]}; see {log}")
+    cpu, memory = usage.ru_utime + usage.ru_stime, usage.ru_maxrss / 1024
+    print(f"standby: {name} ran in {cpu:.1f} s of CPU with a peak of {memory:.0f} MB", file=sys.stderr)
+    return cpu, memory
+
+
+def level_mv(data, node, time_ns):
+    time = check_time(data["time"])
+    check_covered(time, time_ns * 1e-9, time_ns * 1e-9)
+    return float(np.interp(time_ns * 1e-9, time, data[node])) * 1e3
+
+
+def wake_errors(data, reads, vdd):
+    time = check_time(data["time"])
+    q = np.array([data[f"v(q{bit})"] for bit in range(COLUMNS)])
+    words, invalid = pattern.sample_words(time, q, [pattern.sample_ns(cycle) * 1e-9 for cycle in reads], vdd)
+    for cycle, word, mask in zip(reads, words, invalid):
+        if word != cycle.expected or mask:
+            print(f"standby: read cycle {cycle.number} of word {cycle.address} expected {cycle.expected:04x} "
+                  f"got {word:04x} invalid {mask:04x}", file=sys.stderr)
+    return pattern.bit_errors(words, [cycle.expected for cycle in reads], invalid)
+
+
+def main():
+    try:
+        header, netlist, folder, vdd = environment()
+        (start, stop), reads, end = windows(pattern.read_schedule(ROOT / SCHEDULE))
+        row = reads[0].address
+        (folder / ".spiceinit").write_text(spiceinit())
+
+        # two runs one after the other, each near the memory budget of one job
+        simulate(folder, "standby_macro", macro_deck(header, netlist, row, end))
+        simulate(folder, "standby_reference", reference_deck(header, netlist, row, stop))
+
+        macro = wrdata.read(folder / "standby_macro.dat")
+        vssv = f"v(xdut.xarray.vssv{row})"
+        figures = {"vssv_early_mv": level_mv(macro, vssv, start), "vssv_mv": level_mv(macro, vssv, stop)}
+        standby = leakage.standby_na(folder / "standby_macro.dat", SUPPLY, start, stop)
+        reference = leakage.standby_na(folder / "standby_reference.dat", SUPPLY, start, stop)
+        figures |= {"leak_per_bit_na": leakage.per_bit_na(standby, ROWS * COLUMNS), "macro_standby_na": standby,
+                    "leak_reduction_pct": leakage.reduction_pct(standby, reference)}
+        errors = wake_errors(macro, reads, vdd)
+    except (BenchError, KeyError, ValueError, OSError) as error:
+        print(f"standby: {wrdata.message(error)}", file=sys.stderr)
+        return 1
+
+    print(f"standby: reference array {reference:.6g} nA over {start:g} ns to {stop:g} ns", file=sys.stderr)
+    for name in ("leak_per_bit_na", "macro_standby_na", "leak_reduction_pct", "vssv_mv", "vssv_early_mv"):
+        print(f"{name} = {figures[name]:.6g}")
+    print(f"wake_errors = {errors}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
