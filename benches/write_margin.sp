@@ -7,8 +7,8 @@
 .param vdd=1.62
 
 * wordline ramp
-* a slow transient ramp stands in for a dc sweep because it keeps the cell's state and writes both
-* data into the same mismatch sample; at 20 us the flip point is within 1 mV of a dc sweep's.
+* a slow transient ramp stands in for a dc sweep because it keeps the cell's state and writes
+* both data into the same mismatch sample. at 20 us it flips within 1 mV of a dc sweep.
 .param ramp=20u
 .param edge=1n
 .param first=50n

@@ -1,0 +1,156 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan, and a second reading of both found two more
+cases. Each finding below names the failing case, its severity, the fix,
+and the bench or run that covers it. Findings that depend on a part not yet
+built say so, and that part stands in the pending list (``signoff/pending``).
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Hold SNM at fs, 1.62 V, 85 C: the fast off pull-ups lift a floating
+       VSSV towards VDDA and the cell loses its state.
+     - serious
+     - A diode-connected clamp beside every tail bounds VSSV.
+     - ``cell_snm`` (vssv_mv, hold_snm_mv, 40 seeds at every corner) and the
+       ``standby_vssv_fs`` row of the standby bench.
+   * - R2
+     - Write margin at fs, where the kit's skew weakens the access device and
+       strengthens the pull-up, more so on small devices.
+     - serious
+     - Corners named by the kit's device skew. Cell sized at fs, with long
+       pull-ups and wide access devices.
+     - ``write_margin`` at every corner and the ``write_margin_fs_cold`` row,
+       40 seeds each.
+   * - R3
+     - Access at ss, -40 C, 1.62 V is about twice typical, so a 2.0 ns
+       typical access lands on the 4.0 ns limit.
+     - serious
+     - Typical target 1.8 ns, worst 3.6 ns. The ratio is measured on the
+       macro's own gates.
+     - ``pattern`` access_ns at every corner. The extracted tile is not drawn
+       yet.
+   * - R4
+     - CPU time and memory of a whole ``signoff run``: eight whole-macro runs
+       at once exhaust memory.
+     - serious
+     - Whole-macro runs under 3.5 GB and 30 minutes on one thread, five
+       workers, the standby bench's two runs in sequence, no fault on a
+       whole-macro row beyond typical.
+     - CPU time and peak memory recorded for each bench and for CI.
+   * - R5
+     - Read split at fs, 85 C: the stacked read path slows hot while the
+       inverter chain does not.
+     - serious
+     - fs is taken at 85 C and the chain tap T1 is set there.
+     - ``pattern`` at fs. The read-margin bench is not built yet.
+   * - R6
+     - Sense amplifier offset and read-current mismatch were never simulated
+       against the split.
+     - serious
+     - A read-margin bench with 40 seeds at every corner.
+     - Not built yet.
+   * - R7
+     - Each row's VSSV split into four nets, one per tile, so a row had one
+       tail per net and the SNM bench showed half the spread.
+     - serious
+     - VSSV0..3 are tile ports joined along the row.
+     - ``bittle_tile`` and ``bittle_array``, and ``cell_snm``, which models
+       exactly one such row. LVS of the drawn tile is not built yet.
+   * - R8
+     - Standby states set by ``.ic`` without ``uic`` pin VSSV near 0 V in the
+       operating point.
+     - serious
+     - States set by ``.nodeset``, VSSV printed at two times.
+     - ``standby`` (vssv_early_mv and vssv_mv).
+   * - R9
+     - The 1 us hold hardly moves VSSV when cold, so no access starts from a
+       settled standby.
+     - minor
+     - The standby bench ends with a read, a write and a read back from its
+       settled state.
+     - ``standby_wake`` row.
+   * - R10
+     - Write-driver pull-downs leak from the precharged bitlines outside the
+       tails.
+     - minor
+     - Data and write-pulse devices in series, and the current counted.
+     - ``standby`` (VDDA current of the whole macro).
+   * - R11
+     - The first read after each hold did not toggle Q, and no read followed
+       a write.
+     - minor
+     - Word 15 is read right after each write pass.
+     - ``pattern`` sequence.
+   * - R12
+     - The model counted the wordline path twice.
+     - minor
+     - Access is T1 plus the sense amplifier and output stage.
+     - Not built yet (model).
+   * - R13
+     - The model's access error could pass by its sign.
+     - minor
+     - Printed as a magnitude.
+     - Not built yet (model).
+   * - R14
+     - The leakage budget assumed a negative gate-source voltage on every off
+       NMOS, but the off pull-down sees body bias only.
+     - minor
+     - Budget stated on that basis.
+     - ``standby``.
+   * - R15
+     - The self-test controller's slack rows read one corner each.
+     - minor
+     - Worst setup and hold over both corners.
+     - Not built yet (self-test flow).
+   * - R16
+     - Sense amplifier energy low by half.
+     - minor
+     - 2.0 pJ for the amplifiers, 5.0 pJ target for a read.
+     - ``pattern`` read_energy_pj at typical.
+
+Findings of the second reading
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The planned read-margin bench has one column, so each tail carries one
+       cell instead of four and VSSV rises about a quarter as much, and it
+       drives RWL, XWL and SAE without the real decoder, row driver and
+       timing chain. The split it reports is high, and T1 would be set from
+       it.
+     - serious
+     - The bench must read from the addressed row with all 16 cells and its
+       four tails, start from the settled standby VSSV, and drive RWL, XWL
+       and SAE through the real timing, decoder and row driver, with
+       mismatch.
+     - Not built yet. The rule stands in the pending list.
+   * - S2
+     - The checkerboard writes the same word to words w and w + 8, and every
+       even bit equals every other even bit, so an address bit (A3) with no
+       effect or two swapped data bits still read back without error. The
+       schedule of the pattern bench shows this by reading it.
+     - serious
+     - A whole-macro run at typical writes 1 << address to each word and reads
+       every word back, so every row and column holds distinct data.
+     - ``address`` bench and the ``address_tt`` row.
