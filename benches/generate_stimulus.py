@@ -154,4 +154,9 @@ if __name__ == "__main__":
         cycles, stop = schedule(steps)
         outputs[HERE / f"{name}.stim.spice"] = stimulus(cycles, stop)
         outputs[HERE / f"{name}.schedule.csv"] = BANNER.replace("*", "#", 1) + table(cycles)
+
+    # the standby testbench writes its own analysis lines, so its stimulus has none
+    cycles, _ = schedule(standby_sequence())
+    outputs[HERE / "standby.stim.spice"] = "\n".join([BANNER.rstrip(), *sources(cycles)]) + "\n"
+    outputs[HERE / "standby.schedule.csv"] = BANNER.replace("*", "#", 1) + table(cycles)
     sys.exit(write(outputs))

@@ -20,11 +20,13 @@ LEVELS = ["spice/bittle_tile.spice", "spice/bittle_array.spice", "spice/bittle_c
 FIXTURE = ["benches/macro_fixture.spice", "benches/cells_checkerboard.nodeset.spice", "benches/standby.stim.spice"]
 SUPPLY = "i(vdda)"
 
-# The standby is quiescent, so the step grows to this cap there. The wake-up cycles are
-# stepped by the truncation error control from the breakpoints of every input edge.
-MAX_STEP_NS = 10.0
+# the pattern bench's step cap: the quiescent standby passes in a few hundred points, and the edges set the step elsewhere
+MAX_STEP_NS = 5.0
 
-# An operating point found only by ngspice's transient fallback leaves latches and VSSV unsettled.
+OPTIONS = ["* the default gmin of 1e-12 on every junction adds 3.4 nA to the 5.3 nA reference at tt 85 C",
+           ".options gmin=1e-15"]
+
+# an operating point found only by ngspice's transient fallback leaves latches and vssv unsettled, so it voids the run
 FAILURES = re.compile(r"(?im)^(.*(transient op (started|finished)|optran is deselected|simulation\(s\) aborted|"
                       r"timestep too small).*|\s*(error|fatal)\b.*)$")
 
@@ -75,7 +77,7 @@ def macro_deck(header, netlist, row, stop_ns):
     lines = ["BITTLE standby: the macro held in standby from its operating point, then a read, a write and a read back", "",
              *includes(header, netlist, LEVELS + FIXTURE), "",
              "* supplies", "vdd vdd 0 {vdd}", "vdda vdda 0 {vdd}", "vbench vbench 0 {vdd}", "",
-             ".control", f"save {' '.join(probes)}", f"tran 1n {stop_ns:g}n 0 {MAX_STEP_NS:g}n",
+             *OPTIONS, "", ".control", f"save {' '.join(probes)}", f"tran 1n {stop_ns:g}n 0 {MAX_STEP_NS:g}n",
              "set wr_singlescale", "set wr_vecnames", f"wrdata standby_macro.dat {' '.join(probes)}",
              ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -97,7 +99,7 @@ def reference_deck(header, netlist, row, stop_ns):
              ".subckt standby_reference VDD VDDA VSS", f"xarray {ports} bittle_array", *columns, ".ends standby_reference", "",
              "* supplies", "vdd vdd 0 {vdd}", "vdda vdda 0 {vdd}", "",
              "xdut vdd vdda 0 standby_reference", "",
-             ".control", f"save {' '.join(probes)}", f"tran 1n {stop_ns:g}n 0 {MAX_STEP_NS:g}n",
+             *OPTIONS, "", ".control", f"save {' '.join(probes)}", f"tran 1n {stop_ns:g}n 0 {MAX_STEP_NS:g}n",
              "set wr_singlescale", "set wr_vecnames", f"wrdata standby_reference.dat {' '.join(probes)}",
              ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -114,7 +116,7 @@ def log_failures(text):
 
 
 def simulate(folder, name, deck):
-    """Run one deck in batch mode and return its CPU seconds and peak memory in MB."""
+    """Run one deck in batch mode, and report its CPU time and peak memory."""
     (folder / f"{name}.sp").write_text(deck)
     log = folder / f"{name}.log"
     (folder / f"{name}.dat").unlink(missing_ok=True)
@@ -128,9 +130,8 @@ def simulate(folder, name, deck):
         raise BenchError(f"ngspice exited with {process.returncode} on {name}.sp; see {log}")
     if failures := log_failures(text):
         raise BenchError(f"{name}.sp: {failures[0]}; see {log}")
-    cpu, memory = usage.ru_utime + usage.ru_stime, usage.ru_maxrss / 1024
-    print(f"standby: {name} ran in {cpu:.1f} s of CPU with a peak of {memory:.0f} MB", file=sys.stderr)
-    return cpu, memory
+    print(f"standby: {name} ran in {usage.ru_utime + usage.ru_stime:.1f} s of CPU "
+          f"with a peak of {usage.ru_maxrss / 1024:.0f} MB", file=sys.stderr)
 
 
 def level_mv(data, node, time_ns):

@@ -45,3 +45,58 @@ points and ``reltol=1e-3`` 468 points, and the worst access differed by
 benches use the default ``reltol`` with ``bypass=1`` so that the pattern
 bench fits 30 minutes on one thread, and a 5 ns step cap so that the 1 us
 stops cost a few hundred points.
+
+Butterfly sweeps
+----------------
+
+A DC sweep whose step was (VDD - VSSV)/300 lost its last point to rounding,
+so the curve stopped one step short of VDD and the SNM extractor refused it
+as truncated. The sweep now stops half a step above VDD. The kit's models
+take about 12 Newton iterations a DC point whatever the step, so a 2 mV
+grid cost 52 s a run; 300 steps cost 15 s and move the SNM by less than
+1 mV. Vectors of one analysis are gone after the next, so the ``cell_snm``
+testbench carries VSSV between its analyses in control variables, and its
+forcing sources reach the cell's nodes through resistors that ``alter``
+switches from 1e15 ohm to 1 milliohm, so that both operating points see an
+intact row with VSSV floating.
+
+Standby VSSV lower than planned
+-------------------------------
+
+The plan sized the clamp for a standby VSSV of 0.45 V at fs, 85 C. With the
+present tail (3.0/0.15 um) and clamp (0.42/0.50 um) the tail's own
+leakage holds VSSV at 80 to 107 mV at 85 C over every corner and 40 seeds
+(``cell_snm``), so the clamp has little to do and the hold SNM keeps a wide
+margin. With VSSV forced at sf, 85 C, the hold SNM falls from 509 mV at
+0.2 V to 364 mV at 0.7 V, so a weaker tail or clamp could buy more leakage
+reduction without reaching the SNM limit. A read butterfly with all 16
+read stacks on into held bitlines lifts VSSV to about 0.19 V through the
+four tails at sf, 85 C, above the plan's 100 mV read budget. In the macro
+the bitlines fall within the read, so the current stops. The read-margin
+testbench will measure the rise in a real read.
+
+Default gmin in the leakage figures
+-----------------------------------
+
+ngspice's default gmin of 1e-12 S across every reverse-biased junction adds
+about 1.8 pA a junction. At tt, 85 C it took the reference array from 5.26
+to 8.62 nA and the macro from 1.9 to 5.1 nA, so the reduction read 41 %
+instead of 64 %. Both standby decks set ``gmin=1e-15``; a run at 1e-18
+gives the same figures within 0.1 %, and the operating point still
+converges without stepping.
+
+Virtual ground lifted at the start of a read
+--------------------------------------------
+
+In the standby testbench's wake-up read at tt, 85 C, RWL rose 0.14 to
+0.24 ns before XWL, because XWL came from the driven wordlines through an
+AOI22 XNOR and an inverter. In that gap the 16 read stacks of the row
+dumped bitline charge into the floating VSSV, which rose to 0.76 V (0.93 V
+at ff, 1.98 V), seven times the 100 mV read budget, and the stored-0 nodes
+went with it. Nothing failed, but the cell's supply fell to about 1 V for a
+moment. The XOR is now a single AOI22 of RWL.WWL and REB.WEB that drives
+the four tails itself, with the decoder's enables standing for the
+wordlines' complements, so XWL rises as soon as REB or WEB falls. The same
+wake-up read peaks at 0.23 V. When an access ends, REB rises one driver
+delay before RWL falls, so the tails turn off while the stacks are still on
+for that delay.

@@ -31,7 +31,7 @@ section 2.4; none of that paper's figures is used here.
 
 ## Results
 
-RESULTS_TABLE
+The figures of every row, with the corner of the worst figure, are in the report of the latest `signoff run` (build/signoff/bittle/spec/table.md).
 
 ## Pins
 
