@@ -56,7 +56,7 @@ xw15 pl3 ph3 wlenw WEB15 VDD VSS bittle_decoder_nand3
 .ends bittle_decoder
 
 * and2 as nand2 and inverter
-* each output drives eight final-gate inputs, about 17 um of gate
+* each output drives eight final-gate inputs, about 20 um of gate
 .subckt bittle_decoder_and2 A B Y VDD VSS
 xpa nb A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
 xpb nb B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22

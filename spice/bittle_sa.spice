@@ -5,7 +5,7 @@
 xtail tail SAE VSS VSS sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.5400 as=0.5400 pd=4.54 ps=4.54
 
 * input pair
-* 2.0 x 0.5 each for an offset sigma near 10 mV
+* 2.0 x 0.5 each, 1 um2 of gate against threshold mismatch
 xinl sl BL tail VSS sky130_fd_pr__nfet_01v8 w=2.00 l=0.50 ad=0.2800 as=0.2800 pd=0.28 ps=0.28
 xinr sr BLB tail VSS sky130_fd_pr__nfet_01v8 w=2.00 l=0.50 ad=0.2800 as=0.2800 pd=0.28 ps=0.28
 

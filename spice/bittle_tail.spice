@@ -1,7 +1,7 @@
 * bittle_tail: one row tail and its standby clamp, one per row per tile
 .subckt bittle_tail VSSV XWL VSS
 
-* tail: four columns of read current with under 100 mV of vssv rise
+* tail: carries the read current of its four columns
 xtail VSSV XWL VSS VSS sky130_fd_pr__nfet_01v8 w=3.00 l=0.15 ad=0.4050 as=0.4050 pd=6.54 ps=6.54
 
 * clamp: diode-connected, bounds standby vssv where the pull-ups leak most (fs, 85 C)

@@ -38,7 +38,7 @@ xsp3 saeb WEN_L VDD VDD sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.5400 as=0.540
 xsn1 saeb t1 s1 VSS sky130_fd_pr__nfet_01v8 w=3.00 l=0.15 ad=0.8100 as=0.4200 pd=6.54 ps=0.28
 xsn2 s1 acc s2 VSS sky130_fd_pr__nfet_01v8 w=3.00 l=0.15 ad=0.4200 as=0.4200 pd=0.28 ps=0.28
 xsn3 s2 WEN_L VSS VSS sky130_fd_pr__nfet_01v8 w=3.00 l=0.15 ad=0.4200 as=0.8100 pd=0.28 ps=6.54
-* 16 sense amplifier tails and resets, about 90 um of gate
+* 16 sense amplifier tails and resets, about 72 um of gate
 xseop SAE saeb VDD VDD sky130_fd_pr__pfet_01v8 w=12.00 l=0.15 ad=3.2400 as=3.2400 pd=24.54 ps=24.54
 xseon SAE saeb VSS VSS sky130_fd_pr__nfet_01v8 w=6.00 l=0.15 ad=1.6200 as=1.6200 pd=12.54 ps=12.54
 
@@ -56,7 +56,7 @@ xwdon WDE wdeb VSS VSS sky130_fd_pr__nfet_01v8 w=4.00 l=0.15 ad=1.0800 as=1.0800
 
 * delay unit, two long-channel inverters
 .subckt bittle_timing_delay A Y VDD VSS
-* l=0.4 for about 0.2 ns a unit at tt; the chain sets the bitline split at t1
+* l=0.4 for a slow unit; the chain sets the bitline split at t1
 xp1 m A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.40 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
 xn1 m A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.40 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 xp2 Y m VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.40 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
