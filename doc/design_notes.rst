@@ -100,3 +100,42 @@ wordlines' complements, so XWL rises as soon as REB or WEB falls. The same
 wake-up read peaks at 0.23 V. When an access ends, REB rises one driver
 delay before RWL falls, so the tails turn off while the stacks are still on
 for that delay.
+
+Crossings
+---------
+
+The cell testbenches were run once, nominal and without mismatch, at the
+crossings that the corner table leaves out (``signoff sim`` of
+``cell_snm`` and ``write_margin``, schematic). Every figure holds its limit
+with a wide margin. Standby VSSV rises when cold because the tail's and
+clamp's leakage falls faster than the pull-ups'. The whole-macro
+testbenches have not been run at the crossings yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - vssv_mv
+     - hold_snm_mv
+     - read_snm_mv
+     - margin_mv
+   * - ss, 1.62 V, 85 C
+     - 80.5
+     - 608.4
+     - 589.1
+     - 778.4
+   * - sf, 1.62 V, 85 C
+     - 90.9
+     - 535.3
+     - 511.2
+     - 889.4
+   * - fs, 1.62 V, -40 C
+     - 172.7
+     - 613.5
+     - 622.6
+     - 688.7
+   * - ff, 1.98 V, -40 C
+     - 211.9
+     - 674.8
+     - 669.0
+     - 1095.4
