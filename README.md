@@ -31,7 +31,60 @@ section 2.4; none of that paper's figures is used here.
 
 ## Results
 
-The figures of every row, with the corner of the worst figure, are in the report of the latest `signoff run` (build/signoff/bittle/spec/table.md).
+Every figure below comes from the schematic (no layout is drawn yet), in
+`signoff run` of signoff/bittle.toml on a clean clone under `.ci/run`
+(2026-12-25, 46 minutes with five workers). The worst corner is named, and
+mismatch rows give mean minus 3 sigma of 40 seeds.
+
+| Row | Limit | Worst | Corner | View |
+|---|---|---|---|---|
+| Pattern written, held 1 us with tails off, read back | 0 bit errors | 0 | every corner | schematic |
+| Clock-to-Q read access | at most 4.0 ns | 2.043 ns | ss, 1.62 V, -40 C | schematic, not yet with the extracted tile |
+| Read access, stretch | at most 3.0 ns | 2.043 ns | ss, 1.62 V, -40 C | schematic |
+| Hold SNM, tail off, 1.62 V, 85 C | at least 150 mV | 490.9 mV | sf | schematic, 40 seeds |
+| Write margin, wordline sweep, 1.62 V | at least 120 mV | 640.4 mV | fs, 85 C | schematic, 40 seeds |
+| Hold leakage per bit, ff, 1.98 V, 85 C | at most 3.0 nA | 0.0191 nA | ff | schematic |
+| Hold leakage per bit, stretch | at most 1.5 nA | 0.0191 nA | ff | schematic |
+| Leakage below tails held on, tt, 85 C | at least 25 % | 64.2 % | tt | schematic |
+| Energy per 16-bit read, tt, 1.8 V | at most 6.0 pJ | 5.417 pJ | tt | schematic |
+| Model's read access against the transistors | at most 10 % | not built | | |
+| March C- controller: failures, reset, slack, routing | 0, 0, 0 ns, 0 | not built | | |
+
+The project holds these rows of its own.
+
+| Row | Limit | Worst | Corner |
+|---|---|---|---|
+| One-hot word at every address, read back | 0 bit errors | 0 | tt |
+| Write margin, fs, 1.62 V, -40 C | at least 120 mV | 615.3 mV | fs, -40 C |
+| Read, write and read back from settled standby | 0 bit errors | 0 | tt and ff, 85 C |
+| Settled standby VSSV, fs, 1.62 V, 85 C | at most 450 mV | 62.1 mV | fs |
+
+Per corner, from the same run:
+
+| Corner | Access (ns) | Read energy (pJ) | Hold SNM (mV) | Write margin (mV) |
+|---|---|---|---|---|
+| tt, 1.80 V, 25 C | 1.249 | 5.417 | 555.3 | 719.0 |
+| ss, 1.62 V, -40 C | 2.043 | 4.265 | 565.1 | 668.6 |
+| ff, 1.98 V, 85 C | 0.983 | 7.361 | 543.6 | 750.9 |
+| sf, 1.62 V, -40 C | 1.826 | 4.094 | 490.9 | 787.9 |
+| fs, 1.62 V, 85 C | 1.630 | 4.643 | 609.0 | 640.4 |
+
+Hold SNM is taken at 1.62 V and 85 C at each corner's process, and write
+margin at 1.62 V and the corner's temperature. In standby at tt, 85 C the
+macro draws 1.88 nA from VDDA against 5.26 nA for the same array with its
+tails held on, with VSSV settled at 82 mV. These leakage figures are taken
+with ngspice's gmin lowered to 1e-15 S, because the default adds about
+1.8 pA across every reverse-biased junction. Read energy is the charge
+drawn from VDD and VDDA over one read cycle times the supply, worst over
+the reads. Access runs from CLK at 50 % to a toggling Q at 50 %, each Q
+loaded by a kit inv_2 and 10 fF.
+
+![hold and read butterflies](doc/butterfly.png)
+![a read at tt](doc/read_cycle.png)
+
+The plots are drawn by doc/plots.py from run folders: the butterflies from
+`signoff sim` of cell_snm at sf, 1.62 V, 85 C without mismatch, and the read
+from the pattern testbench at tt in the run above.
 
 ## Pins
 
