@@ -108,8 +108,7 @@ The cell testbenches were run once, nominal and without mismatch, at the
 crossings that the corner table leaves out (``signoff sim`` of
 ``cell_snm`` and ``write_margin``, schematic). Every figure holds its limit
 with a wide margin. Standby VSSV rises when cold because the tail's and
-clamp's leakage falls faster than the pull-ups'. The whole-macro
-testbenches have not been run at the crossings yet.
+clamp's leakage falls faster than the pull-ups'.
 
 .. list-table::
    :header-rows: 1
@@ -139,3 +138,34 @@ testbenches have not been run at the crossings yet.
      - 674.8
      - 669.0
      - 1095.4
+
+The pattern testbench was run once at each crossing too (``signoff sim``,
+schematic, one thread a run), and the standby testbench at ss, 85 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - bit_errors
+     - access_ns
+     - read_energy_pj
+   * - ss, 1.62 V, 85 C
+     - 0
+     - 1.918
+     - 4.492
+   * - sf, 1.62 V, 85 C
+     - 0
+     - 1.665
+     - 4.359
+   * - fs, 1.62 V, -40 C
+     - 0
+     - 1.542
+     - 4.358
+   * - ff, 1.98 V, -40 C
+     - 0
+     - 0.879
+     - 6.535
+
+At ss, 85 C, 1.62 V the standby testbench gave 0.0037 nA a bit, a reduction
+of 46.2 %, VSSV at 66 mV and no wake-up error. The standby testbench has not
+been run at the other three crossings.

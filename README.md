@@ -12,7 +12,7 @@ voltage and the cell's NMOS body bias. A diode-connected clamp beside every
 tail bounds VSSV. A static CMOS XOR of the row's read and write wordlines
 turns the tails on for any access. The cell follows A. S. Yadav and
 S. Nakhte, "Optimized High Performance 10T SRAM Cell Characterization",
-section 2.4; none of that paper's figures is used here.
+section 2.4. None of that paper's figures is used here.
 
 ```
               A[3:0] CEN WEN                     D[15:0]
@@ -33,8 +33,9 @@ section 2.4; none of that paper's figures is used here.
 
 Every figure below comes from the schematic (no layout is drawn yet), in
 `signoff run` of signoff/bittle.toml on a clean clone under `.ci/run`
-(2026-12-25, 46 minutes with five workers). The worst corner is named, and
-mismatch rows give mean minus 3 sigma of 40 seeds.
+(2026-12-25, 41 minutes with five workers; an earlier run of the same
+circuits gave the same figures). The worst corner is named, and mismatch
+rows give mean minus 3 sigma of 40 seeds.
 
 | Row | Limit | Worst | Corner | View |
 |---|---|---|---|---|
