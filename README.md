@@ -33,8 +33,8 @@ section 2.4. None of that paper's figures is used here.
 
 Every figure below comes from the schematic (no layout is drawn yet), in
 `signoff run` of signoff/bittle.toml on a clean clone under `.ci/run`
-(2026-12-25, 41 minutes with five workers; an earlier run of the same
-circuits gave the same figures). The worst corner is named, and mismatch
+(2026-12-25, 41 minutes with five workers), and an earlier run of the same
+circuits gave the same figures. The worst corner is named, and mismatch
 rows give mean minus 3 sigma of 40 seeds.
 
 | Row | Limit | Worst | Corner | View |
