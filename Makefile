@@ -1,6 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
-JOBS ?= 5
+# one whole-macro run a core, and at most five, which fit in 24 GB
+JOBS ?= $(shell cores=$$(nproc); echo $$(( cores < 5 ? cores : 5 )))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 

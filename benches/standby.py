@@ -105,11 +105,6 @@ def reference_deck(header, netlist, row, stop_ns):
     return "\n".join(lines) + "\n"
 
 
-def spiceinit():
-    return "\n".join(["set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1",
-                      f"setcs sourcepath = ( $sourcepath '{ROOT}' )"]) + "\n"
-
-
 def log_failures(text):
     """Lines of an ngspice log that void its run."""
     return [match.group(0).strip() for match in FAILURES.finditer(text)]
@@ -156,7 +151,6 @@ def main():
         header, netlist, folder, vdd = environment()
         (start, stop), reads, end = windows(pattern.read_schedule(ROOT / SCHEDULE))
         row = reads[0].address
-        (folder / ".spiceinit").write_text(spiceinit())
 
         # two runs one after the other, each near the memory budget of one job
         simulate(folder, "standby_macro", macro_deck(header, netlist, row, end))
