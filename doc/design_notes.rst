@@ -34,11 +34,12 @@ Whole-macro runs
 A whole-macro deck without ``set ng_nomodcheck`` spent six minutes
 expanding the kit's device subcircuits, growing faster than the square of
 the instance count (16 tiles took 160 s, 8 tiles 34 s). With it, expansion
-takes 13 s. The standby bench writes that line into its own
-``.spiceinit``; signoff's runs have it already.
+takes 13 s. Signoff's start-up file has that line, and the standby bench's
+own ngspice runs read the same file.
 
-The first load of the kit's 4,000 device instances costs 110 to 200 s
-before the first timepoint, and a timepoint costs about 0.2 s. In a
+The first load of the kit's 4,000 device instances cost 110 to 200 s
+before the first timepoint, and a timepoint about 0.2 s, until the changes
+described under CI on two cores below. In a
 70 ns run at tt (two writes, three reads), ``reltol=1e-4`` took 1,215
 points and ``reltol=1e-3`` 468 points, and the worst access differed by
 3 % (2.513 ns against 2.586 ns, before the chain fix). The whole-macro
@@ -46,15 +47,59 @@ benches use the default ``reltol`` with ``bypass=1`` so that the pattern
 bench fits 30 minutes on one thread, and a 5 ns step cap so that the 1 us
 stops cost a few hundred points.
 
+CI on two cores
+---------------
+
+The first CI run on the landing machine failed its spec check after
+3,799 s, where the same commit had passed in 41 to 54 minutes here on
+eight cores. The part of its output that was kept names only the failed
+check. The timings fit a machine of two cores: ``make test`` gave signoff
+five workers, so five pattern runs of about 1,000 s of CPU each shared two
+cores, and each would have needed about 2,500 s against the testbench's
+30-minute time-out. Three changes followed.
+
+- ``make test`` gives signoff one worker a core, at most five, so that a
+  whole-macro run has a core of its own.
+- The whole-macro operating point spent most of its 110 to 200 s in
+  ngspice's handling of the 512 storage-node nodesets, which looks up every
+  node of the matrix for each nodeset on every iteration, and Sparse 1.3
+  finds each entry by walking a linked column. With KLU, in a 120 ns pattern run
+  at tt the operating point fell from 186 s to 52 s and 797 timepoints
+  from 110 s to 76 s of CPU, with every probed waveform within 10 uV and
+  0.4 uA of the Sparse run. The configuration sets ``options = "klu"`` for
+  every deck.
+- Signoff starts ngspice in its ``hsa`` mode, which keeps only the model bin
+  that each device uses but also solves a full operating point at every
+  point of a DC sweep. Mode ``spe`` keeps the reduction without the extra
+  operating points. A cell_snm sample fell from 15.6 s to under 2 s, and
+  its four butterflies without mismatch matched ngspice's default mode to
+  the printed digits (1e-8 V), where ``hsa`` differed by up to 0.37 mV.
+  Two cell_snm mismatch samples gave the same VSSV in both reduced modes,
+  so the draws are unchanged.
+
+Run here with ``signoff sim`` at tt, side by side with the standby
+testbench, the pattern testbench took 625 s (1,000 s in the earlier CI run)
+and gave the same
+access (1.249 ns), read energy (5.417 pJ) and bit errors (0). The standby
+testbench at tt, 85 C took 180 s of CPU for its two runs (286 s before)
+and gave 1.8844 nA against 1.8836 nA, a reduction of 64.20 % against
+64.21 %, and the same VSSV of 81.8 mV.
+
+A whole ``.ci/run`` on a clean clone, held to two cores of this machine
+with ``taskset``, then passed with SIGNOFF OPEN in 42 minutes. Each pattern
+run took 514 to 674 s, the address run 264 s, a standby run 110 to 210 s
+of CPU, and the planted fault 118 s.
+
 Butterfly sweeps
 ----------------
 
 A DC sweep whose step was (VDD - VSSV)/300 lost its last point to rounding,
 so the curve stopped one step short of VDD and the SNM extractor refused it
-as truncated. The sweep now stops half a step above VDD. The kit's models
-take about 12 Newton iterations a DC point whatever the step, so a 2 mV
-grid cost 52 s a run; 300 steps cost 15 s and move the SNM by less than
-1 mV. Vectors of one analysis are gone after the next, so the ``cell_snm``
+as truncated. The sweep now stops half a step above VDD. In signoff's
+``hsa`` mode the kit's models took about 12 Newton iterations a DC point
+whatever the step, so a 2 mV grid cost 52 s a run, and 300 steps cost 15 s
+and moved the SNM by less than 1 mV. The ``spe`` mode now used takes under
+2 s for the 300 steps. Vectors of one analysis are gone after the next, so the ``cell_snm``
 testbench carries VSSV between its analyses in control variables, and its
 forcing sources reach the cell's nodes through resistors that ``alter``
 switches from 1e15 ohm to 1 milliohm, so that both operating points see an

@@ -33,9 +33,10 @@ section 2.4. None of that paper's figures is used here.
 
 Every figure below comes from the schematic (no layout is drawn yet), in
 `signoff run` of signoff/bittle.toml on a clean clone under `.ci/run`
-(2026-12-25, 41 minutes with five workers), and an earlier run of the same
-circuits gave the same figures. The worst corner is named, and mismatch
-rows give mean minus 3 sigma of 40 seeds.
+(2026-12-25, held to two cores with `taskset`, two workers, 42 minutes).
+Earlier runs of the same circuits with Sparse 1.3 and ngspice's `hsa` mode
+gave the same figures within 0.2 mV, 1 ps and 0.002 pJ. The worst corner
+is named, and mismatch rows give mean minus 3 sigma of 40 seeds.
 
 | Row | Limit | Worst | Corner | View |
 |---|---|---|---|---|
@@ -43,7 +44,7 @@ rows give mean minus 3 sigma of 40 seeds.
 | Clock-to-Q read access | at most 4.0 ns | 2.043 ns | ss, 1.62 V, -40 C | schematic, not yet with the extracted tile |
 | Read access, stretch | at most 3.0 ns | 2.043 ns | ss, 1.62 V, -40 C | schematic |
 | Hold SNM, tail off, 1.62 V, 85 C | at least 150 mV | 490.9 mV | sf | schematic, 40 seeds |
-| Write margin, wordline sweep, 1.62 V | at least 120 mV | 640.4 mV | fs, 85 C | schematic, 40 seeds |
+| Write margin, wordline sweep, 1.62 V | at least 120 mV | 640.3 mV | fs, 85 C | schematic, 40 seeds |
 | Hold leakage per bit, ff, 1.98 V, 85 C | at most 3.0 nA | 0.0191 nA | ff | schematic |
 | Hold leakage per bit, stretch | at most 1.5 nA | 0.0191 nA | ff | schematic |
 | Leakage below tails held on, tt, 85 C | at least 25 % | 64.2 % | tt | schematic |
@@ -56,7 +57,7 @@ The project holds these rows of its own.
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
 | One-hot word at every address, read back | 0 bit errors | 0 | tt |
-| Write margin, fs, 1.62 V, -40 C | at least 120 mV | 615.3 mV | fs, -40 C |
+| Write margin, fs, 1.62 V, -40 C | at least 120 mV | 615.2 mV | fs, -40 C |
 | Read, write and read back from settled standby | 0 bit errors | 0 | tt and ff, 85 C |
 | Settled standby VSSV, fs, 1.62 V, 85 C | at most 450 mV | 62.1 mV | fs |
 
@@ -64,11 +65,11 @@ Per corner, from the same run:
 
 | Corner | Access (ns) | Read energy (pJ) | Hold SNM (mV) | Write margin (mV) |
 |---|---|---|---|---|
-| tt, 1.80 V, 25 C | 1.249 | 5.417 | 555.3 | 719.0 |
-| ss, 1.62 V, -40 C | 2.043 | 4.265 | 565.1 | 668.6 |
-| ff, 1.98 V, 85 C | 0.983 | 7.361 | 543.6 | 750.9 |
-| sf, 1.62 V, -40 C | 1.826 | 4.094 | 490.9 | 787.9 |
-| fs, 1.62 V, 85 C | 1.630 | 4.643 | 609.0 | 640.4 |
+| tt, 1.80 V, 25 C | 1.249 | 5.417 | 555.3 | 718.8 |
+| ss, 1.62 V, -40 C | 2.043 | 4.265 | 565.1 | 668.7 |
+| ff, 1.98 V, 85 C | 0.983 | 7.361 | 543.6 | 751.1 |
+| sf, 1.62 V, -40 C | 1.826 | 4.094 | 490.9 | 788.0 |
+| fs, 1.62 V, 85 C | 1.631 | 4.645 | 608.9 | 640.3 |
 
 Hold SNM is taken at 1.62 V and 85 C at each corner's process, and write
 margin at 1.62 V and the corner's temperature. In standby at tt, 85 C the
@@ -136,6 +137,10 @@ pytest their tests.
 |---|---|
 | `make` | the pattern testbench at tt, printing bit_errors, access_ns and read_energy_pj |
 | `make test` | regeneration check, the measurement tests, then `signoff run` on every configuration in signoff/, and the pending list |
+
+`make test` gives signoff one worker a core, at most five, because a
+whole-macro run takes about 3.3 GB and one core (`make test JOBS=N`
+overrides it). On two cores the whole check took 42 minutes.
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed stands in
