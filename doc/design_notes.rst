@@ -34,8 +34,11 @@ Whole-macro runs
 A whole-macro deck without ``set ng_nomodcheck`` spent six minutes
 expanding the kit's device subcircuits, growing faster than the square of
 the instance count (16 tiles took 160 s, 8 tiles 34 s). With it, expansion
-takes 13 s. Signoff's start-up file has that line, and the standby bench's
-own ngspice runs read the same file.
+takes 13 s. A later replay of the pattern deck at tt points at ngspice's
+model-bin reduction (modes ``hsa`` and ``spe``) as well. With neither that
+mode nor ``ng_nomodcheck`` expansion took 455 s, and with ``spe`` mode
+alone 16 s. Signoff's start-up file sets both, and the standby bench's own
+ngspice runs read the same file.
 
 The first load of the kit's 4,000 device instances cost 110 to 200 s
 before the first timepoint, and a timepoint about 0.2 s, until the changes
@@ -63,8 +66,9 @@ cores, and each would have needed about 2,500 s against the testbench's
 - The whole-macro operating point spent most of its 110 to 200 s in
   ngspice's handling of the 512 storage-node nodesets, which looks up every
   node of the matrix for each nodeset on every iteration, and Sparse 1.3
-  finds each entry by walking a linked column. With KLU, in a 120 ns pattern run
-  at tt the operating point fell from 186 s to 52 s and 797 timepoints
+  finds each entry by walking a linked column. With KLU, in a 120 ns
+  pattern run at tt the operating point fell from 186 s to 52 s and 797
+  timepoints
   from 110 s to 76 s of CPU, with every probed waveform within 10 uV and
   0.4 uA of the Sparse run. The configuration sets ``options = "klu"`` for
   every deck.
@@ -79,8 +83,8 @@ cores, and each would have needed about 2,500 s against the testbench's
 
 Run here with ``signoff sim`` at tt, side by side with the standby
 testbench, the pattern testbench took 625 s (1,000 s in the earlier CI run)
-and gave the same
-access (1.249 ns), read energy (5.417 pJ) and bit errors (0). The standby
+and gave the same access (1.249 ns), read energy (5.417 pJ) and bit errors
+(0). The standby
 testbench at tt, 85 C took 180 s of CPU for its two runs (286 s before)
 and gave 1.8844 nA against 1.8836 nA, a reduction of 64.20 % against
 64.21 %, and the same VSSV of 81.8 mV.
@@ -99,8 +103,8 @@ as truncated. The sweep now stops half a step above VDD. In signoff's
 ``hsa`` mode the kit's models took about 12 Newton iterations a DC point
 whatever the step, so a 2 mV grid cost 52 s a run, and 300 steps cost 15 s
 and moved the SNM by less than 1 mV. The ``spe`` mode now used takes under
-2 s for the 300 steps. Vectors of one analysis are gone after the next, so the ``cell_snm``
-testbench carries VSSV between its analyses in control variables, and its
+2 s for the 300 steps. Vectors of one analysis are gone after the next, so
+the ``cell_snm`` testbench carries VSSV between its analyses in control variables, and its
 forcing sources reach the cell's nodes through resistors that ``alter``
 switches from 1e15 ohm to 1 milliohm, so that both operating points see an
 intact row with VSSV floating.

@@ -49,8 +49,8 @@ Findings of the first review
      - Whole-macro runs under 3.5 GB and 30 minutes on one thread, one
        worker a core and at most five, the standby bench's two runs in
        sequence, no fault on a whole-macro row beyond typical.
-     - CPU time and peak memory recorded for each bench and for CI. CI is
-       also run on two cores (design notes, CI on two cores).
+     - CPU time and peak memory recorded for each bench and for CI. The
+       whole CI was run held to two cores (design notes, CI on two cores).
    * - R5
      - Read split at fs, 85 C: the stacked read path slows hot while the
        inverter chain does not.
