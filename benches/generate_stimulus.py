@@ -19,6 +19,10 @@ BITS = 16
 WORDS = 16
 CHECKERBOARD = 0x5555
 STANDBY_WORD = 15
+INPUT_PINS = ["clk", "cen", "wen", *(f"a{bit}" for bit in range(4)), *(f"d{bit}" for bit in range(BITS))]
+
+# the drawn tile replaces the schematic in every position, and its extraction names inner nets flat
+TILE_EXTRACTED = False
 
 
 def checkerboard(word, inverse):
@@ -121,11 +125,12 @@ def table(cycles):
 
 def fixture():
     """Kit buffers on a bench supply into the macro's pins, and each Q loaded by an inv_2 and 10 fF."""
-    pins = ["clk", "cen", "wen"] + [f"a{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(BITS)]
-    lines = [BANNER.rstrip(), "* input buffers"]
-    for pin in pins:
+    lines = [BANNER.rstrip(), "* input buffers",
+             "* a 0 V source between each buffer and its pin carries the charge that the pin draws, for the read energy"]
+    for pin in INPUT_PINS:
         cell = "sky130_fd_sc_hd__clkbuf_4" if pin == "clk" else "sky130_fd_sc_hd__buf_2"
-        lines.append(f"xbuf_{pin} {pin}_in 0 0 vbench vbench {pin} {cell}")
+        lines.append(f"xbuf_{pin} {pin}_in 0 0 vbench vbench {pin}_drive {cell}")
+        lines.append(f"vpin_{pin} {pin}_drive {pin} 0")
     ports = ["clk cen wen", " ".join(f"a{bit}" for bit in range(4)),
              " ".join(f"d{bit}" for bit in range(BITS)), " ".join(f"q{bit}" for bit in range(BITS)), "vdd vdda 0"]
     lines += ["", "* macro", f"xdut {' '.join(ports)} bittle", "", "* output loads"]
@@ -135,21 +140,45 @@ def fixture():
     return "\n".join(lines) + "\n"
 
 
-def nodesets(words, instance="xdut.xarray"):
-    """Stored state of every cell, so that no cell sits metastable in the operating point."""
+def storage(row, column, node, instance="xdut.xarray"):
+    """Hierarchical name of a storage node; the extracted tile is flat, with the cell's nets named xcR_C_q."""
+    tile = f"{instance}.xt{row // 4}_{column // 4}"
+    cell = f"xc{row % 4}_{column % 4}"
+    return f"{tile}.{cell}_{node}" if TILE_EXTRACTED else f"{tile}.{cell}.{node}"
+
+
+def nodesets(words, instance="xdut.xarray", card=".nodeset"):
+    """Stored state of every cell, so that no cell sits metastable in the operating point.
+
+    .ic holds the nodes through the operating point, which also holds VSSV near 0 V; .nodeset only guides
+    them, so that a floating VSSV settles by itself."""
     lines = [BANNER.rstrip()]
     for row in range(WORDS):
         for column in range(BITS):
-            cell = f"{instance}.xt{row // 4}_{column // 4}.xc{row % 4}_{column % 4}"
             high = (words[row] >> column) & 1
-            lines.append(f".nodeset v({cell}.q)={'{vdd}' if high else '0'} v({cell}.qb)={'0' if high else '{vdd}'}")
+            q, qb = (storage(row, column, node, instance) for node in ("q", "qb"))
+            lines.append(f"{card} v({q})={'{vdd}' if high else '0'} v({qb})={'0' if high else '{vdd}'}")
+    return "\n".join(lines) + "\n"
+
+
+def start_states(instance="xdut.xarray"):
+    """Saves every storage node and prints its value at the operating point into cells_start.txt.
+
+    Included after the deck's own control block, so that the print follows its run."""
+    nodes = [[f"v({storage(row, column, node, instance)})" for column in range(BITS) for node in ("q", "qb")]
+             for row in range(WORDS)]
+    lines = [BANNER.rstrip(), *(f".save {' '.join(row)}" for row in nodes), ".control"]
+    for row, names in enumerate(nodes):
+        lines.append(f"print {' '.join(f'{name}[0]' for name in names)} {'>' if row == 0 else '>>'} cells_start.txt")
+    lines.append(".endc")
     return "\n".join(lines) + "\n"
 
 
 if __name__ == "__main__":
     outputs = {HERE / "macro_fixture.spice": fixture(),
-               HERE / "cells_zero.nodeset.spice": nodesets([0] * WORDS),
-               HERE / "cells_checkerboard.nodeset.spice": nodesets([checkerboard(word, False) for word in range(WORDS)])}
+               HERE / "cells_zero.ic.spice": nodesets([0] * WORDS, card=".ic"),
+               HERE / "cells_checkerboard.nodeset.spice": nodesets([checkerboard(word, False) for word in range(WORDS)]),
+               HERE / "cells_start.spice": start_states()}
     for name, steps in (("pattern", pattern_sequence()), ("address", address_sequence())):
         cycles, stop = schedule(steps)
         outputs[HERE / f"{name}.stim.spice"] = stimulus(cycles, stop)

@@ -8,7 +8,7 @@ from typing import NamedTuple, Optional
 
 import numpy as np
 
-from measure import wrdata
+from measure import cells, wrdata
 from measure.waveform import check_covered, check_time, crossings, integrate
 
 COLUMNS = ("cycle", "start_ns", "end_ns", "op", "address", "data", "expected")
@@ -204,11 +204,16 @@ def access_ns(time, clk, q, reads, vdd):
     return worst(read_delays(time, clk, q, reads, vdd)[0])
 
 
-def read_energy_pj(time, i_vdd, i_vdda, vdd, vdda, reads):
-    """E = -(vdd * integral of i_vdd + vdda * integral of i_vdda) over each read cycle, worst cycle, in pJ."""
+def read_energy_pj(time, i_vdd, i_vdda, vdd, vdda, reads, i_pins=()):
+    """E = -(vdd * integral of i_vdd + vdda * integral of i_vdda) + vdd * sum over pins of the integral of
+    max(i_pin, 0) over each read cycle, worst cycle, in pJ.
+
+    i_pin is the current into an input pin from its driver, which draws the charge that enters the pin from a
+    supply at vdd; the charge that leaves the pin goes to ground through the driver and costs no energy."""
     time = check_time(time)
     i_vdd = np.asarray(i_vdd, float)
     i_vdda = np.asarray(i_vdda, float)
+    i_pins = [np.clip(np.asarray(current, float), 0.0, None) for current in i_pins]
     if not reads:
         raise ValueError("no read cycles")
 
@@ -217,6 +222,7 @@ def read_energy_pj(time, i_vdd, i_vdda, vdd, vdda, reads):
         start, stop = cycle.start_ns * 1e-9, cycle.end_ns * 1e-9
         try:
             charge = vdd * integrate(time, i_vdd, start, stop) + vdda * integrate(time, i_vdda, start, stop)
+            charge -= vdd * sum(integrate(time, current, start, stop) for current in i_pins)
         except ValueError as error:
             raise ValueError(f"cycle {cycle.number}: {error}") from None
         energy = -charge * 1e12
@@ -234,10 +240,13 @@ def main(argv=None):
     parser.add_argument("--schedule", required=True, help="schedule CSV of the pattern")
     parser.add_argument("--vdd", type=float, required=True, help="logic supply (V)")
     parser.add_argument("--vdda", type=float, help="array supply (V, default: --vdd)")
+    parser.add_argument("--cells", help="print of every storage node at the operating point, checked first")
     args = parser.parse_args(argv)
     vdda = args.vdd if args.vdda is None else args.vdda
 
     try:
+        if args.cells:
+            cells.check(args.cells, args.vdd, WORDS * BITS)
         data = wrdata.read(args.data)
         schedule = read_schedule(args.schedule)
         time = check_time(data["time"])
@@ -248,8 +257,11 @@ def main(argv=None):
         errors = bit_errors(words, [cycle.expected for cycle in reads], invalid)
         delays, missed = read_delays(time, data["v(clk)"], q, reads, args.vdd)
         access = worst(delays)
-        energy = read_energy_pj(time, data["i(vdd)"], data["i(vdda)"], args.vdd, vdda, reads)
-    except (KeyError, ValueError) as error:
+        pins = [data[name] for name in data if name.startswith("i(vpin_")]
+        if not pins:
+            raise ValueError(f"{args.data} has no input pin current i(vpin_...)")
+        energy = read_energy_pj(time, data["i(vdd)"], data["i(vdda)"], args.vdd, vdda, reads, pins)
+    except (KeyError, ValueError, OSError) as error:
         print(f"measure.pattern: {wrdata.message(error)}", file=sys.stderr)
         return 1
 

@@ -34,7 +34,7 @@ def write_schedule(path, schedule):
     return path
 
 
-def make_run(schedule, got=None, delays=None, clock_high=5.0, i_vdd=-100e-6, i_vdda=0.0):
+def make_run(schedule, got=None, delays=None, clock_high=5.0, i_vdd=-100e-6, i_vdda=0.0, i_clk=0.0):
     """Waveforms of a pattern run in ngspice units, with Q0..Q15 crossing VDD/2 at clock + delay."""
     reads = [cycle for cycle in schedule if cycle.op == "read"]
     got = [cycle.expected for cycle in reads] if got is None else got
@@ -59,6 +59,7 @@ def make_run(schedule, got=None, delays=None, clock_high=5.0, i_vdd=-100e-6, i_v
         columns[f"v(q{bit})"] = np.interp(grid, *zip(*points))
     columns["i(vdd)"] = np.full(grid.size, i_vdd)
     columns["i(vdda)"] = np.full(grid.size, i_vdda)
+    columns["i(vpin_clk)"] = np.full(grid.size, i_clk)
     return columns
 
 
@@ -73,7 +74,8 @@ def access(schedule, **options):
 
 
 def energy(columns, reads, vdda=VDD):
-    return pattern.read_energy_pj(columns["time"], columns["i(vdd)"], columns["i(vdda)"], VDD, vdda, reads)
+    return pattern.read_energy_pj(columns["time"], columns["i(vdd)"], columns["i(vdda)"], VDD, vdda, reads,
+                                  [columns["i(vpin_clk)"]])
 
 
 @pytest.fixture
@@ -255,6 +257,31 @@ def test_worst_cycle_and_window_ends():
     columns["i(vdd)"] = columns["i(vdd)"] - np.interp(time, [35e-9, 35.001e-9, 44.999e-9, 45e-9], [0, 100e-6, 100e-6, 0])
     assert energy(columns, reads) == pytest.approx(2.7, rel=1e-3)
     assert energy(columns, reads[::-1]) == pytest.approx(2.7, rel=1e-3)
+
+
+def test_pin_charge_counts_only_into_the_pin():
+    # 1 mA into the pin and then out of it, each a trapezoid of 0.08 ns top and 0.01 ns edges on the 0.01 ns grid:
+    # 0.09 pC drawn at 1.8 V
+    schedule = make_schedule()
+    reads = [cycle for cycle in schedule if cycle.op == "read"]
+    columns = make_run(schedule, i_vdd=0.0)
+    time = columns["time"] * 1e9
+    pin = np.zeros(time.size)
+    for cycle in reads:
+        offset = np.round(time - cycle.start_ns, 6)
+        pin[(offset >= 0.02) & (offset <= 0.10)] = 1e-3
+        pin[(offset >= 0.22) & (offset <= 0.30)] = -1e-3
+    columns["i(vpin_clk)"] = pin
+    assert energy(columns, reads) == pytest.approx(0.162, rel=1e-3)
+    columns["i(vpin_clk)"] = -pin
+    assert energy(columns, reads) == pytest.approx(0.162, rel=1e-3)
+
+
+def test_missing_pin_current_fails(files, capsys):
+    columns = make_run(make_schedule())
+    del columns["i(vpin_clk)"]
+    assert pattern.main(files(columns)) == 1
+    assert "i(vpin_" in capsys.readouterr().err
 
 
 def test_positive_current_fails():
