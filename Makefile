@@ -1,11 +1,13 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
+MAGIC ?= magic
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # one whole-macro run a core, and at most five, which fit in 24 GB
 JOBS ?= $(shell cores=$$(nproc); echo $$(( cores < 5 ? cores : 5 )))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all pattern generate check-generated pytest signoff test clean
+.PHONY: all pattern generate check-generated pytest layout signoff test clean
 
 all: pattern
 
@@ -15,15 +17,24 @@ pattern: generate
 generate:
 	$(PYTHON) spice/generate_levels.py
 	$(PYTHON) benches/generate_stimulus.py
+	$(PYTHON) benches/tile_pattern.py
 
 check-generated:
 	$(PYTHON) spice/generate_levels.py --check
 	$(PYTHON) benches/generate_stimulus.py --check
+	$(PYTHON) benches/tile_pattern.py --check
 
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff:
+# magic reads commands from stdin once the script stops, so a failed script ends at /dev/null
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/bittle_tile.tcl < /dev/null > magic.log 2>&1
+	test -s build/layout/bittle_tile.gds
+
+signoff: layout
 	@status=0; for config in $(CONFIGS); do \
 	    $(SIGNOFF) run -j $(JOBS) $$config || status=1; \
 	done; \
