@@ -15,6 +15,7 @@ EDGE_NS = 0.1
 SETUP_NS = 4.0
 FIRST_EDGE_NS = 10.0
 HOLD_NS = 1000.0
+CHECK_NS = FIRST_EDGE_NS - 1.0
 BITS = 16
 WORDS = 16
 CHECKERBOARD = 0x5555
@@ -107,8 +108,10 @@ def sources(cycles):
 
 
 def stimulus(cycles, stop):
-    # the 5 ns step cap lets the 1 us stops pass in a few hundred points; the edges set the step elsewhere
-    lines = [BANNER.rstrip(), *sources(cycles), f".tran 1n {stop:g}n 0 5n"]
+    # the 5 ns step cap lets the 1 us stops pass in a few hundred points; the edges set the step elsewhere.
+    # uic skips the operating point, which at sf, -40 C ends gmin stepping with every node near mid-supply; the
+    # cells start from their .ic states and the periphery settles before the first edge.
+    lines = [BANNER.rstrip(), *sources(cycles), f".tran 1n {stop:g}n 0 5n uic"]
     return "\n".join(lines) + "\n"
 
 
@@ -162,14 +165,15 @@ def nodesets(words, instance="xdut.xarray", card=".nodeset"):
 
 
 def start_states(instance="xdut.xarray"):
-    """Saves every storage node and prints its value at the operating point into cells_start.txt.
+    """Saves every storage node and prints its value 1 ns before the first clock edge into cells_start.txt.
 
     Included after the deck's own control block, so that the print follows its run."""
     nodes = [[f"v({storage(row, column, node, instance)})" for column in range(BITS) for node in ("q", "qb")]
              for row in range(WORDS)]
-    lines = [BANNER.rstrip(), *(f".save {' '.join(row)}" for row in nodes), ".control"]
+    lines = [BANNER.rstrip(), *(f".save {' '.join(row)}" for row in nodes), ".control",
+             f"let before = floor(mean(time lt {CHECK_NS:g}e-9) * length(time) + 0.5) - 1"]
     for row, names in enumerate(nodes):
-        lines.append(f"print {' '.join(f'{name}[0]' for name in names)} {'>' if row == 0 else '>>'} cells_start.txt")
+        lines.append(f"print {' '.join(f'{name}[$&before]' for name in names)} {'>' if row == 0 else '>>'} cells_start.txt")
     lines.append(".endc")
     return "\n".join(lines) + "\n"
 

@@ -1,14 +1,14 @@
 import re
 
-# ngspice's print of a vector's first point: "v(xdut.xarray.xt0_0.xc0_0.q)[0] = 1.800000e+00"
-LINE = re.compile(r"^v\((?P<node>\S+?)[._](?P<side>qb?)\)\[0\]\s*=\s*(?P<value>\S+)\s*$", re.IGNORECASE)
+# ngspice's print of one point of a vector: "v(xdut.xarray.xt0_0.xc0_0.q)[51] = 1.800000e+00"
+LINE = re.compile(r"^v\((?P<node>\S+?)[._](?P<side>qb?)\)\[\d+\]\s*=\s*(?P<value>\S+)\s*$", re.IGNORECASE)
 
 HIGH = 0.8
 LOW = 0.4
 
 
 def read_states(path):
-    """{cell: {"q": volts, "qb": volts}} from the print of every storage node at the operating point."""
+    """{cell: {"q": volts, "qb": volts}} from the print of every storage node at one time."""
     cells = {}
     lines = [line for line in open(path, errors="replace").read().splitlines() if line.strip()]
     if not lines:
@@ -51,5 +51,5 @@ def check(path, vdd, count):
     if len(cells) != count:
         raise ValueError(f"{path}: {len(cells)} cells printed, {count} expected")
     if found := unset(cells, vdd):
-        raise ValueError(f"{len(found)} cells unset after the operating point, first {found[0]}")
+        raise ValueError(f"{len(found)} cells unset before the first access, first {found[0]}")
     return len(cells)

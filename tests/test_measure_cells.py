@@ -29,7 +29,7 @@ def test_extracted_names_pair_up(tmp_path):
 def test_unset_cell_fails_in_either_order(tmp_path, pair):
     for q, qb in (pair, pair[::-1]):
         path = write_states(tmp_path / "cells.txt", {"x.xc0_0": (1.8, 0.0), "x.xc1_0": (q, qb)})
-        with pytest.raises(ValueError, match="1 cells unset.*xc1_0"):
+        with pytest.raises(ValueError, match="1 cells unset before the first access.*xc1_0"):
             cells.check(path, VDD, 2)
 
 
