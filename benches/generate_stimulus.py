@@ -23,7 +23,7 @@ STANDBY_WORD = 15
 INPUT_PINS = ["clk", "cen", "wen", *(f"a{bit}" for bit in range(4)), *(f"d{bit}" for bit in range(BITS))]
 
 # the drawn tile replaces the schematic in every position, and its extraction names inner nets flat
-TILE_EXTRACTED = False
+TILE_EXTRACTED = True
 
 
 def checkerboard(word, inverse):
