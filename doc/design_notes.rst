@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each failure met while designing the macro, with its cause and its fix.
-Figures name the run that gave them. All come from schematic simulation.
+Figures name the run that gave them and say whether the tile was the
+schematic or the extracted layout.
 
 Address latch shorted to its own output
 ---------------------------------------
@@ -218,3 +219,83 @@ schematic, one thread a run), and the standby testbench at ss, 85 C.
 At ss, 85 C, 1.62 V the standby testbench gave 0.0037 nA a bit, a reduction
 of 46.2 %, VSSV at 66 mV and no wake-up error. The standby testbench has not
 been run at the other three crossings.
+
+Whole-macro operating point at sf, -40 C
+----------------------------------------
+
+With every cell given by ``.nodeset``, the operating point of the address
+deck at sf, -40 C, 1.62 V failed its first Newton iteration, and dynamic
+and then true gmin stepping ended with every node near mid-supply: CLK at
+0.79 V with its buffer's input at 0 V, every wordline at 0.64 V and every
+cell at q = qb = 0.39 V (an ``op`` of that deck alone, 80 s, both with the
+landed periphery and with the long-channel one). ngspice reported the
+stepping as completed, so neither the log check nor the bit errors caught
+it, because the first write pass overwrote the cells. The cells held by
+``.ic`` instead kept the stepping running for more than 12 minutes, and
+``itl1=1000`` did not finish in 3.5 minutes. The pattern and address
+benches now skip the operating point (``uic``) with every cell's state held
+by ``.ic``. The periphery settles from 0 V within a few nanoseconds, and
+every storage pair is printed 1 ns before the first clock edge and must sit
+at its rails (``measure/cells.py``), or the run fails. At sf the start took
+19 s instead of more than 80 s. The standby and read-margin benches still
+need a true operating point, because their virtual grounds must settle by
+themselves, and they check their storage pairs after it.
+
+Drawing the tile
+----------------
+
+The first extraction had no bitline connection, because Magic draws a via
+with a border around its cut (0.055 um for via1 and 0.04 um for via2) and
+the vias were drawn at the size of the cut, so no cut came out. They are
+drawn at cut plus border. Labels placed over bare subcell geometry lost
+their layer, so each storage-node label sits on a small patch of local
+interconnect in the top cell. The local-interconnect and contact
+enclosure rules (li.5, licon.8a, licon.5c, met1.5) apply on both sides
+along one axis; widening the pads for them grew the cell from 7.85 to
+7.95 um. A rerun loaded the old cells from disk and painted the new shapes
+over them, so ``make layout`` starts from an empty ``build/layout``.
+
+The drawn cell is 7.95 x 2.11 um, twice the 4.0 x 2.6 um that the
+schematic's wire loads assumed, because the 0.84 um devices lie side by
+side with horizontal gates, the n-well sits in the middle and the two
+cross-coupling poly contacts need their spacing. The extracted wiring of
+one tile against the old estimates:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Extracted (fF)
+     - Estimate (fF)
+   * - BL0, BLB0
+     - 3.5, 3.6
+     - 2.0
+   * - WWL0
+     - 11.3
+     - 3.5
+   * - RWL0
+     - 10.4
+     - 3.5
+   * - XWL0
+     - 5.7
+     - 3.5
+   * - VSSV0
+     - 9.5
+     - 3.5
+
+The wordlines are continuous poly strapped by metal 1 at every cell, so
+most of their load is poly over field. The bitline junctions from the
+drawing are about twice the schematic's earlier estimate (0.2226 um2
+against 0.1176 um2 for an access or read device's bitline side).
+
+Virtual ground below VSS after an access
+----------------------------------------
+
+In the tile testbench (extracted tile, every corner) VSSV of an accessed
+row fell to -150 to -183 mV as the access ended and stayed at -50 to
+-107 mV through the 1 us hold. The likely cause is XWL's falling edge,
+which couples the row's VSSV down through the gate-drain capacitance of
+the four 3 um tails while only pA of leakage flows into the floating net;
+no run has yet isolated it. At that level the VSSV junctions are forward
+biased by too little to conduct, and no bit error followed.
+
