@@ -164,6 +164,17 @@ def nodesets(words, instance="xdut.xarray", card=".nodeset"):
     return "\n".join(lines) + "\n"
 
 
+def held_ones(words, instance="xdut.xarray"):
+    """The node that stores a 1 in every cell, held at the supply through the operating point.
+
+    Holding only the high node leaves no cell a balance point, while the low node and VSSV settle by themselves."""
+    lines = [BANNER.rstrip()]
+    for row in range(WORDS):
+        nodes = [storage(row, column, "q" if (words[row] >> column) & 1 else "qb", instance) for column in range(BITS)]
+        lines.append(".ic " + " ".join(f"v({node})={{vdd}}" for node in nodes))
+    return "\n".join(lines) + "\n"
+
+
 def start_states(instance="xdut.xarray"):
     """Saves every storage node and prints its value 1 ns before the first clock edge into cells_start.txt.
 
@@ -181,7 +192,7 @@ def start_states(instance="xdut.xarray"):
 if __name__ == "__main__":
     outputs = {HERE / "macro_fixture.spice": fixture(),
                HERE / "cells_zero.ic.spice": nodesets([0] * WORDS, card=".ic"),
-               HERE / "cells_checkerboard.nodeset.spice": nodesets([checkerboard(word, False) for word in range(WORDS)]),
+               HERE / "cells_checkerboard.ones.spice": held_ones([checkerboard(word, False) for word in range(WORDS)]),
                HERE / "cells_start.spice": start_states()}
     for name, steps in (("pattern", pattern_sequence()), ("address", address_sequence())):
         cycles, stop = schedule(steps)

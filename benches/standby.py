@@ -1,4 +1,6 @@
 #!/usr/bin/env python3
+import importlib.util
+import math
 import os
 import re
 import subprocess
@@ -14,21 +16,35 @@ if str(ROOT) not in sys.path:
 from measure import leakage, pattern, wrdata  # noqa: E402
 from measure.waveform import check_covered, check_time  # noqa: E402
 
+# storage node names follow the fixture's generator, which knows whether the tile is extracted
+generator = importlib.util.spec_from_file_location("generate_stimulus", ROOT / "benches" / "generate_stimulus.py")
+generate_stimulus = importlib.util.module_from_spec(generator)
+generator.loader.exec_module(generate_stimulus)
+
 ROWS = COLUMNS = 16
 SCHEDULE = "benches/standby.schedule.csv"
-LEVELS = ["spice/bittle_tile.spice", "spice/bittle_array.spice", "spice/bittle_column.spice", "spice/bittle.spice"]
-FIXTURE = ["benches/macro_fixture.spice", "benches/cells_checkerboard.nodeset.spice", "benches/standby.stim.spice"]
+# the tile comes with the cells in signoff's netlist, extracted from its layout
+LEVELS = ["spice/bittle_array.spice", "spice/bittle_column.spice", "spice/bittle.spice"]
+FIXTURE = ["benches/macro_fixture.spice", "benches/cells_checkerboard.ones.spice", "benches/standby.stim.spice"]
 SUPPLY = "i(vdda)"
+PERIPHERY = "i(vdd)"
 
 # the pattern bench's step cap: the quiescent standby passes in a few hundred points, and the edges set the step elsewhere
 MAX_STEP_NS = 5.0
 
 OPTIONS = ["* the default gmin of 1e-12 on every junction adds 3.4 nA to the 5.3 nA reference at tt 85 C",
-           ".options gmin=1e-15"]
+           "* at fs the operating point needs more than 100 iterations; each cell's stored 1 is held by .ic through it, so",
+           "* that gmin stepping can leave no cell at its balance point, while the stored 0 and vssv settle by themselves",
+           ".options gmin=1e-15 itl1=500"]
 
 # an operating point found only by ngspice's transient fallback leaves latches and vssv unsettled, so it voids the run
 FAILURES = re.compile(r"(?im)^(.*(transient op (started|finished)|optran is deselected|simulation\(s\) aborted|"
                       r"timestep too small).*|\s*(error|fatal)\b.*)$")
+STEPPING = re.compile(r"(?im)^.*\bstarting\b.*\b(gmin|source) stepping\b.*$")
+
+# a stored 1 must sit this fraction of the supply or less below vdda, and a stored 0 as close above its row's vssv
+RAIL_FRACTION = 0.1
+START_LINE = re.compile(r"^v\((?P<node>[^()\s]+)\)\[0\]\s*=\s*(?P<value>\S+)$", re.IGNORECASE)
 
 
 class BenchError(Exception):
@@ -65,20 +81,62 @@ def windows(schedule):
     return (start, stop), reads, schedule[-1].end_ns
 
 
+def cell_name(row, column):
+    return f"xdut.xarray.xt{row // 4}_{column // 4}.xc{row % 4}_{column % 4}"
+
+
+def storage_nodes(row, column):
+    return generate_stimulus.storage(row, column, "q"), generate_stimulus.storage(row, column, "qb")
+
+
+def vssv_node(row):
+    return f"xdut.xarray.vssv{row}"
+
+
+def latch_nodes(column):
+    return f"xdut.xcol{column}.xdo.hold", f"xdut.xcol{column}.xdo.holdb"
+
+
+def start_groups(latches):
+    """Nodes printed at the operating point: each row's vssv and cells, then the output latches of the macro."""
+    groups = [[vssv_node(row), *(node for column in range(COLUMNS) for node in storage_nodes(row, column))]
+              for row in range(ROWS)]
+    if latches:
+        groups.append([node for column in range(COLUMNS) for node in latch_nodes(column)])
+    return groups
+
+
+def start_control(name, latches):
+    """Save the nodes of start_groups, and print their values at the transient's first point."""
+    groups = start_groups(latches)
+    saves = [f"save {' '.join(f'v({node})' for node in group)}" for group in groups]
+    prints = [f"print {' '.join(f'v({node})[0]' for node in group)} {'>' if index == 0 else '>>'} {name}_start.txt"
+              for index, group in enumerate(groups)]
+    return saves, prints
+
+
+def latch_nodesets():
+    return [f".nodeset v({hold})={{vdd}} v({holdb})=0" for hold, holdb in map(latch_nodes, range(COLUMNS))]
+
+
 def includes(header, netlist, levels):
     return [f'.include "{header}"', f'.include "{netlist}"', *(f".include {level}" for level in levels)]
 
 
 def macro_deck(header, netlist, row, stop_ns):
-    cell = f"xdut.xarray.xt{row // 4}_0.xc{row % 4}_0"
-    probes = ["v(clk)", *(f"v(q{bit})" for bit in range(COLUMNS)), "i(vdd)", SUPPLY, f"v(xdut.xarray.vssv{row})",
+    q, qb = storage_nodes(row, 0)
+    saves, prints = start_control("standby_macro", latches=True)
+    probes = ["v(clk)", *(f"v(q{bit})" for bit in range(COLUMNS)), PERIPHERY, SUPPLY, f"v(xdut.xarray.vssv{row})",
               "v(xdut.pchb)", "v(xdut.wlen)", "v(xdut.sae)", "v(xdut.wde)", f"v(xdut.rwl{row})", f"v(xdut.wwl{row})",
-              f"v(xdut.xwl{row})", "v(xdut.bl0)", "v(xdut.blb0)", f"v({cell}.q)", f"v({cell}.qb)"]
+              f"v(xdut.xwl{row})", "v(xdut.bl0)", "v(xdut.blb0)", f"v({q})", f"v({qb})"]
     lines = ["BITTLE standby: the macro held in standby from its operating point, then a read, a write and a read back", "",
              *includes(header, netlist, LEVELS + FIXTURE), "",
+             "* output latches",
+             "* Q is undefined until the first read, but a latch left at its balance point draws microamperes",
+             *latch_nodesets(), "",
              "* supplies", "vdd vdd 0 {vdd}", "vdda vdda 0 {vdd}", "vbench vbench 0 {vdd}", "",
-             *OPTIONS, "", ".control", f"save {' '.join(probes)}", f"tran 1n {stop_ns:g}n 0 {MAX_STEP_NS:g}n",
-             "set wr_singlescale", "set wr_vecnames", f"wrdata standby_macro.dat {' '.join(probes)}",
+             *OPTIONS, "", ".control", f"save {' '.join(probes)}", *saves, f"tran 1n {stop_ns:g}n 0 {MAX_STEP_NS:g}n",
+             "set wr_singlescale", "set wr_vecnames", f"wrdata standby_macro.dat {' '.join(probes)}", *prints,
              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -91,16 +149,17 @@ def reference_deck(header, netlist, row, stop_ns):
         columns.append(f"xpre{column} bl{column} blb{column} VSS VDDA bittle_precharge")
         columns.append(f"xwd{column} bl{column} blb{column} VDD VSS VDDA VDD VSS bittle_wdrv")
     probes = [SUPPLY, f"v(xdut.xarray.vssv{row})"]
+    saves, prints = start_control("standby_reference", latches=False)
     lines = ["BITTLE standby reference: the macro's array with every tail held on, and its precharge and write drivers", "",
-             *includes(header, netlist, LEVELS[:2]), ".include benches/cells_checkerboard.nodeset.spice", "",
+             *includes(header, netlist, LEVELS[:1]), ".include benches/cells_checkerboard.ones.spice", "",
              "* array and columns",
              "* wordlines low, tail gates at vdd, precharge on, write pulse off",
-             "* xdut.xarray as in the macro, so that the macro's nodesets reach these cells",
+             "* xdut.xarray as in the macro, so that the macro's held nodes reach these cells",
              ".subckt standby_reference VDD VDDA VSS", f"xarray {ports} bittle_array", *columns, ".ends standby_reference", "",
              "* supplies", "vdd vdd 0 {vdd}", "vdda vdda 0 {vdd}", "",
              "xdut vdd vdda 0 standby_reference", "",
-             *OPTIONS, "", ".control", f"save {' '.join(probes)}", f"tran 1n {stop_ns:g}n 0 {MAX_STEP_NS:g}n",
-             "set wr_singlescale", "set wr_vecnames", f"wrdata standby_reference.dat {' '.join(probes)}",
+             *OPTIONS, "", ".control", f"save {' '.join(probes)}", *saves, f"tran 1n {stop_ns:g}n 0 {MAX_STEP_NS:g}n",
+             "set wr_singlescale", "set wr_vecnames", f"wrdata standby_reference.dat {' '.join(probes)}", *prints,
              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -110,11 +169,82 @@ def log_failures(text):
     return [match.group(0).strip() for match in FAILURES.finditer(text)]
 
 
+def read_start(path, latches):
+    """{node: volts} from ngspice's print of each node's first point."""
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ValueError(f"{path}: cannot read ({getattr(error, 'strerror', None) or error})") from None
+    values = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip():
+            continue
+        match = START_LINE.match(line.strip())
+        if not match:
+            raise ValueError(f"{path}:{number}: not a node's first point: {line.strip()[:80]!r}")
+        try:
+            value = float(match["value"])
+        except ValueError:
+            raise ValueError(f"{path}:{number}: {match['value']!r} is not a number") from None
+        if not math.isfinite(value):
+            raise ValueError(f"{path}:{number}: NaN or infinite value")
+        node = match["node"].lower()
+        if node in values:
+            raise ValueError(f"{path}:{number}: {node} printed twice")
+        values[node] = value
+    if not values:
+        raise ValueError(f"{path}: no node was printed")
+    expected = {node for group in start_groups(latches) for node in group}
+    if missing := sorted(expected - values.keys()):
+        raise ValueError(f"{path}: {len(missing)} nodes not printed, first {missing[0]}")
+    if extra := sorted(values.keys() - expected):
+        raise ValueError(f"{path}: unexpected node {extra[0]}")
+    return values
+
+
+def unset_cells(values, vdd):
+    """Cells whose q and qb are not one near vdda and the other near its row's vssv, each within RAIL_FRACTION * vdd."""
+    margin = RAIL_FRACTION * vdd
+    found = []
+    for row in range(ROWS):
+        vssv = values[vssv_node(row)]
+        for column in range(COLUMNS):
+            q, qb = (values[node] for node in storage_nodes(row, column))
+            if max(q, qb) < vdd - margin or min(q, qb) > vssv + margin:
+                found.append(f"{cell_name(row, column)} q={q:.3f} V qb={qb:.3f} V vssv={vssv:.3f} V")
+    return found
+
+
+def unset_latches(values, vdd):
+    """Output latches whose hold and holdb are not one within RAIL_FRACTION * vdd of vdd and the other of 0."""
+    margin = RAIL_FRACTION * vdd
+    found = []
+    for column in range(COLUMNS):
+        hold, holdb = (values[node] for node in latch_nodes(column))
+        if max(hold, holdb) < vdd - margin or min(hold, holdb) > margin:
+            found.append(f"xdut.xcol{column}.xdo hold={hold:.3f} V holdb={holdb:.3f} V")
+    return found
+
+
+def check_start(path, vdd, log, latches):
+    """Fail the run unless every cell, and every output latch of the macro, holds a state at the operating point."""
+    values = read_start(path, latches)
+    stepping = STEPPING.search(log)
+    after = f" after {stepping.group(1).lower()} stepping" if stepping else ""
+    if found := unset_cells(values, vdd):
+        raise BenchError(f"{Path(path).name}: {len(found)} of {ROWS * COLUMNS} cells unset at the operating point{after}, "
+                         f"first {found[0]}")
+    if latches and (found := unset_latches(values, vdd)):
+        raise BenchError(f"{Path(path).name}: {len(found)} of {COLUMNS} output latches unset at the operating point{after}, "
+                         f"first {found[0]}")
+
+
 def simulate(folder, name, deck):
-    """Run one deck in batch mode, and report its CPU time and peak memory."""
+    """Run one deck in batch mode, report its CPU time and peak memory, and return its log."""
     (folder / f"{name}.sp").write_text(deck)
     log = folder / f"{name}.log"
-    (folder / f"{name}.dat").unlink(missing_ok=True)
+    for output in (f"{name}.dat", f"{name}_start.txt"):
+        (folder / output).unlink(missing_ok=True)
     with open(log, "wb") as stream:
         process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdin=subprocess.DEVNULL,
                                    stdout=stream, stderr=subprocess.STDOUT)
@@ -127,6 +257,7 @@ def simulate(folder, name, deck):
         raise BenchError(f"{name}.sp: {failures[0]}; see {log}")
     print(f"standby: {name} ran in {usage.ru_utime + usage.ru_stime:.1f} s of CPU "
           f"with a peak of {usage.ru_maxrss / 1024:.0f} MB", file=sys.stderr)
+    return text
 
 
 def level_mv(data, node, time_ns):
@@ -153,23 +284,28 @@ def main():
         row = reads[0].address
 
         # two runs one after the other, each near the memory budget of one job
-        simulate(folder, "standby_macro", macro_deck(header, netlist, row, end))
-        simulate(folder, "standby_reference", reference_deck(header, netlist, row, stop))
+        log = simulate(folder, "standby_macro", macro_deck(header, netlist, row, end))
+        check_start(folder / "standby_macro_start.txt", vdd, log, latches=True)
+        log = simulate(folder, "standby_reference", reference_deck(header, netlist, row, stop))
+        check_start(folder / "standby_reference_start.txt", vdd, log, latches=False)
 
         macro = wrdata.read(folder / "standby_macro.dat")
         vssv = f"v(xdut.xarray.vssv{row})"
         figures = {"vssv_early_mv": level_mv(macro, vssv, start), "vssv_mv": level_mv(macro, vssv, stop)}
         standby = leakage.standby_na(folder / "standby_macro.dat", SUPPLY, start, stop)
+        periphery = leakage.standby_na(folder / "standby_macro.dat", PERIPHERY, start, stop)
         reference = leakage.standby_na(folder / "standby_reference.dat", SUPPLY, start, stop)
         figures |= {"leak_per_bit_na": leakage.per_bit_na(standby, ROWS * COLUMNS), "macro_standby_na": standby,
-                    "leak_reduction_pct": leakage.reduction_pct(standby, reference)}
+                    "leak_reduction_pct": leakage.reduction_pct(standby, reference), "vdd_standby_na": periphery,
+                    "macro_total_per_bit_na": leakage.per_bit_na(standby + periphery, ROWS * COLUMNS)}
         errors = wake_errors(macro, reads, vdd)
     except (BenchError, KeyError, ValueError, OSError) as error:
         print(f"standby: {wrdata.message(error)}", file=sys.stderr)
         return 1
 
     print(f"standby: reference array {reference:.6g} nA over {start:g} ns to {stop:g} ns", file=sys.stderr)
-    for name in ("leak_per_bit_na", "macro_standby_na", "leak_reduction_pct", "vssv_mv", "vssv_early_mv"):
+    for name in ("leak_per_bit_na", "macro_standby_na", "leak_reduction_pct", "vdd_standby_na", "macro_total_per_bit_na",
+                 "vssv_mv", "vssv_early_mv"):
         print(f"{name} = {figures[name]:.6g}")
     print(f"wake_errors = {errors}")
     return 0

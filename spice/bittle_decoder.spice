@@ -15,10 +15,24 @@ xph2 AB2 A3 ph2 VDD VSS bittle_decoder_and2
 xph3 A2 A3 ph3 VDD VSS bittle_decoder_and2
 
 * read and write enables
-xwnp wr WEN_L VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
+* off in standby on a read: l=0.25, since wr settles in the low phase
+xwnp wr WEN_L VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
 xwnn wr WEN_L VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 xenr WLEN WEN_L wlenr VDD VSS bittle_decoder_and2
 xenw WLEN wr wlenw VDD VSS bittle_decoder_and2
+
+* wire loads
+* each line runs along the 16 rows' final gates, 45.8 um of drawn tiles and 10 um from its driver, at 0.2 fF/um
+cwire_pl0 pl0 VSS 11.2f
+cwire_pl1 pl1 VSS 11.2f
+cwire_pl2 pl2 VSS 11.2f
+cwire_pl3 pl3 VSS 11.2f
+cwire_ph0 ph0 VSS 11.2f
+cwire_ph1 ph1 VSS 11.2f
+cwire_ph2 ph2 VSS 11.2f
+cwire_ph3 ph3 VSS 11.2f
+cwire_wlenr wlenr VSS 11.2f
+cwire_wlenw wlenw VSS 11.2f
 
 * final gates
 xr0 pl0 ph0 wlenr REB0 VDD VSS bittle_decoder_nand3
@@ -58,11 +72,13 @@ xw15 pl3 ph3 wlenw WEB15 VDD VSS bittle_decoder_nand3
 * and2 as nand2 and inverter
 * each output drives eight final-gate inputs, about 20 um of gate
 .subckt bittle_decoder_and2 A B Y VDD VSS
-xpa nb A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
-xpb nb B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
+* both off where a predecoder's output is high: l=0.20 for leakage
+xpa nb A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.20 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
+xpb nb B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.20 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
 xna nb A n1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.1176 pd=2.22 ps=0.28
 xnb n1 B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.2268 pd=0.28 ps=2.22
-xyp Y nb VDD VDD sky130_fd_pr__pfet_01v8 w=3.00 l=0.15 ad=0.8100 as=0.8100 pd=6.54 ps=6.54
+* off where the output is low, the enables' in standby: l=0.18 for leakage, 4.0 wide for the drive of 3.0/0.15
+xyp Y nb VDD VDD sky130_fd_pr__pfet_01v8 w=4.00 l=0.18 ad=1.0800 as=1.0800 pd=8.54 ps=8.54
 xyn Y nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.50 l=0.15 ad=0.4050 as=0.4050 pd=3.54 ps=3.54
 .ends bittle_decoder_and2
 

@@ -3,9 +3,10 @@
 
 * wordline drivers
 * 16 cells of wordline, 27 um of gate and about 40 um of wire
-xrwp RWL REB VDD VDD sky130_fd_pr__pfet_01v8 w=4.00 l=0.15 ad=1.0800 as=1.0800 pd=8.54 ps=8.54
+* pull-ups off in standby: l=0.18 for leakage, 5.0 wide for the drive of 4.0/0.15
+xrwp RWL REB VDD VDD sky130_fd_pr__pfet_01v8 w=5.00 l=0.18 ad=1.3500 as=1.3500 pd=10.54 ps=10.54
 xrwn RWL REB VSS VSS sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.5400 as=0.5400 pd=4.54 ps=4.54
-xwwp WWL WEB VDD VDD sky130_fd_pr__pfet_01v8 w=4.00 l=0.15 ad=1.0800 as=1.0800 pd=8.54 ps=8.54
+xwwp WWL WEB VDD VDD sky130_fd_pr__pfet_01v8 w=5.00 l=0.18 ad=1.3500 as=1.3500 pd=10.54 ps=10.54
 xwwn WWL WEB VSS VSS sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.5400 as=0.5400 pd=4.54 ps=4.54
 
 * tail drive: static cmos xor of the wordlines
@@ -18,6 +19,7 @@ xxn3 XWL REB x2 VSS sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.5400 as=0.2800 pd
 xxn4 x2 WEB VSS VSS sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.2800 as=0.5400 pd=0.28 ps=4.54
 xxp1 x3 RWL VDD VDD sky130_fd_pr__pfet_01v8 w=4.00 l=0.15 ad=1.0800 as=0.5600 pd=8.54 ps=0.28
 xxp2 x3 WWL VDD VDD sky130_fd_pr__pfet_01v8 w=4.00 l=0.15 ad=0.5600 as=1.0800 pd=0.28 ps=8.54
-xxp3 XWL REB x3 VDD sky130_fd_pr__pfet_01v8 w=4.00 l=0.15 ad=1.0800 as=0.5600 pd=8.54 ps=0.28
-xxp4 XWL WEB x3 VDD sky130_fd_pr__pfet_01v8 w=4.00 l=0.15 ad=0.5600 as=1.0800 pd=0.28 ps=8.54
+* the enables' pair is off in standby: l=0.18 for leakage, 5.0 wide for the drive of 4.0/0.15
+xxp3 XWL REB x3 VDD sky130_fd_pr__pfet_01v8 w=5.00 l=0.18 ad=1.3500 as=0.7000 pd=10.54 ps=0.28
+xxp4 XWL WEB x3 VDD sky130_fd_pr__pfet_01v8 w=5.00 l=0.18 ad=0.7000 as=1.3500 pd=0.28 ps=10.54
 .ends bittle_rowdrv

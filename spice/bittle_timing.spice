@@ -4,7 +4,9 @@
 * clock buffer and access gate
 xckp clkb CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3402 as=0.3402 pd=3.06 ps=3.06
 xckn clkb CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1728 as=0.1728 pd=1.82 ps=1.82
-xap1 a1 CEN_L VDD VDD sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.5400 as=0.2800 pd=4.54 ps=0.28
+* off with CEN high, so the pair leaks through it: l=0.18 for leakage, 3.0 wide to keep SAE on time
+xap1 a1 CEN_L VDD VDD sky130_fd_pr__pfet_01v8 w=3.00 l=0.18 ad=0.8100 as=0.4200 pd=6.54 ps=0.28
+* kept at l=0.15, because its edge starts the chain; it leaks alone while CEN is low in standby
 xap2 acc clkb a1 VDD sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.2800 as=0.5400 pd=0.28 ps=4.54
 xan1 acc clkb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
 xan2 acc CEN_L VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
@@ -13,7 +15,8 @@ xan2 acc CEN_L VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268
 * 32 precharge and 16 equalizer gates, 60 um of pmos gate and the wire across 16 columns
 xpb1p accb acc VDD VDD sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.5400 as=0.5400 pd=4.54 ps=4.54
 xpb1n accb acc VSS VSS sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.2700 as=0.2700 pd=2.54 ps=2.54
-xpb2p PCHB accb VDD VDD sky130_fd_pr__pfet_01v8 w=8.00 l=0.15 ad=2.1600 as=2.1600 pd=16.54 ps=16.54
+* off in standby: l=0.18 for leakage, 10 wide for the drive of 8.0/0.15
+xpb2p PCHB accb VDD VDD sky130_fd_pr__pfet_01v8 w=10.00 l=0.18 ad=2.7000 as=2.7000 pd=20.54 ps=20.54
 xpb2n PCHB accb VSS VSS sky130_fd_pr__nfet_01v8 w=4.00 l=0.15 ad=1.0800 as=1.0800 pd=8.54 ps=8.54
 
 * delay chain, taps t1 and t2
@@ -28,7 +31,8 @@ xwlp1 wlenb acc VDD VDD sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.2700 as=0.270
 xwlp2 wlenb t2b VDD VDD sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.2700 as=0.2700 pd=2.54 ps=2.54
 xwln1 wlenb t2b w1 VSS sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.2700 as=0.1400 pd=2.54 ps=0.28
 xwln2 w1 acc VSS VSS sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.1400 as=0.2700 pd=0.28 ps=2.54
-xwlop WLEN wlenb VDD VDD sky130_fd_pr__pfet_01v8 w=3.00 l=0.15 ad=0.8100 as=0.8100 pd=6.54 ps=6.54
+* off in standby: l=0.18 for leakage, 4.0 wide for the drive of 3.0/0.15
+xwlop WLEN wlenb VDD VDD sky130_fd_pr__pfet_01v8 w=4.00 l=0.18 ad=1.0800 as=1.0800 pd=8.54 ps=8.54
 xwlon WLEN wlenb VSS VSS sky130_fd_pr__nfet_01v8 w=1.50 l=0.15 ad=0.4050 as=0.4050 pd=3.54 ps=3.54
 
 * sense enable, read only, from t1 until CLK falls
@@ -39,18 +43,21 @@ xsn1 saeb t1 s1 VSS sky130_fd_pr__nfet_01v8 w=3.00 l=0.15 ad=0.8100 as=0.4200 pd
 xsn2 s1 acc s2 VSS sky130_fd_pr__nfet_01v8 w=3.00 l=0.15 ad=0.4200 as=0.4200 pd=0.28 ps=0.28
 xsn3 s2 WEN_L VSS VSS sky130_fd_pr__nfet_01v8 w=3.00 l=0.15 ad=0.4200 as=0.8100 pd=0.28 ps=6.54
 * 16 sense amplifier tails and resets, about 72 um of gate
-xseop SAE saeb VDD VDD sky130_fd_pr__pfet_01v8 w=12.00 l=0.15 ad=3.2400 as=3.2400 pd=24.54 ps=24.54
+* off in standby: l=0.18 for leakage, width kept, since a wider device loads saeb as much as it speeds SAE
+xseop SAE saeb VDD VDD sky130_fd_pr__pfet_01v8 w=12.00 l=0.18 ad=3.2400 as=3.2400 pd=24.54 ps=24.54
 xseon SAE saeb VSS VSS sky130_fd_pr__nfet_01v8 w=6.00 l=0.15 ad=1.6200 as=1.6200 pd=12.54 ps=12.54
 
 * write pulse, WLEN while WEN_L is low
-xwrp wr WEN_L VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
+* off in standby on a read: l=0.25, since wr settles in the low phase
+xwrp wr WEN_L VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
 xwrn wr WEN_L VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 xwdp1 wdeb WLEN VDD VDD sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.2700 as=0.2700 pd=2.54 ps=2.54
 xwdp2 wdeb wr VDD VDD sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.2700 as=0.2700 pd=2.54 ps=2.54
 xwdn1 wdeb WLEN w2 VSS sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.2700 as=0.1400 pd=2.54 ps=0.28
 xwdn2 w2 wr VSS VSS sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.1400 as=0.2700 pd=0.28 ps=2.54
 * 32 write-pulse pull-downs of 2 um
-xwdop WDE wdeb VDD VDD sky130_fd_pr__pfet_01v8 w=8.00 l=0.15 ad=2.1600 as=2.1600 pd=16.54 ps=16.54
+* off in standby: l=0.18 for leakage, 10 wide for the drive of 8.0/0.15
+xwdop WDE wdeb VDD VDD sky130_fd_pr__pfet_01v8 w=10.00 l=0.18 ad=2.7000 as=2.7000 pd=20.54 ps=20.54
 xwdon WDE wdeb VSS VSS sky130_fd_pr__nfet_01v8 w=4.00 l=0.15 ad=1.0800 as=1.0800 pd=8.54 ps=8.54
 .ends bittle_timing
 

@@ -2,7 +2,8 @@
 .subckt bittle_wdrv BL BLB D WDE VDDA VDD VSS
 
 * data complement
-xdbp db D VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
+* off in standby for a 1: l=0.20 for leakage, db settles in the low phase
+xdbp db D VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.20 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
 xdbn db D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 
 * pull-downs, data over write pulse

@@ -72,3 +72,119 @@ def test_wake_errors_count_wrong_bits():
     assert standby.wake_errors(data, reads, 1.8) == 0
     data["v(q3)"] = 1.8 - data["v(q3)"]
     assert standby.wake_errors(data, reads, 1.8) == 2
+
+
+def start_values(vdd=1.8, vssv=0.08, words=None, latches=True):
+    """The printed operating point: cells holding words (default checkerboard) over vssv, output latches holding 1."""
+    words = words or [0x5555 if row % 2 else 0xAAAA for row in range(standby.ROWS)]
+    values = {}
+    if latches:
+        for column in range(standby.COLUMNS):
+            hold, holdb = standby.latch_nodes(column)
+            values[hold], values[holdb] = vdd, 0.0
+    for row in range(standby.ROWS):
+        values[standby.vssv_node(row)] = vssv
+        for column in range(standby.COLUMNS):
+            q, qb = standby.storage_nodes(row, column)
+            high = (words[row] >> column) & 1
+            values[q], values[qb] = (vdd, vssv) if high else (vssv, vdd)
+    return values
+
+
+def write_start(path, values):
+    path.write_text("".join(f"v({node})[0] = {value:.6e}\n" for node, value in values.items()))
+    return path
+
+
+@pytest.mark.parametrize("latches", [True, False])
+def test_start_control_prints_every_cell(latches):
+    saves, prints = standby.start_control("standby_macro", latches)
+    assert len(saves) == len(prints) == standby.ROWS + latches
+    assert prints[0].endswith("> standby_macro_start.txt") and all(p.endswith(">> standby_macro_start.txt") for p in prints[1:])
+    printed = re.findall(r"v\(([^)]+)\)\[0\]", " ".join(prints))
+    assert len(printed) == len(set(printed)) == standby.ROWS * (2 * standby.COLUMNS + 1) + 2 * standby.COLUMNS * latches
+
+
+def test_macro_sets_its_output_latches():
+    deck = standby.macro_deck("header.spice", "cells.spice", 15, 1040.0)
+    assert len(re.findall(r"(?m)^\.nodeset v\(xdut\.xcol\d+\.xdo\.hold\)=\{vdd\} v\(xdut\.xcol\d+\.xdo\.holdb\)=0$", deck)) == 16
+    assert "xcol" not in standby.reference_deck("header.spice", "cells.spice", 15, 1040.0)
+
+
+@pytest.mark.parametrize("build", [standby.macro_deck, standby.reference_deck])
+def test_decks_print_the_start_after_the_run(build):
+    deck = build("header.spice", "cells.spice", 15, 1040.0)
+    tran = deck.index("\ntran ")
+    assert deck.rindex("\nsave ") < tran < deck.index("\nprint ")
+
+
+@pytest.mark.parametrize("words", [None, [0xFFFF] * 16, [0x0000] * 16])
+@pytest.mark.parametrize("latches", [True, False])
+def test_set_array_passes(tmp_path, words, latches):
+    path = write_start(tmp_path / "start.txt", start_values(words=words, latches=latches))
+    standby.check_start(path, 1.8, "", latches)
+
+
+def test_low_node_sits_at_its_raised_vssv(tmp_path):
+    values = start_values(vdd=1.98, vssv=0.35)
+    standby.check_start(write_start(tmp_path / "start.txt", values), 1.98, "", True)
+    values[standby.vssv_node(3)] = 0.0
+    with pytest.raises(standby.BenchError, match="16 of 256 cells unset"):
+        standby.check_start(write_start(tmp_path / "start.txt", values), 1.98, "", True)
+
+
+@pytest.mark.parametrize("q, qb", [(0.86, 0.86), (1.8, 1.8), (0.08, 0.08), (1.5, 0.08), (1.8, 0.4)])
+def test_unset_cell_fails(tmp_path, q, qb):
+    values = start_values()
+    node_q, node_qb = standby.storage_nodes(2, 7)
+    values[node_q], values[node_qb] = q, qb
+    path = write_start(tmp_path / "start.txt", values)
+    with pytest.raises(standby.BenchError, match=r"1 of 256 cells unset at the operating point, first xdut\.xarray\.xt0_1\.xc2_3 "):
+        standby.check_start(path, 1.8, "", True)
+
+
+def test_stepping_is_named(tmp_path):
+    values = start_values()
+    for column in range(standby.COLUMNS):
+        for node in standby.storage_nodes(2, column):
+            values[node] = 0.86
+    path = write_start(tmp_path / "start.txt", values)
+    log = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+    with pytest.raises(standby.BenchError, match="16 of 256 cells unset at the operating point after gmin stepping"):
+        standby.check_start(path, 1.8, log, True)
+    # stepping that leaves every cell set is accepted
+    standby.check_start(write_start(tmp_path / "good.txt", start_values()), 1.8, log, True)
+
+
+def test_garbled_or_incomplete_start_fails(tmp_path):
+    good = write_start(tmp_path / "good.txt", start_values())
+    lines = good.read_text().splitlines(keepends=True)
+    cases = {"garbled": lines[:5] + [lines[5].split("=")[0] + "= 1.8e+0.0\n"] + lines[6:],
+             "truncated": lines[:5] + [lines[5].split("=")[0] + "\n"] + lines[6:],
+             "short": lines[:-1],
+             "repeated": lines + lines[:1],
+             "foreign": lines + ["v(xdut.xarray.xt9_9.xc0_0.q)[0] = 1.8\n"],
+             "empty": []}
+    for name, text in cases.items():
+        path = tmp_path / f"{name}.txt"
+        path.write_text("".join(text))
+        with pytest.raises(ValueError):
+            standby.check_start(path, 1.8, "", True)
+    with pytest.raises(ValueError, match="cannot read"):
+        standby.check_start(tmp_path / "absent.txt", 1.8, "", True)
+
+
+@pytest.mark.parametrize("hold, holdb", [(0.805, 0.805), (1.8, 1.8), (0.0, 0.0), (1.8, 0.3)])
+def test_unset_output_latch_fails(tmp_path, hold, holdb):
+    values = start_values()
+    values[standby.latch_nodes(4)[0]], values[standby.latch_nodes(4)[1]] = hold, holdb
+    with pytest.raises(standby.BenchError, match=r"1 of 16 output latches unset at the operating point, first xdut\.xcol4\.xdo "):
+        standby.check_start(write_start(tmp_path / "start.txt", values), 1.8, "", True)
+
+
+def test_latches_printed_where_none_are_expected_fail(tmp_path):
+    path = write_start(tmp_path / "start.txt", start_values())
+    with pytest.raises(ValueError, match="unexpected node"):
+        standby.check_start(path, 1.8, "", False)
+    with pytest.raises(ValueError, match="not printed"):
+        standby.check_start(write_start(tmp_path / "cells.txt", start_values(latches=False)), 1.8, "", True)
