@@ -7,7 +7,7 @@ JOBS ?= $(shell cores=$$(nproc); echo $$(( cores < 5 ? cores : 5 )))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all pattern generate check-generated pytest layout signoff test clean
+.PHONY: all pattern generate check-generated pytest layout signoff read-margin test clean
 
 all: pattern
 
@@ -18,11 +18,13 @@ generate:
 	$(PYTHON) spice/generate_levels.py
 	$(PYTHON) benches/generate_stimulus.py
 	$(PYTHON) benches/tile_pattern.py
+	$(PYTHON) benches/read_margin.py
 
 check-generated:
 	$(PYTHON) spice/generate_levels.py --check
 	$(PYTHON) benches/generate_stimulus.py --check
 	$(PYTHON) benches/tile_pattern.py --check
+	$(PYTHON) benches/read_margin.py --check
 
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
@@ -39,6 +41,13 @@ signoff: layout
 	    $(SIGNOFF) run -j $(JOBS) $$config || status=1; \
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# 40 seeds at every corner, outside CI; each corner's figures land in build/read_margin/CORNER/spec
+read-margin: layout
+	@status=0; for corner in tt ss ff sf fs; do \
+	    $(SIGNOFF) sim benches/read_margin.toml read_margin --corner $$corner -j $(JOBS) \
+	        --out build/read_margin/$$corner || status=1; \
+	done; exit $$status
 
 test: check-generated pytest signoff
 

@@ -115,8 +115,8 @@ def start_control(name, latches):
     return saves, prints
 
 
-def latch_nodesets():
-    return [f".nodeset v({hold})={{vdd}} v({holdb})=0" for hold, holdb in map(latch_nodes, range(COLUMNS))]
+def latch_holds():
+    return [f".ic v({hold})={{vdd}}" for hold, _ in map(latch_nodes, range(COLUMNS))]
 
 
 def includes(header, netlist, levels):
@@ -133,7 +133,7 @@ def macro_deck(header, netlist, row, stop_ns):
              *includes(header, netlist, LEVELS + FIXTURE), "",
              "* output latches",
              "* Q is undefined until the first read, but a latch left at its balance point draws microamperes",
-             *latch_nodesets(), "",
+             *latch_holds(), "",
              "* supplies", "vdd vdd 0 {vdd}", "vdda vdda 0 {vdd}", "vbench vbench 0 {vdd}", "",
              *OPTIONS, "", ".control", f"save {' '.join(probes)}", *saves, f"tran 1n {stop_ns:g}n 0 {MAX_STEP_NS:g}n",
              "set wr_singlescale", "set wr_vecnames", f"wrdata standby_macro.dat {' '.join(probes)}", *prints,

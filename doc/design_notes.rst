@@ -299,3 +299,160 @@ the four 3 um tails while only pA of leakage flows into the floating net;
 no run has yet isolated it. At that level the VSSV junctions are forward
 biased by too little to conduct, and no bit error followed.
 
+Periphery leakage in standby
+----------------------------
+
+At ff, 1.98 V, 85 C the first cut drew 15.6 uA from VDD in standby
+against 4.9 nA from VDDA, 60.9 nA a bit for the whole macro (standby
+testbench, schematic tile). A kit pfet_01v8 that is off with the full
+supply across it leaked 57 nA/um at L = 0.15 um, 1.4 nA/um at 0.18 um,
+0.13 nA/um at 0.20 um and 2 pA/um at 0.25 um at that corner, while an
+nfet_01v8 leaked 0.045 nA/um at L = 0.15 um (``op`` of one device a
+length). The on-current of the pfet at tt falls by 20 % from 0.15 to
+0.18 um and by 33 % at 0.20 um. Every PMOS that is off in standby now has
+L = 0.18 um (wide devices) or 0.20 um (narrow ones, which leak more a um at
+the same length), widened by a quarter where it drives a timed edge. The
+standby testbench then gave 121.8 nA from VDD and 4.9 nA from VDDA, 0.495 nA
+a bit, at ff, 1.98 V, 85 C (schematic tile), and 0.498 nA a bit with the
+extracted tile.
+
+Three failures came with it. A long channel on the latches' clock pull-up
+sent the whole-macro operating point at ff into gmin stepping, which left
+every cell at q = qb = 1.24 V; that device is on in standby with CLK low,
+so it went back to L = 0.15 um. Several output latches sat at their balance
+point (hold = holdb = 0.805 V) in some runs and drew 117 uA from VDD at ff;
+the standby testbench now holds each latch's ``hold`` node and each cell's
+stored 1 through the operating point (``.ic``) and checks every pair
+afterwards. Widening long-channel devices for the same drive costs gate
+area, and with the output stage widened access rose 65 to 76 ps and read
+energy 0.26 pJ, so the output stage and the sense-enable driver kept their
+widths. With CLK stopped high and CEN high the 22 latches' clock pull-ups
+leak about 0.8 uA at ff (estimated, not simulated), so the standby figures
+hold for CLK low.
+
+Standby operating point at fs
+-----------------------------
+
+With the extracted tile the standby testbench's operating point at fs,
+1.62 V, 85 C fell into gmin stepping and left all 256 cells at
+q = qb = 1.12 V, even with ``itl1=500`` and every storage node given by
+``.nodeset``, because the leakage figures need ``gmin=1e-15``. The cells'
+stored 1s are now held at VDDA by ``.ic`` through the operating point and
+released at its end. A stored 0 and its row's VSSV are left free, so VSSV
+still settles by itself (the failure that R8 describes came from holding
+the stored 0s). The operating point then converged without stepping, in
+177 s of CPU, with VSSV at 33 mV (``op`` and 2 ns of the fs deck alone).
+The output latches failed the same way at sf, 85 C and fs, -40 C, and their
+``hold`` nodes are held too.
+
+Read margin
+-----------
+
+The read-margin testbench (``benches/read_margin.py``) reads row 15 and
+then row 14, which hold a word and its inverse, from settled standby
+through the real latches, timing, decoder and row drivers. The array is
+seven extracted tiles: the tile row of the two words and the other three
+tiles of columns 0 to 3, whose cells leak against the reads. After the
+reads, resistors on every bitline switch from 1e15 ohm to 1 ohm and a
+binary search over 8 steps, on all 16 columns at once, finds each sense
+amplifier's offset at the common mode of its own read. In a first search
+the offset depended on the amplifier's last decision by up to +-83 mV
+without mismatch, so the search is run once for each state of the output
+latch and each read is judged against the offset for the state it must
+change. A sample costs 110 to 171 s of CPU and 2.1 GB, so its 40 seeds at
+five corners (about eight CPU-hours) run outside CI as ``make read-margin``.
+
+With T1 as landed, 8 seeds a corner (``signoff sim ... --samples 8``,
+extracted tile, the periphery of this revision before its final timing and
+output-latch changes) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - SAE from CLK (ns)
+     - Split mean, sigma (mV)
+     - Offset sigma (mV)
+     - Margin mean - 3 sigma (mV)
+   * - tt
+     - 1.035
+     - 502, 41
+     - 29.4
+     - 334
+   * - ss
+     - 1.687
+     - 510, 57
+     - 28.2
+     - 314
+   * - ff
+     - 0.784
+     - 634, 29
+     - 60.4
+     - 375
+   * - sf
+     - 1.468
+     - 916, 96
+     - 13.5
+     - 612
+   * - fs
+     - 1.270
+     - 268, 32
+     - 52.6
+     - -16.7
+
+The row misses at fs. The plan expected a split of about 950 mV there, but
+that came from the schematic tile: the same periphery gives 778 mV at fs
+with the schematic tile and 305 mV with the extracted one, whose bitline
+junctions and wordline wiring are far larger than the estimates. So T1
+cannot move earlier at any corner. Firing 0.15 ns later at fs gave margins
+of 456 to 553 mV on three seeds, against 94 to 136 mV as landed; the split
+grows about 1.5 mV/ps there. The read lifts VSSV by 115 mV at ff, over the
+plan's 100 mV.
+
+Attempts at the read margin, each with ``signoff sim`` of the read-margin
+testbench at fs, 85 C (extracted tile):
+
+1. T1 one unit and a short stage after the access gate (0.2 ns earlier),
+   with the read's wordline ended at the sense enable: at tt the split at
+   SAE fell to 120 mV (no mismatch) and the pattern testbench's reads
+   returned no toggling Q, so the change was withdrawn.
+2. Two inverters between each sense output and the output latch, so that
+   the amplifier sees a load independent of the latch's state: on 4 seeds
+   mean minus 3 sigma was -117 mV (offsets up to 243 mV) against -16.7 mV
+   on 8 seeds before. The buffers were withdrawn.
+
+The row is held at 20 mV in ``benches/read_margin.toml`` and stays pending
+until a third attempt (T1 later, or an input pair sized for the offset that
+the extracted tile's split needs) meets it.
+
+Read energy
+-----------
+
+Counting the clock pin's charge (0.35 pJ a read at tt), the periphery's
+global wire loads and the extracted tile took the worst read at tt, 1.8 V
+from 5.42 pJ to 7.18 pJ (pattern testbench, the long-channel periphery).
+Of that, VDD gave 4.40 pJ, VDDA 2.13 pJ and the input pins 0.66 pJ, of
+which the clock 0.35 pJ. The address, data and control pins' charge
+(0.3 pJ) belongs to the logic that drives them and is printed apart as
+``input_pins_energy_pj``. Each bitline still falls to ground in a read,
+because the read wordline stays on until T2.
+
+Attempts at the read energy, each with the pattern testbench at tt, 1.8 V
+(extracted tile):
+
+1. The read's wordline ended at the sense enable (WLEN gated by the sense
+   enable's complement), the decoder's final pull-ups 2.0 um wide and the
+   read wordline's pull-down 3.0 um, with the output-latch buffers above:
+   7.18 to 7.52 pJ, access 1.318 to 1.415 ns. The read wordline still fell
+   0.5 ns after the sense enable, through the decoder's enable gate and the
+   row driver, and the bitlines still reached ground.
+2. The wordline gating and the 3.0 um pull-down alone, with the clock pin
+   as the only pin counted: 6.844 pJ against 6.878 pJ without them (7.18 pJ
+   less the other pins' 0.31 pJ), access 1.318 to 1.329 ns. The gain was
+   too small for the change, so it was withdrawn.
+
+The row stays pending at 6.878 pJ (7.18 pJ with every pin). Stopping the
+bitlines at the sense enable needs a path from SAE to the read wordline
+that is shorter than the decoder's, and the bitline's capacitance is set
+by the drawn cell.
+

@@ -40,8 +40,8 @@ Findings of the first review
      - serious
      - Typical target 1.8 ns, worst 3.6 ns. The ratio is measured on the
        macro's own gates.
-     - ``pattern`` access_ns at every corner. The extracted tile is not drawn
-       yet.
+     - ``pattern`` access_ns at every corner, with the extracted tile in
+       every position.
    * - R4
      - CPU time and memory of a whole ``signoff run``: eight whole-macro runs
        at once exhaust memory.
@@ -56,20 +56,22 @@ Findings of the first review
        inverter chain does not.
      - serious
      - fs is taken at 85 C and the chain tap T1 is set there.
-     - ``pattern`` at fs. The read-margin bench is not built yet.
+     - ``pattern`` at fs, and the read-margin testbench at every corner
+       (outside CI).
    * - R6
      - Sense amplifier offset and read-current mismatch were never simulated
        against the split.
      - serious
      - A read-margin bench with 40 seeds at every corner.
-     - Not built yet.
+     - The read-margin testbench, run outside CI by ``make read-margin``. It
+       misses at fs (pending).
    * - R7
      - Each row's VSSV split into four nets, one per tile, so a row had one
        tail per net and the SNM bench showed half the spread.
      - serious
      - VSSV0..3 are tile ports joined along the row.
-     - ``bittle_tile`` and ``bittle_array``, and ``cell_snm``, which models
-       exactly one such row. LVS of the drawn tile is not built yet.
+     - ``bittle_tile`` and ``bittle_array``, ``cell_snm``, which models
+       exactly one such row, and LVS of the drawn tile.
    * - R8
      - Standby states set by ``.ic`` without ``uic`` pin VSSV near 0 V in the
        operating point.
@@ -145,7 +147,8 @@ Findings of the second reading
        four tails, start from the settled standby VSSV, and drive RWL, XWL
        and SAE through the real timing, decoder and row driver, with
        mismatch.
-     - Not built yet. The rule stands in the pending list.
+     - The read-margin testbench follows the rule with seven extracted
+       tiles. It runs outside CI and misses at fs (pending).
    * - S2
      - The checkerboard writes the same word to words w and w + 8, and every
        even bit equals every other even bit, so an address bit (A3) with no
@@ -155,3 +158,67 @@ Findings of the second reading
      - A whole-macro run at typical writes 1 << address to each word and reads
        every word back, so every row and column holds distinct data.
      - ``address`` bench and the ``address_tt`` row.
+
+Findings of the review of the first landing
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The periphery on VDD drew 17 to 23 uA in standby at ff, 1.98 V,
+       85 C, thousands of times the array's hold leakage, mostly through
+       off pfet_01v8 devices of L = 0.15 um.
+     - serious
+     - Every PMOS off in standby has L = 0.18 or 0.20 um. The standby
+       testbench prints the VDD current and the total of both supplies a
+       bit.
+     - ``macro_leak_ff`` (at most 3.0 nA a bit, ff, 1.98 V, 85 C) in the
+       standby testbench, which also prints the total at tt.
+   * - D2
+     - Read energy left out the clock pin's charge and the periphery's
+       global wires.
+     - moderate
+     - The charge into CLK from its buffer counts at VDD. CLK, PCHB, SAE,
+       WDE, WLEN, the predecode lines and the decoder's enables carry wire
+       loads estimated over the drawn tile's size.
+     - ``read_energy`` in the pattern testbench, which also prints the
+       other input pins' charge. The row is missed (design notes, Read
+       energy).
+   * - D3
+     - A whole-macro operating point could leave cells metastable unseen.
+     - moderate
+     - The pattern and address testbenches start from ``uic`` with every
+       cell held by ``.ic`` and check every storage pair 1 ns before the
+       first edge. The standby testbench holds each stored 1 and each
+       output latch through its operating point and checks every pair of
+       both runs.
+     - ``measure/cells.py`` and the standby testbench's checks, with their
+       tests. The sf case that showed it is in the design notes.
+   * - D4
+     - The sense amplifiers appeared to fire far later than the read needs.
+     - performance
+     - With the extracted tile the split at SAE is 268 mV at fs, not
+       950 mV, and the read margin misses there, so T1 did not move
+       earlier.
+     - The read-margin testbench (``make read-margin``), outside CI for its
+       cost. Pending.
+   * - D5
+     - Bitlines undershoot ground at ff.
+     - minor
+     - The pattern testbench prints the lowest bitline of the run
+       (``bitline_min_mv``), with the extracted tile.
+     - ``pattern`` at every corner.
+   * - D6
+     - Standby current takes tens of microseconds to reach its hold figure.
+     - minor
+     - The datasheet will state the settling time from the model.
+     - Not built yet (model). The extracted tile's VSSV also starts below
+       ground after an access (design notes).
+

@@ -233,6 +233,22 @@ def read_energy_pj(time, i_vdd, i_vdda, vdd, vdda, reads, i_pins=()):
     return max(energies)
 
 
+def pin_energy_pj(time, i_pins, vdd, reads):
+    """E = vdd * sum over pins of the integral of max(i_pin, 0) over each read cycle, worst cycle, in pJ."""
+    time = check_time(time)
+    if not reads or not i_pins:
+        raise ValueError("no read cycles or no pin currents")
+    i_pins = [np.clip(np.asarray(current, float), 0.0, None) for current in i_pins]
+    energies = []
+    for cycle in reads:
+        start, stop = cycle.start_ns * 1e-9, cycle.end_ns * 1e-9
+        try:
+            energies.append(vdd * sum(integrate(time, current, start, stop) for current in i_pins) * 1e12)
+        except ValueError as error:
+            raise ValueError(f"cycle {cycle.number}: {error}") from None
+    return max(energies)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.pattern",
                                      description="Check a read/write pattern and print bit errors, access time and read energy.")
@@ -257,10 +273,11 @@ def main(argv=None):
         errors = bit_errors(words, [cycle.expected for cycle in reads], invalid)
         delays, missed = read_delays(time, data["v(clk)"], q, reads, args.vdd)
         access = worst(delays)
-        pins = [data[name] for name in data if name.startswith("i(vpin_")]
-        if not pins:
-            raise ValueError(f"{args.data} has no input pin current i(vpin_...)")
-        energy = read_energy_pj(time, data["i(vdd)"], data["i(vdda)"], args.vdd, vdda, reads, pins)
+        energy = read_energy_pj(time, data["i(vdd)"], data["i(vdda)"], args.vdd, vdda, reads, [data["i(vpin_clk)"]])
+        inputs = [data[name] for name in data if name.startswith("i(vpin_") and name != "i(vpin_clk)"]
+        if not inputs:
+            raise ValueError(f"{args.data} has no current into the address, data and control pins (i(vpin_...))")
+        inputs_energy = pin_energy_pj(time, inputs, args.vdd, reads)
     except (KeyError, ValueError, OSError) as error:
         print(f"measure.pattern: {wrdata.message(error)}", file=sys.stderr)
         return 1
@@ -276,6 +293,7 @@ def main(argv=None):
     print(f"bit_errors = {errors}")
     print(f"access_ns = {access:.3f}")
     print(f"read_energy_pj = {energy:.3f}")
+    print(f"input_pins_energy_pj = {inputs_energy:.3f}")
     return 0
 
 

@@ -60,6 +60,7 @@ def make_run(schedule, got=None, delays=None, clock_high=5.0, i_vdd=-100e-6, i_v
     columns["i(vdd)"] = np.full(grid.size, i_vdd)
     columns["i(vdda)"] = np.full(grid.size, i_vdda)
     columns["i(vpin_clk)"] = np.full(grid.size, i_clk)
+    columns["i(vpin_a0)"] = np.zeros(grid.size)
     return columns
 
 
@@ -92,7 +93,7 @@ def files(tmp_path, write_wrdata):
 def test_clean_run(files, capsys):
     assert pattern.main(files(make_run(make_schedule()))) == 0
     out = capsys.readouterr()
-    assert out.out == "bit_errors = 0\naccess_ns = 0.300\nread_energy_pj = 1.800\n"
+    assert out.out == "bit_errors = 0\naccess_ns = 0.300\nread_energy_pj = 1.800\ninput_pins_energy_pj = 0.000\n"
     assert out.err == ""
 
 
@@ -277,11 +278,26 @@ def test_pin_charge_counts_only_into_the_pin():
     assert energy(columns, reads) == pytest.approx(0.162, rel=1e-3)
 
 
-def test_missing_pin_current_fails(files, capsys):
+@pytest.mark.parametrize("pin", ["i(vpin_clk)", "i(vpin_a0)"])
+def test_missing_pin_current_fails(files, capsys, pin):
     columns = make_run(make_schedule())
-    del columns["i(vpin_clk)"]
+    del columns[pin]
     assert pattern.main(files(columns)) == 1
     assert "i(vpin_" in capsys.readouterr().err
+
+
+def test_input_pins_energy_takes_the_worse_cycle_in_either_order():
+    # 1 mA into the pin for 1 ns in the first read and for 2 ns in the second: 3.6 pJ at 1.8 V
+    schedule = make_schedule()
+    reads = [cycle for cycle in schedule if cycle.op == "read"]
+    columns = make_run(schedule)
+    time = columns["time"] * 1e9
+    pin = np.zeros(time.size)
+    for cycle, width in zip(reads, (1.0, 2.0)):
+        offset = np.round(time - cycle.start_ns, 6)
+        pin[(offset >= 1.0) & (offset <= 1.0 + width)] = 1e-3
+    assert pattern.pin_energy_pj(columns["time"], [pin], VDD, reads) == pytest.approx(3.6, rel=0.02)
+    assert pattern.pin_energy_pj(columns["time"], [pin], VDD, reads[::-1]) == pytest.approx(3.6, rel=0.02)
 
 
 def test_positive_current_fails():
@@ -308,7 +324,7 @@ def test_runs_as_a_module(files):
     result = subprocess.run([sys.executable, "-m", "measure.pattern", *argv], cwd=ROOT,
                             capture_output=True, text=True, check=False)
     assert result.returncode == 0, result.stderr
-    assert result.stdout == "bit_errors = 0\naccess_ns = 0.300\nread_energy_pj = 2.400\n"
+    assert result.stdout == "bit_errors = 0\naccess_ns = 0.300\nread_energy_pj = 2.400\ninput_pins_energy_pj = 0.000\n"
 
 
 def test_module_fails_on_a_bad_file(tmp_path):

@@ -61,7 +61,8 @@ def test_decks_take_corner_and_seed_from_signoff(build):
     deck = build("/run/header.spice", "/run/cells.spice", 15, 1040.0)
     assert '.include "/run/header.spice"' in deck and '.include "/run/cells.spice"' in deck
     assert not re.search(r"(?im)^\.(temp|option\w*\s+.*seed)", deck)
-    assert not re.search(r"(?im)^\.ic\b", deck)
+    # only stored 1s are held through the operating point, so that no stored 0 pins vssv
+    assert not re.search(r"(?im)^\.ic\b.*=\s*0\b", deck)
 
 
 def test_wake_errors_count_wrong_bits():
@@ -107,7 +108,7 @@ def test_start_control_prints_every_cell(latches):
 
 def test_macro_sets_its_output_latches():
     deck = standby.macro_deck("header.spice", "cells.spice", 15, 1040.0)
-    assert len(re.findall(r"(?m)^\.nodeset v\(xdut\.xcol\d+\.xdo\.hold\)=\{vdd\} v\(xdut\.xcol\d+\.xdo\.holdb\)=0$", deck)) == 16
+    assert len(re.findall(r"(?m)^\.ic v\(xdut\.xcol\d+\.xdo\.hold\)=\{vdd\}$", deck)) == 16
     assert "xcol" not in standby.reference_deck("header.spice", "cells.spice", 15, 1040.0)
 
 
