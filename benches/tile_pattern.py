@@ -79,10 +79,7 @@ def check(folder, schedule_path, vdd):
     time = check_time(data["time"])
     q = np.array([data[f"v(q{bit})"] for bit in range(COLUMNS)])
     reads = [cycle for cycle in pattern.read_schedule(schedule_path) if cycle.op == "read"]
-    level = pattern.levels(time, q, [pattern.sample_ns(cycle) * 1e-9 for cycle in reads])
-    weights = (1 << np.arange(COLUMNS))[:, None]
-    words = [int(value) for value in ((level > vdd / 2) * weights).sum(axis=0)]
-    invalid = [int(value) for value in (((level > 0.3 * vdd) & (level < 0.7 * vdd)) * weights).sum(axis=0)]
+    words, invalid = pattern.sample_words(time, q, [pattern.sample_ns(cycle) * 1e-9 for cycle in reads], vdd, COLUMNS)
     for cycle, found, mask in zip(reads, words, invalid):
         if found != cycle.expected or mask:
             print(f"read cycle {cycle.number} row {cycle.address} expected {cycle.expected:x} "

@@ -217,8 +217,48 @@ schematic, one thread a run), and the standby testbench at ss, 85 C.
      - 6.535
 
 At ss, 85 C, 1.62 V the standby testbench gave 0.0037 nA a bit, a reduction
-of 46.2 %, VSSV at 66 mV and no wake-up error. The standby testbench has not
-been run at the other three crossings.
+of 46.2 %, VSSV at 66 mV and no wake-up error (schematic tile, the landed
+periphery). The other three crossings were run with the extracted tile and
+the long-channel periphery (``signoff sim`` of ``standby`` with ``--at``).
+The first runs at all three failed the output-latch check after gmin
+stepping, with ``hold`` and ``holdb`` at 0.63 to 0.79 V, which led to
+holding each latch's ``hold`` node through the operating point. Then:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - VDDA (nA)
+     - VDD (nA)
+     - Total a bit (nA)
+     - Reduction (%)
+     - VSSV (mV)
+     - wake_errors
+   * - sf, 1.62 V, 85 C
+     - 5.670
+     - 5.232
+     - 0.0426
+     - 69.5
+     - 84.2
+     - 0
+   * - fs, 1.62 V, -40 C
+     - 0.0087
+     - 0.0408
+     - 0.00019
+     - 73.7
+     - 227.5
+     - 0
+   * - ff, 1.98 V, -40 C
+     - 0.0607
+     - 0.4727
+     - 0.0021
+     - 75.1
+     - 226.5
+     - 0
+
+VSSV rises when cold because the tail's and clamp's leakage falls faster
+than the pull-ups'. The read-margin testbench's crossings are under Read
+margin.
 
 Whole-macro operating point at sf, -40 C
 ----------------------------------------
@@ -363,8 +403,8 @@ change. A sample costs 110 to 171 s of CPU and 2.1 GB, so its 40 seeds at
 five corners (about eight CPU-hours) run outside CI as ``make read-margin``.
 
 With T1 as landed, 8 seeds a corner (``signoff sim ... --samples 8``,
-extracted tile, the periphery of this revision before its final timing and
-output-latch changes) gave:
+extracted tile, with the periphery as it stood partway through its
+leakage sizing) gave:
 
 .. list-table::
    :header-rows: 1
@@ -399,6 +439,10 @@ output-latch changes) gave:
      - 268, 32
      - 52.6
      - -16.7
+
+Once each, without mismatch, at the crossings: ss, 85 C split 459 mV and
+margin 400 mV; sf, 85 C 703 and 654 mV; fs, -40 C 415 and 428 mV; ff,
+-40 C, 1.98 V 658 and 641 mV.
 
 The row misses at fs. The plan expected a split of about 950 mV there, but
 that came from the schematic tile: the same periphery gives 778 mV at fs

@@ -112,10 +112,10 @@ def sample_ns(cycle):
     return cycle.end_ns - 0.1 * (cycle.end_ns - cycle.start_ns)
 
 
-def check_q(time, q):
+def check_q(time, q, bits=BITS):
     q = np.asarray(q, float)
-    if q.ndim != 2 or q.shape != (BITS, len(time)):
-        raise ValueError(f"Q must be {BITS} vectors of {len(time)} points, not shape {q.shape}")
+    if q.ndim != 2 or q.shape != (bits, len(time)):
+        raise ValueError(f"Q must be {bits} vectors of {len(time)} points, not shape {q.shape}")
     return q
 
 
@@ -128,15 +128,15 @@ def levels(time, q, at):
     return np.array([np.interp(at, time, wave) for wave in q])
 
 
-def sample_words(time, q, at, vdd):
+def sample_words(time, q, at, vdd, bits=BITS):
     """word = sum of 2**i over bits with Qi > vdd / 2; a bit between 0.3 vdd and 0.7 vdd is invalid.
 
     Returns the words and, for each word, a mask of its invalid bits.
     """
     time = check_time(time)
-    q = check_q(time, q)
+    q = check_q(time, q, bits)
     level = levels(time, q, at)
-    weights = 1 << np.arange(BITS)
+    weights = 1 << np.arange(bits)
     high = (level > vdd / 2) * weights[:, None]
     unsure = ((level > 0.3 * vdd) & (level < 0.7 * vdd)) * weights[:, None]
     return [int(word) for word in high.sum(axis=0)], [int(mask) for mask in unsure.sum(axis=0)]

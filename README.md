@@ -10,7 +10,9 @@ along each row. In standby a tail NMOS per row and tile is off and VSSV
 floats up, which gives the access and read devices a negative gate-source
 voltage and the cell's NMOS body bias. A diode-connected clamp beside every
 tail bounds VSSV. A static CMOS XOR of the row's read and write wordlines
-turns the tails on for any access. The cell follows A. S. Yadav and
+turns the tails on for any access. The 4 x 4 tile of cells with its four
+row tails and clamps is drawn in Magic (`layout/bittle_tile.tcl`), and
+every whole-macro testbench simulates its extraction in all 16 positions. The cell follows A. S. Yadav and
 S. Nakhte, "Optimized High Performance 10T SRAM Cell Characterization",
 section 2.4. None of that paper's figures is used here.
 
@@ -120,7 +122,11 @@ SAE at its tap T1 on a read and ends WLEN at tap T2. Each column's StrongARM
 latch resolves the bitline split and sets an SR latch that holds Q until the
 next read. A write pulls BL or BLB of every column low through a stacked
 pull-down for the WLEN pulse while cross-coupled PMOS keepers hold the other
-bitline at VDDA. CLK low or CEN high is standby, with every tail off. Q is
+bitline at VDDA. CLK low or CEN high is standby, with every tail off. The
+standby figures below are taken with CLK low and CEN high. With CLK stopped
+high the 22 input latches' clock pull-ups, which stay short for speed,
+leak about 0.8 uA at ff, 85 C (an estimate, not simulated), so CLK should
+be parked low. Q is
 undefined after power-up until the first read.
 
 The macro has no feedback amplifier, bias network or reference, so it has no
@@ -128,19 +134,21 @@ stability or start-up figure.
 
 ## Use
 
-The checks need ngspice, the SKY130 kit under `$PDK_ROOT` (sky130A) and
-`signoff`, the project's sign-off tool, which judges every figure against
-the specification's limits. Python 3 with numpy runs the measurements, and
-pytest their tests.
+The checks need ngspice, Magic, Netgen, KLayout, the SKY130 kit under
+`$PDK_ROOT` (sky130A) and `signoff`, the project's sign-off tool, which
+judges every figure against the specification's limits. Python 3 with numpy
+runs the measurements, and pytest their tests.
 
 | Command | What it does |
 |---|---|
-| `make` | the pattern testbench at tt, printing bit_errors, access_ns and read_energy_pj |
-| `make test` | regeneration check, the measurement tests, then `signoff run` on every configuration in signoff/, and the pending list |
+| `make` | the pattern testbench at tt, printing bit_errors, access_ns, read_energy_pj and bitline_min_mv |
+| `make layout` | draws the tile in Magic into build/layout (bittle_tile.gds and the three cells) |
+| `make test` | regeneration check, the measurement tests, the layout, then `signoff run` on every configuration in signoff/, and the pending list |
+| `make read-margin` | the read-margin testbench with 40 seeds at every corner, outside CI, into build/read_margin |
 
 `make test` gives signoff one worker a core, at most five, because a
 whole-macro run takes about 3.3 GB and one core (`make test JOBS=N`
-overrides it). On two cores the whole check took 42 minutes.
+overrides it). `make read-margin` takes about eight CPU-hours.
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed stands in
@@ -152,6 +160,7 @@ macro not yet built, each with its reason.
 | spice/ | one subcircuit a file; `generate_levels.py` writes the tile, array and top levels |
 | benches/ | ngspice testbenches; `generate_stimulus.py` writes the whole-macro fixture, stimuli and schedules |
 | measure/ | SNM, pattern and leakage measurements (measure/README.md) |
-| signoff/ | the configuration, its locked limits and the pending list |
+| layout/ | the Magic script that draws the tile |
+| signoff/ | the macro's and the tile's configurations, their locked limits and the pending list |
 | tests/ | measurement tests, their inputs (tests/cases) and planted faults (tests/faults) |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes, plots and the scripts that draw them |
