@@ -465,7 +465,11 @@ testbench at fs, 85 C (extracted tile):
    mean minus 3 sigma was -117 mV (offsets up to 243 mV) against -16.7 mV
    on 8 seeds before. The buffers were withdrawn.
 
-The row is held at 20 mV in ``benches/read_margin.toml`` and stays pending
+With the periphery of this revision as it stands, 8 seeds at fs gave a
+split of 279 mV (sigma 40 mV), offsets up to 221 mV and a margin of
+139.9 mV (sigma 42.2 mV), so mean minus 3 sigma is 13.3 mV against the
+20 mV row (``signoff sim`` of ``benches/read_margin.toml`` at fs, extracted
+tile). The row is held at 20 mV in ``benches/read_margin.toml`` and stays pending
 until a third attempt (T1 later, or an input pair sized for the offset that
 the extracted tile's split needs) meets it.
 

@@ -33,62 +33,117 @@ section 2.4. None of that paper's figures is used here.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), in
-`signoff run` of signoff/bittle.toml on a clean clone under `.ci/run`
-(2026-12-25, held to two cores with `taskset`, two workers, 42 minutes).
-Earlier runs of the same circuits with Sparse 1.3 and ngspice's `hsa` mode
-gave the same figures within 0.2 mV, 1 ps and 0.002 pJ. The worst corner
-is named, and mismatch rows give mean minus 3 sigma of 40 seeds.
+The figures below come from `signoff run` of signoff/bittle.toml and
+signoff/bittle_tile.toml under `.ci/run` on a clean clone with an empty
+HOME (2026-12-25, eight cores, five workers, 23 minutes), except where a
+row says otherwise. The whole-macro testbenches simulate the extracted tile
+in all 16 positions of the array, so the far rows of the critical column
+are extracted too, with the periphery on its schematic. The cell
+testbenches (hold SNM, write margin) simulate the schematic cell and tail,
+whose junction areas come from the drawing. Mismatch rows give mean minus
+3 sigma of 40 seeds.
 
 | Row | Limit | Worst | Corner | View |
 |---|---|---|---|---|
-| Pattern written, held 1 us with tails off, read back | 0 bit errors | 0 | every corner | schematic |
-| Clock-to-Q read access | at most 4.0 ns | 2.043 ns | ss, 1.62 V, -40 C | schematic, not yet with the extracted tile |
-| Read access, stretch | at most 3.0 ns | 2.043 ns | ss, 1.62 V, -40 C | schematic |
-| Hold SNM, tail off, 1.62 V, 85 C | at least 150 mV | 490.9 mV | sf | schematic, 40 seeds |
-| Write margin, wordline sweep, 1.62 V | at least 120 mV | 640.3 mV | fs, 85 C | schematic, 40 seeds |
-| Hold leakage per bit, ff, 1.98 V, 85 C | at most 3.0 nA | 0.0191 nA | ff | schematic |
-| Hold leakage per bit, stretch | at most 1.5 nA | 0.0191 nA | ff | schematic |
-| Leakage below tails held on, tt, 85 C | at least 25 % | 64.2 % | tt | schematic |
-| Energy per 16-bit read, tt, 1.8 V | at most 6.0 pJ | 5.417 pJ | tt | schematic |
+| Pattern written, held 1 us with tails off, read back | 0 bit errors | 0 | every corner | extracted tile |
+| Clock-to-Q read access | at most 4.0 ns | 2.026 ns | ss, 1.62 V, -40 C | extracted tile |
+| Read access, stretch | at most 3.0 ns | 2.026 ns | ss, 1.62 V, -40 C | extracted tile |
+| Hold SNM, tail off, 1.62 V, 85 C | at least 150 mV | 491.7 mV | sf | schematic cell, 40 seeds |
+| Write margin, wordline sweep, 1.62 V | at least 120 mV | 640.3 mV | fs, 85 C | schematic cell, 40 seeds |
+| Hold leakage per bit (VDDA), ff, 1.98 V, 85 C | at most 3.0 nA | 0.0220 nA | ff | extracted tile |
+| Hold leakage per bit, stretch | at most 1.5 nA | 0.0220 nA | ff | extracted tile |
+| Leakage below tails held on, tt, 85 C | at least 25 % | 54.9 % | tt | extracted tile |
+| Energy per 16-bit read, tt, 1.8 V | at most 6.0 pJ | 6.878 pJ, missed | tt | extracted tile |
 | Model's read access against the transistors | at most 10 % | not built | | |
 | March C- controller: failures, reset, slack, routing | 0, 0, 0 ns, 0 | not built | | |
+
+Read energy is missed, and stands in `signoff/pending` with the attempts
+recorded in the design notes (Read energy). It counts the charge drawn from
+VDD and VDDA and the charge that the CLK pin draws from its buffer, over
+the worst read cycle. The address, data and control pins draw another
+0.305 pJ a read at tt from their drivers, printed apart.
 
 The project holds these rows of its own.
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
+| Whole macro's standby current, VDD and VDDA, per bit | at most 3.0 nA | 0.498 nA | ff, 1.98 V, 85 C |
 | One-hot word at every address, read back | 0 bit errors | 0 | tt |
-| Write margin, fs, 1.62 V, -40 C | at least 120 mV | 615.2 mV | fs, -40 C |
+| Write margin, fs, 1.62 V, -40 C | at least 120 mV | 615.1 mV | fs, -40 C |
 | Read, write and read back from settled standby | 0 bit errors | 0 | tt and ff, 85 C |
-| Settled standby VSSV, fs, 1.62 V, 85 C | at most 450 mV | 62.1 mV | fs |
+| Settled standby VSSV, fs, 1.62 V, 85 C | at most 450 mV | 33.4 mV | fs |
+| Extracted tile written, held 1 us, read back (tile_pattern) | 0 bit errors | 0 | every corner |
+| Read margin, split at SAE less the amplifier's offset | at least 20 mV | 13.3 mV at fs, 8 seeds, missed | outside CI |
 
 Per corner, from the same run:
 
-| Corner | Access (ns) | Read energy (pJ) | Hold SNM (mV) | Write margin (mV) |
-|---|---|---|---|---|
-| tt, 1.80 V, 25 C | 1.249 | 5.417 | 555.3 | 718.8 |
-| ss, 1.62 V, -40 C | 2.043 | 4.265 | 565.1 | 668.7 |
-| ff, 1.98 V, 85 C | 0.983 | 7.361 | 543.6 | 751.1 |
-| sf, 1.62 V, -40 C | 1.826 | 4.094 | 490.9 | 788.0 |
-| fs, 1.62 V, 85 C | 1.631 | 4.645 | 608.9 | 640.3 |
+| Corner | Access (ns) | Read energy (pJ) | Lowest bitline (mV) | Hold SNM (mV) | Write margin (mV) |
+|---|---|---|---|---|---|
+| tt, 1.80 V, 25 C | 1.318 | 6.878 | -52.1 | 558.0 | 718.9 |
+| ss, 1.62 V, -40 C | 2.026 | 5.463 | -40.7 | 570.4 | 668.6 |
+| ff, 1.98 V, 85 C | 1.016 | 8.718 | -58.5 | 544.5 | 751.0 |
+| sf, 1.62 V, -40 C | 1.942 | 5.189 | -69.3 | 491.7 | 787.9 |
+| fs, 1.62 V, 85 C | 1.718 | 5.780 | -39.0 | 614.5 | 640.3 |
 
 Hold SNM is taken at 1.62 V and 85 C at each corner's process, and write
-margin at 1.62 V and the corner's temperature. In standby at tt, 85 C the
-macro draws 1.88 nA from VDDA against 5.26 nA for the same array with its
-tails held on, with VSSV settled at 82 mV. These leakage figures are taken
-with ngspice's gmin lowered to 1e-15 S, because the default adds about
-1.8 pA across every reverse-biased junction. Read energy is the charge
-drawn from VDD and VDDA over one read cycle times the supply, worst over
-the reads. Access runs from CLK at 50 % to a toggling Q at 50 %, each Q
-loaded by a kit inv_2 and 10 fF.
+margin at 1.62 V and the corner's temperature. Access runs from CLK at
+50 % to a toggling Q at 50 %, each Q loaded by a kit inv_2 and 10 fF. The
+lowest bitline is the deepest undershoot below ground over the pattern
+run.
+
+### Standby current
+
+The macro in standby (CLK low, CEN high), from its settled operating
+point, with the extracted tile. Leakage figures are taken with ngspice's
+gmin lowered to 1e-15 S, because the default adds about 1.8 pA across
+every reverse-biased junction.
+
+| Corner | VDDA (nA) | VDD (nA) | Total per bit (nA) | VSSV (mV) | Run |
+|---|---|---|---|---|---|
+| ff, 1.98 V, 85 C | 5.625 | 121.8 | 0.498 | 93.6 | CI |
+| tt, 1.80 V, 85 C | 2.567 | 16.64 | 0.0750 | 66.4 | CI |
+| tt, 1.80 V, 25 C | 0.0894 | 0.332 | 0.00165 | 108.0 | `signoff sim` at tt, 25 C |
+| fs, 1.62 V, 85 C | 1.421 | 77.61 | 0.309 | 33.4 | CI |
+
+The same array with its tails held on draws 5.69 nA from VDDA at tt, 85 C,
+so the tails save 54.9 %. Each row's VSSV starts below ground after an
+access and takes tens of microseconds to reach its standby level, so the
+hold figures apply after that time (design notes).
+
+### Read margin
+
+The read-margin testbench reads a word and its inverse from settled
+standby through the real timing, decoder and row drivers, with the
+extracted tile, and finds each sense amplifier's offset in the same sample.
+A sample costs 110 to 171 s of CPU, so its 40 seeds at five corners run
+outside CI (`make read-margin`). With 8 seeds at fs, 85 C the split at SAE
+is 279 mV (sigma 40 mV), the margin 139.9 mV (sigma 42.2 mV) and mean minus
+3 sigma 13.3 mV, under the 20 mV row. An earlier run of 8 seeds a corner,
+partway through the periphery's leakage sizing, gave the offset sigma as
+29 mV at tt, 28 mV at ss, 60 mV at ff, 14 mV at sf and 53 mV at fs, and
+held the row at the other four corners. Both stand in `signoff/pending`.
+
+### Tile
+
+| Figure | Value |
+|---|---|
+| Cell | 7.95 x 2.11 um, 16.8 um2 |
+| Tile, 4 x 4 cells, four tails and clamps, taps | 37.2 x 11.44 um; 429.7 um2 from signoff's bounding box |
+| Area per bit in the tile | 26.9 um2 |
+| Array of 16 tiles at the tile's pitch (estimate) | 148.8 x 45.8 um, 6,809 um2 |
+| Extracted wiring of one tile | 158.3 fF |
+| DRC (KLayout deck, Magic full rules), LVS | 0 and 0 errors, match |
+
+The macro's area needs its periphery drawn and is not stated yet.
 
 ![hold and read butterflies](doc/butterfly.png)
 ![a read at tt](doc/read_cycle.png)
+![the drawn tile](doc/tile_layout.png)
 
 The plots are drawn by doc/plots.py from run folders: the butterflies from
 `signoff sim` of cell_snm at sf, 1.62 V, 85 C without mismatch, and the read
-from the pattern testbench at tt in the run above.
+from the pattern testbench at tt of the first landing (schematic tile). The
+tile's picture is drawn by doc/tile_layout.py from build/layout.
 
 ## Pins
 
