@@ -270,10 +270,7 @@ def wake_errors(data, reads, vdd):
     time = check_time(data["time"])
     q = np.array([data[f"v(q{bit})"] for bit in range(COLUMNS)])
     words, invalid = pattern.sample_words(time, q, [pattern.sample_ns(cycle) * 1e-9 for cycle in reads], vdd)
-    for cycle, word, mask in zip(reads, words, invalid):
-        if word != cycle.expected or mask:
-            print(f"standby: read cycle {cycle.number} of word {cycle.address} expected {cycle.expected:04x} "
-                  f"got {word:04x} invalid {mask:04x}", file=sys.stderr)
+    pattern.print_misses(reads, words, invalid, "standby: ")
     return pattern.bit_errors(words, [cycle.expected for cycle in reads], invalid)
 
 

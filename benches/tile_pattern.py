@@ -80,10 +80,7 @@ def check(folder, schedule_path, vdd):
     q = np.array([data[f"v(q{bit})"] for bit in range(COLUMNS)])
     reads = [cycle for cycle in pattern.read_schedule(schedule_path) if cycle.op == "read"]
     words, invalid = pattern.sample_words(time, q, [pattern.sample_ns(cycle) * 1e-9 for cycle in reads], vdd, COLUMNS)
-    for cycle, found, mask in zip(reads, words, invalid):
-        if found != cycle.expected or mask:
-            print(f"read cycle {cycle.number} row {cycle.address} expected {cycle.expected:x} "
-                  f"got {found:x} invalid {mask:x}", file=sys.stderr)
+    pattern.print_misses(reads, words, invalid, "tile_pattern: ")
     return pattern.bit_errors(words, [cycle.expected for cycle in reads], invalid)
 
 

@@ -142,6 +142,14 @@ def sample_words(time, q, at, vdd, bits=BITS):
     return [int(word) for word in high.sum(axis=0)], [int(mask) for mask in unsure.sum(axis=0)]
 
 
+def print_misses(reads, words, invalid, label=""):
+    """One line on stderr for each read whose word differs from the expected one or has an invalid bit."""
+    for cycle, word, mask in zip(reads, words, invalid):
+        if word != cycle.expected or mask:
+            print(f"{label}read cycle {cycle.number} address {cycle.address} expected {cycle.expected:04x} "
+                  f"got {word:04x} invalid {mask:04x}", file=sys.stderr)
+
+
 def bit_errors(words, expected, invalid=None):
     """errors = sum of popcount((word ^ expected) | invalid); an invalid bit counts once."""
     if len(words) != len(expected):
@@ -282,11 +290,7 @@ def main(argv=None):
         print(f"measure.pattern: {wrdata.message(error)}", file=sys.stderr)
         return 1
 
-    # failed reads
-    for cycle, word, mask in zip(reads, words, invalid):
-        if word != cycle.expected or mask:
-            print(f"read cycle {cycle.number} address {cycle.address} expected {cycle.expected:04x} "
-                  f"got {word:04x} invalid {mask:04x}", file=sys.stderr)
+    print_misses(reads, words, invalid)
     if missed:
         print(f"{missed} bits did not cross between the clock edge and the sample time", file=sys.stderr)
 
