@@ -35,7 +35,8 @@ section 2.4. None of that paper's figures is used here.
 
 The figures below come from `signoff run` of signoff/bittle.toml and
 signoff/bittle_tile.toml under `.ci/run` on a clean clone with an empty
-HOME (2026-12-25, eight cores, five workers, 23 minutes), except where a
+HOME (2026-12-25, eight cores, five workers, 23 minutes, and a second run
+of the final revision in 21 minutes with the same figures), except where a
 row says otherwise. The whole-macro testbenches simulate the extracted tile
 in all 16 positions of the array, so the far rows of the critical column
 are extracted too, with the periphery on its schematic. The cell
