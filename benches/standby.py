@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-import importlib.util
-import math
 import os
 import re
 import subprocess
@@ -13,13 +11,12 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from measure import leakage, pattern, wrdata  # noqa: E402
+from measure import cells, leakage, pattern, wrdata  # noqa: E402
 from measure.waveform import check_covered, check_time  # noqa: E402
 
 # storage node names follow the fixture's generator, which knows whether the tile is extracted
-generator = importlib.util.spec_from_file_location("generate_stimulus", ROOT / "benches" / "generate_stimulus.py")
-generate_stimulus = importlib.util.module_from_spec(generator)
-generator.loader.exec_module(generate_stimulus)
+sys.path.insert(0, str(ROOT / "benches"))
+import generate_stimulus  # noqa: E402
 
 ROWS = COLUMNS = 16
 SCHEDULE = "benches/standby.schedule.csv"
@@ -44,7 +41,6 @@ STEPPING = re.compile(r"(?im)^.*\bstarting\b.*\b(gmin|source) stepping\b.*$")
 
 # a stored 1 must sit this fraction of the supply or less below vdda, and a stored 0 as close above its row's vssv
 RAIL_FRACTION = 0.1
-START_LINE = re.compile(r"^v\((?P<node>[^()\s]+)\)\[0\]\s*=\s*(?P<value>\S+)$", re.IGNORECASE)
 
 
 class BenchError(Exception):
@@ -170,30 +166,8 @@ def log_failures(text):
 
 
 def read_start(path, latches):
-    """{node: volts} from ngspice's print of each node's first point."""
-    try:
-        text = Path(path).read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise ValueError(f"{path}: cannot read ({getattr(error, 'strerror', None) or error})") from None
-    values = {}
-    for number, line in enumerate(text.splitlines(), start=1):
-        if not line.strip():
-            continue
-        match = START_LINE.match(line.strip())
-        if not match:
-            raise ValueError(f"{path}:{number}: not a node's first point: {line.strip()[:80]!r}")
-        try:
-            value = float(match["value"])
-        except ValueError:
-            raise ValueError(f"{path}:{number}: {match['value']!r} is not a number") from None
-        if not math.isfinite(value):
-            raise ValueError(f"{path}:{number}: NaN or infinite value")
-        node = match["node"].lower()
-        if node in values:
-            raise ValueError(f"{path}:{number}: {node} printed twice")
-        values[node] = value
-    if not values:
-        raise ValueError(f"{path}: no node was printed")
+    """{node: volts} from ngspice's print of each node's first point, every node of start_groups and no other."""
+    values = cells.read_print(path)
     expected = {node for group in start_groups(latches) for node in group}
     if missing := sorted(expected - values.keys()):
         raise ValueError(f"{path}: {len(missing)} nodes not printed, first {missing[0]}")

@@ -1,31 +1,51 @@
+import math
 import re
+from pathlib import Path
 
 # ngspice's print of one point of a vector: "v(xdut.xarray.xt0_0.xc0_0.q)[51] = 1.800000e+00"
-LINE = re.compile(r"^v\((?P<node>\S+?)[._](?P<side>qb?)\)\[\d+\]\s*=\s*(?P<value>\S+)\s*$", re.IGNORECASE)
+LINE = re.compile(r"^v\((?P<node>[^()\s]+)\)\[\d+\]\s*=\s*(?P<value>\S+)$", re.IGNORECASE)
+STORAGE = re.compile(r"^(?P<cell>\S+?)[._](?P<side>qb?)$")
 
 HIGH = 0.8
 LOW = 0.4
 
 
-def read_states(path):
-    """{cell: {"q": volts, "qb": volts}} from the print of every storage node at one time."""
-    cells = {}
-    lines = [line for line in open(path, errors="replace").read().splitlines() if line.strip()]
-    if not lines:
-        raise ValueError(f"{path}: no storage node was printed")
-    for number, line in enumerate(lines, 1):
+def read_print(path):
+    """{node: volts} from ngspice's print of one point of each node, every line such a print."""
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ValueError(f"{path}: cannot read ({getattr(error, 'strerror', None) or error})") from None
+    values = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip():
+            continue
         match = LINE.match(line.strip())
         if not match:
-            raise ValueError(f"{path}, line {number}: not a storage node's value: {line.strip()[:80]}")
+            raise ValueError(f"{path}:{number}: not a node's printed point: {line.strip()[:80]!r}")
         try:
             value = float(match["value"])
         except ValueError:
-            raise ValueError(f"{path}, line {number}: {match['value']} is not a number") from None
-        side = match["side"].lower()
-        cell = cells.setdefault(match["node"].lower(), {})
-        if side in cell:
-            raise ValueError(f"{path}, line {number}: {match['node']} {side} printed twice")
-        cell[side] = value
+            raise ValueError(f"{path}:{number}: {match['value']!r} is not a number") from None
+        if not math.isfinite(value):
+            raise ValueError(f"{path}:{number}: NaN or infinite value")
+        node = match["node"].lower()
+        if node in values:
+            raise ValueError(f"{path}:{number}: {node} printed twice")
+        values[node] = value
+    if not values:
+        raise ValueError(f"{path}: no node was printed")
+    return values
+
+
+def read_states(path):
+    """{cell: {"q": volts, "qb": volts}} from the print of every storage node at one time."""
+    cells = {}
+    for node, value in read_print(path).items():
+        match = STORAGE.match(node)
+        if not match:
+            raise ValueError(f"{path}: {node} is not a storage node")
+        cells.setdefault(match["cell"], {})[match["side"]] = value
     if halves := [name for name, cell in cells.items() if len(cell) != 2]:
         raise ValueError(f"{path}: {halves[0]} lacks q or qb")
     return cells

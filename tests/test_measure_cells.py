@@ -61,5 +61,5 @@ def test_garbled_print_fails(tmp_path, text):
 
 
 def test_missing_file_fails(tmp_path):
-    with pytest.raises(OSError):
+    with pytest.raises(ValueError, match="cannot read"):
         cells.read_states(tmp_path / "absent.txt")
