@@ -264,7 +264,7 @@ def main(argv=None):
     parser.add_argument("--schedule", required=True, help="schedule CSV of the pattern")
     parser.add_argument("--vdd", type=float, required=True, help="logic supply (V)")
     parser.add_argument("--vdda", type=float, help="array supply (V, default: --vdd)")
-    parser.add_argument("--cells", help="print of every storage node at the operating point, checked first")
+    parser.add_argument("--cells", help="print of every storage node 1 ns before the first clock edge, checked first")
     args = parser.parse_args(argv)
     vdda = args.vdd if args.vdda is None else args.vdda
 
