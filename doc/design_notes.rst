@@ -293,7 +293,11 @@ interconnect in the top cell. The local-interconnect and contact
 enclosure rules (li.5, licon.8a, licon.5c, met1.5) apply on both sides
 along one axis; widening the pads for them grew the cell from 7.85 to
 7.95 um. A rerun loaded the old cells from disk and painted the new shapes
-over them, so ``make layout`` starts from an empty ``build/layout``.
+over them, so ``make layout`` starts from an empty ``build/layout``. The
+tile testbench's operating point at sf, -40 C fell into gmin stepping with
+the cells given by ``.nodeset`` and left all 16 at about 0.86 V (ss failed
+the same way with KLU), so its storage nodes are held by ``.ic`` through
+the operating point and checked at 9 ns, before the first edge.
 
 The drawn cell is 7.95 x 2.11 um, twice the 4.0 x 2.6 um that the
 schematic's wire loads assumed, because the 0.84 um devices lie side by
@@ -469,7 +473,19 @@ With the periphery of this revision as it stands, 8 seeds at fs gave a
 split of 279 mV (sigma 40 mV), offsets up to 221 mV and a margin of
 139.9 mV (sigma 42.2 mV), so mean minus 3 sigma is 13.3 mV against the
 20 mV row (``signoff sim`` of ``benches/read_margin.toml`` at fs, extracted
-tile). The row is held at 20 mV in ``benches/read_margin.toml`` and stays pending
+tile). Building the testbench met four failures. Its operating point with the
+cells given by ``.nodeset`` fell into gmin stepping and left every cell at
+q = qb = 1.10 V with VSSV at 555 mV at tt, so each cell's high node is
+held at its rail through 1 kohm during the operating point and released at
+0.4 ns, and every pair is checked at 0.9 ns against its row's VSSV. A
+resistor on a misspelt node name silently made a new net once the tile's
+names became flat, so the generator takes the names from the fixture's
+generator and the VSSV check catches a stray one. A search window of
++-128 mV was exceeded in 4 of 9 early samples, so it is +-256 mV. With
+``reltol=3e-3`` the operating point went wrong (VSSV peak 600 mV, negative
+split), so the default tolerance is kept.
+
+The row is held at 20 mV in ``benches/read_margin.toml`` and stays pending
 until a third attempt (T1 later, or an input pair sized for the offset that
 the extracted tile's split needs) meets it.
 
