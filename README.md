@@ -205,8 +205,8 @@ runs the measurements, and pytest their tests.
 `make test` gives signoff one worker a core, at most five, because a
 whole-macro run takes about 3.3 GB and one core (`make test JOBS=N`
 overrides it). A whole `make test` took 78 CPU-minutes on a clean clone
-(the machine's busy time over the run, so an upper bound), which is about
-40 minutes on two cores. `make read-margin` takes about eight CPU-hours.
+(the machine's busy time over the run, so an upper bound), an estimated
+40 minutes on two cores, not timed there. `make read-margin` takes about eight CPU-hours.
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed stands in
