@@ -116,11 +116,11 @@ def circuit():
         lines.append(f"xla{index} a{index} clk al{index} abl{index} vdd 0 bittle_latch")
     lines += ["xlcen cen clk cen_l cenb_l vdd 0 bittle_latch", "xlwen wen clk wen_l wenb_l vdd 0 bittle_latch"]
 
-    lines += ["", "* timing", "xtiming clk cen_l wen_l pchb wlen sae wde vdd 0 bittle_timing"]
+    lines += ["", "* timing", "xtiming clk cen_l wen_l pchb wlen rden sae wde vdd 0 bittle_timing"]
 
     lines += ["", "* decoder and row drivers"]
     enables = " ".join([*(f"reb{row}" for row in range(BITS)), *(f"web{row}" for row in range(BITS))])
-    lines.append(f"xdecoder al0 al1 al2 al3 abl0 abl1 abl2 abl3 wlen wen_l {enables} vdd 0 bittle_decoder")
+    lines.append(f"xdecoder al0 al1 al2 al3 abl0 abl1 abl2 abl3 wlen rden wen_l {enables} vdd 0 bittle_decoder")
     for row in range(BITS):
         lines.append(f"xrow{row} reb{row} web{row} rwl{row} wwl{row} xwl{row} vdd 0 bittle_rowdrv")
 

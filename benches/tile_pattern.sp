@@ -41,10 +41,10 @@ xla2 a2 clk al2 abl2 vdd 0 bittle_latch
 xla3 a3 clk al3 abl3 vdd 0 bittle_latch
 xlcen cen clk cen_l cenb_l vdd 0 bittle_latch
 xlwen wen clk wen_l wenb_l vdd 0 bittle_latch
-xtiming clk cen_l wen_l pchb wlen sae wde vdd 0 bittle_timing
+xtiming clk cen_l wen_l pchb wlen rden sae wde vdd 0 bittle_timing
 
 * decoder and the row drivers of rows 0 to 3
-xdecoder al0 al1 al2 al3 abl0 abl1 abl2 abl3 wlen wen_l
+xdecoder al0 al1 al2 al3 abl0 abl1 abl2 abl3 wlen rden wen_l
 + reb0 reb1 reb2 reb3 reb4 reb5 reb6 reb7 reb8 reb9 reb10 reb11 reb12 reb13 reb14 reb15
 + web0 web1 web2 web3 web4 web5 web6 web7 web8 web9 web10 web11 web12 web13 web14 web15 vdd 0 bittle_decoder
 xrow0 reb0 web0 rwl0 wwl0 xwl0 vdd 0 bittle_rowdrv

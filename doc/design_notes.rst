@@ -468,10 +468,15 @@ testbench at fs, 85 C (extracted tile):
    the amplifier sees a load independent of the latch's state: on 4 seeds
    mean minus 3 sigma was -117 mV (offsets up to 243 mV) against -16.7 mV
    on 8 seeds before. The buffers were withdrawn.
+3. The read's wordline ended by its own enable from t1 (see Read energy,
+   attempt 3), with the second delay unit at L = 0.35 um. On 4 seeds at fs
+   the split was 221 to 301 mV, offsets up to 79 mV and mean minus 3 sigma
+   103.7 mV against 13.3 mV before. The row holds on those seeds; the
+   figures of the final run stand in the README.
 
-With the periphery of this revision as it stands, 8 seeds at fs gave a
+Before the third attempt, 8 seeds at fs gave a
 split of 279 mV (sigma 40 mV), offsets up to 221 mV and a margin of
-139.9 mV (sigma 42.2 mV), so mean minus 3 sigma is 13.3 mV against the
+139.9 mV (sigma 42.2 mV), so mean minus 3 sigma was 13.3 mV against the
 20 mV row (``signoff sim`` of ``benches/read_margin.toml`` at fs, extracted
 tile). Building the testbench met four failures. Its operating point with the
 cells given by ``.nodeset`` fell into gmin stepping and left every cell at
@@ -485,9 +490,26 @@ generator and the VSSV check catches a stray one. A search window of
 ``reltol=3e-3`` the operating point went wrong (VSSV peak 600 mV, negative
 split), so the default tolerance is kept.
 
-The row is held at 20 mV in ``benches/read_margin.toml`` and stays pending
-until a third attempt (T1 later, or an input pair sized for the offset that
-the extracted tile's split needs) meets it.
+Before the third attempt settled, four variants were run at fs (4 seeds each,
+the same seeds) and at the other corners (2 seeds each):
+
+- The read's wordline ended half a delay unit after the access gate
+  (WLEN from the first unit's middle node, through the decoder) met the
+  energy at tt (5.883 pJ, pattern testbench) but fell before SAE at ss and
+  sf. At sf one seed's split was 53 mV and its margin -17.7 mV, and at ss
+  the splits spread from 178 to 537 mV. The ordering of the wordline's end
+  and SAE must not depend on how long-channel and short-channel stages
+  track, so the end now comes from t1, the tap that fires SAE.
+- With the second delay unit at L = 0.30 um the split at fs fell to 133 to
+  202 mV (margin down to 67 mV on 3 seeds); at L = 0.40 um it was 422 to
+  575 mV, for about 0.35 pJ more at tt. L = 0.35 um gave 268 to 358 mV.
+- The amplifier's tail narrowed to 1.5 um and its output resets to
+  0.42 um, for 0.12 pJ less, raised the largest offset at fs from 69 to 77
+  mV to 81 to 107 mV on the same seeds and cut mean minus 3 sigma from
+  175.6 to 75.5 mV, so the amplifier kept its sizes.
+- Ending the read with SAE's own complement (saeb) in place of a small
+  inverter of t1 delayed the wordline's end by 60 ps, because saeb drives
+  the SAE buffer, and cost 0.13 pJ at tt.
 
 Read energy
 -----------
@@ -498,8 +520,8 @@ from 5.42 pJ to 7.18 pJ (pattern testbench, the long-channel periphery).
 Of that, VDD gave 4.40 pJ, VDDA 2.13 pJ and the input pins 0.66 pJ, of
 which the clock 0.35 pJ. The address, data and control pins' charge
 (0.3 pJ) belongs to the logic that drives them and is printed apart as
-``input_pins_energy_pj``. Each bitline still falls to ground in a read,
-because the read wordline stays on until T2.
+``input_pins_energy_pj``. Until the third attempt below, each bitline fell
+to ground in a read, because the read wordline stayed on until T2.
 
 Attempts at the read energy, each with the pattern testbench at tt, 1.8 V
 (extracted tile):
@@ -514,9 +536,25 @@ Attempts at the read energy, each with the pattern testbench at tt, 1.8 V
    as the only pin counted: 6.844 pJ against 6.878 pJ without them (7.18 pJ
    less the other pins' 0.31 pJ), access 1.318 to 1.329 ns. The gain was
    too small for the change, so it was withdrawn.
+3. The read's wordline ended by its own enable. The timing block drives a
+   read enable RDEN (from the access gate until t1, reads only) straight
+   into the decoder's final gates, in place of WLEN through the decoder's
+   enable gate, so the wordline's end follows t1 through five stages and
+   falls about 0.08 ns after SAE at tt and after it at every corner. The
+   final gates' enable pull-up is 2.5 um, the read wordline's pull-down
+   3.0 um and RDEN's pull-down 4.5 um for that edge, WLEN now pulses on
+   writes only, and the precharge devices are 1.0 um and the equalizer
+   0.42 um, since the bitlines stop above mid-supply. The read wordline now
+   rises about 0.1 ns sooner, so the second delay unit is at L = 0.35 um
+   to keep the split at fs. In a scratch deck built on the pattern
+   testbench's fixture (a write and reads of both data at tt, 1.8 V, run
+   with ``signoff sim`` and not kept), the worst read fell from 6.29 to
+   5.13 pJ. The
+   bitlines stop near 0.67 V instead of ground, precharge drew 0.85 pJ
+   instead of 1.85 pJ, and the keepers 0.06 pJ instead of 0.30 pJ.
 
-The row stays pending at 6.878 pJ (7.18 pJ with every pin). Stopping the
-bitlines at the sense enable needs a path from SAE to the read wordline
-that is shorter than the decoder's, and the bitline's capacitance is set
-by the drawn cell.
-
+Per block, from a 0 V source on each block's supply in that deck, the
+worst read after the change drew: timing 1.45,
+precharge 0.85, sense amplifiers 0.96, output latches and drivers 0.59 to
+0.84, row drivers 0.37, decoder 0.08 to 0.25, data latches 0.13 and input
+latches 0.07 pJ. The figure of the pattern testbench stands in the README.

@@ -204,11 +204,15 @@ Findings of the review of the first landing
    * - D4
      - The sense amplifiers appeared to fire far later than the read needs.
      - performance
-     - With the extracted tile the split at SAE is 268 mV at fs, not
-       950 mV, and the read margin misses there, so T1 did not move
-       earlier.
+     - With the extracted tile the split at SAE was 268 mV at fs, not
+       950 mV, so T1 could not move earlier. The read wordline now ends
+       from T1 through its own enable and falls just after SAE, so the
+       bitlines stop near the split instead of ground. T1 sits about
+       0.05 ns earlier than landed, with the second delay unit at
+       L = 0.35 um, set by the read margin at fs (design notes, Read
+       margin and Read energy).
      - The read-margin testbench (``make read-margin``), outside CI for its
-       cost. Pending.
+       cost, with fewer seeds than its row asks (pending).
    * - D5
      - Bitlines undershoot ground at ff.
      - minor

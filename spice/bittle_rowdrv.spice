@@ -5,7 +5,8 @@
 * 16 cells of wordline, 27 um of gate and about 40 um of wire
 * pull-ups off in standby: l=0.18 for leakage, 5.0 wide for the drive of 4.0/0.15
 xrwp RWL REB VDD VDD sky130_fd_pr__pfet_01v8 w=5.00 l=0.18 ad=1.3500 as=1.3500 pd=10.54 ps=10.54
-xrwn RWL REB VSS VSS sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.5400 as=0.5400 pd=4.54 ps=4.54
+* pull-down 3.0 wide, since the read wordline's fall stops the bitlines
+xrwn RWL REB VSS VSS sky130_fd_pr__nfet_01v8 w=3.00 l=0.15 ad=0.8100 as=0.8100 pd=6.54 ps=6.54
 xwwp WWL WEB VDD VDD sky130_fd_pr__pfet_01v8 w=5.00 l=0.18 ad=1.3500 as=1.3500 pd=10.54 ps=10.54
 xwwn WWL WEB VSS VSS sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.5400 as=0.5400 pd=4.54 ps=4.54
 

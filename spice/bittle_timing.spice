@@ -1,5 +1,5 @@
-* bittle_timing: clock gate, self-timed wordline pulse, sense and write enables
-.subckt bittle_timing CLK CEN_L WEN_L PCHB WLEN SAE WDE VDD VSS
+* bittle_timing: clock gate, self-timed wordline pulses, sense and write enables
+.subckt bittle_timing CLK CEN_L WEN_L PCHB WLEN RDEN SAE WDE VDD VSS
 
 * clock buffer and access gate
 xckp clkb CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3402 as=0.3402 pd=3.06 ps=3.06
@@ -21,16 +21,23 @@ xpb2n PCHB accb VSS VSS sky130_fd_pr__nfet_01v8 w=4.00 l=0.15 ad=1.0800 as=1.080
 
 * delay chain, taps t1 and t2
 xd1 acc d1 VDD VSS bittle_timing_delay
-xd2 d1 t1 VDD VSS bittle_timing_delay
+* the second unit at l=0.35, since the read wordline now rises ahead of the old chain's assumption
+xd2p1 m2 d1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
+xd2n1 m2 d1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+xd2p2 t1 m2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
+xd2n2 t1 m2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 xd3 t1 t2 VDD VSS bittle_timing_delay
 
-* wordline enable, from acc until t2
+* write wordline enable, from acc until t2
 xt2p t2b t2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
 xt2n t2b t2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+* write only, so that a read does not charge WLEN and the decoder's write enable
 xwlp1 wlenb acc VDD VDD sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.2700 as=0.2700 pd=2.54 ps=2.54
 xwlp2 wlenb t2b VDD VDD sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.2700 as=0.2700 pd=2.54 ps=2.54
-xwln1 wlenb t2b w1 VSS sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.2700 as=0.1400 pd=2.54 ps=0.28
-xwln2 w1 acc VSS VSS sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.1400 as=0.2700 pd=0.28 ps=2.54
+xwlp3 wlenb wr VDD VDD sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.2700 as=0.2700 pd=2.54 ps=2.54
+xwln1 wlenb t2b w1 VSS sky130_fd_pr__nfet_01v8 w=1.50 l=0.15 ad=0.4050 as=0.2100 pd=3.54 ps=0.28
+xwln2 w1 acc w3 VSS sky130_fd_pr__nfet_01v8 w=1.50 l=0.15 ad=0.2100 as=0.2100 pd=0.28 ps=0.28
+xwln3 w3 wr VSS VSS sky130_fd_pr__nfet_01v8 w=1.50 l=0.15 ad=0.2100 as=0.4050 pd=0.28 ps=3.54
 * off in standby: l=0.18 for leakage, 4.0 wide for the drive of 3.0/0.15
 xwlop WLEN wlenb VDD VDD sky130_fd_pr__pfet_01v8 w=4.00 l=0.18 ad=1.0800 as=1.0800 pd=8.54 ps=8.54
 xwlon WLEN wlenb VSS VSS sky130_fd_pr__nfet_01v8 w=1.50 l=0.15 ad=0.4050 as=0.4050 pd=3.54 ps=3.54
@@ -46,6 +53,25 @@ xsn3 s2 WEN_L VSS VSS sky130_fd_pr__nfet_01v8 w=3.00 l=0.15 ad=0.4200 as=0.8100 
 * off in standby: l=0.18 for leakage, width kept, since a wider device loads saeb as much as it speeds SAE
 xseop SAE saeb VDD VDD sky130_fd_pr__pfet_01v8 w=12.00 l=0.18 ad=3.2400 as=3.2400 pd=24.54 ps=24.54
 xseon SAE saeb VSS VSS sky130_fd_pr__nfet_01v8 w=6.00 l=0.15 ad=1.6200 as=1.6200 pd=12.54 ps=12.54
+
+* read wordline enable, read only, from acc until t1
+* it ends at the same tap as SAE and through few stages, so that the read wordline falls just after SAE at
+* every corner and the bitlines stop near the split the amplifiers need
+* t1's complement: its fall ends the read, so the pull-down is the wide side; the pull-up is off in standby,
+* l=0.20 for leakage
+xr1p t1b t1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.20 ad=0.1728 as=0.1728 pd=1.82 ps=1.82
+xr1n t1b t1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
+xrp1 rdenb acc VDD VDD sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.2700 as=0.2700 pd=2.54 ps=2.54
+* the edge that ends the read
+xrp2 rdenb t1b VDD VDD sky130_fd_pr__pfet_01v8 w=3.00 l=0.15 ad=0.8100 as=0.8100 pd=6.54 ps=6.54
+xrp3 rdenb WEN_L VDD VDD sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.2700 as=0.2700 pd=2.54 ps=2.54
+xrn1 rdenb t1b r1 VSS sky130_fd_pr__nfet_01v8 w=1.50 l=0.15 ad=0.4050 as=0.2100 pd=3.54 ps=0.28
+xrn2 r1 acc r2 VSS sky130_fd_pr__nfet_01v8 w=1.50 l=0.15 ad=0.2100 as=0.2100 pd=0.28 ps=0.28
+xrn3 r2 WEN_L VSS VSS sky130_fd_pr__nfet_01v8 w=1.50 l=0.15 ad=0.2100 as=0.4050 pd=0.28 ps=3.54
+* 16 final gates and the wire along the decoder, about 70 fF; the pull-down is wide for the wordline's end
+* off in standby: l=0.18 for leakage, 4.0 wide for the drive of 3.0/0.15
+xrdp RDEN rdenb VDD VDD sky130_fd_pr__pfet_01v8 w=4.00 l=0.18 ad=1.0800 as=1.0800 pd=8.54 ps=8.54
+xrdn RDEN rdenb VSS VSS sky130_fd_pr__nfet_01v8 w=4.50 l=0.15 ad=1.2150 as=1.2150 pd=9.54 ps=9.54
 
 * write pulse, WLEN while WEN_L is low
 * off in standby on a read: l=0.25, since wr settles in the low phase

@@ -68,9 +68,9 @@ def top():
         lines.append(f"xla{bit} A{bit} CLK al{bit} abl{bit} VDD VSS bittle_latch")
     lines.append("xlcen CEN CLK cen_l cenb_l VDD VSS bittle_latch")
     lines.append("xlwen WEN CLK wen_l wenb_l VDD VSS bittle_latch")
-    lines += ["", "* timing", "xtiming CLK cen_l wen_l pchb wlen sae wde VDD VSS bittle_timing",
+    lines += ["", "* timing", "xtiming CLK cen_l wen_l pchb wlen rden sae wde VDD VSS bittle_timing",
               "", "* decoder and row drivers",
-              f"xdecoder al0 al1 al2 al3 abl0 abl1 abl2 abl3 wlen wen_l {names('reb', ROWS)} {names('web', ROWS)} VDD VSS bittle_decoder"]
+              f"xdecoder al0 al1 al2 al3 abl0 abl1 abl2 abl3 wlen rden wen_l {names('reb', ROWS)} {names('web', ROWS)} VDD VSS bittle_decoder"]
     for row in range(ROWS):
         lines.append(f"xrow{row} reb{row} web{row} rwl{row} wwl{row} xwl{row} VDD VSS bittle_rowdrv")
     lines += ["", "* bit array",

@@ -23,7 +23,7 @@ section 2.4. None of that paper's figures is used here.
   CLK --->| input latches     |    CLK ----->| data latches (16)       |
           | timing: T1, T2    |--PCHB,WDE--->| precharge, write driver |
           +--+---------+------+--SAE-------->| StrongARM, SR latch     |---> Q[15:0]
-             | WLEN    |                     +----------^--------------+
+             | RDEN    | WLEN                +----------^--------------+
           +--v---------v------+   RWL, WWL   +----------+--------------+
           | 4-to-16 decoder   |------------->| 16 x 16 10T cells       |
           | row drivers, XOR  |---- XWL ---->| 4 x 4 tiles, one tail   |
@@ -170,15 +170,17 @@ of the table and the buses written A0..A3, D0..D15, Q0..Q15.
 The input latches are transparent while CLK is low and hold A, D, CEN and
 WEN while CLK is high. While CLK is low the bitlines are precharged and
 equalized to VDDA, the sense amplifiers are reset and every wordline is low.
-At a rising edge with CEN low, precharge is released and the wordline enable
-WLEN rises. The decoder raises RWL (WEN high) or WWL (WEN low) of the
-addressed row, and the row's XOR raises XWL to turn its four tails on. A
-chain of long-channel inverters started by the clock fires the sense enable
-SAE at its tap T1 on a read and ends WLEN at tap T2. Each column's StrongARM
-latch resolves the bitline split and sets an SR latch that holds Q until the
-next read. A write pulls BL or BLB of every column low through a stacked
-pull-down for the WLEN pulse while cross-coupled PMOS keepers hold the other
-bitline at VDDA. CLK low or CEN high is standby, with every tail off. The
+At a rising edge with CEN low, precharge is released. On a read the timing
+block raises the read enable RDEN and the decoder raises RWL of the
+addressed row; on a write it raises the write enable WLEN and the decoder
+raises WWL. The row's XOR raises XWL to turn its four tails on. A chain of
+long-channel inverters started by the clock fires the sense enable SAE at
+its tap T1 on a read. The same tap ends RDEN, so the read wordline falls
+just after SAE and the bitlines stop well above ground. A write's WLEN ends
+at tap T2. Each column's StrongARM latch resolves the bitline split and
+sets an SR latch that holds Q until the next read. A write pulls BL or BLB
+of every column low through a stacked pull-down for the WLEN pulse while
+cross-coupled PMOS keepers hold the other bitline at VDDA. CLK low or CEN high is standby, with every tail off. The
 standby figures below are taken with CLK low and CEN high. With CLK stopped
 high the 22 input latches' clock pull-ups, which stay short for speed,
 leak about 0.8 uA at ff, 85 C (an estimate, not simulated), so CLK should
