@@ -35,9 +35,8 @@ section 2.4. None of that paper's figures is used here.
 
 The figures below come from `signoff run` of signoff/bittle.toml and
 signoff/bittle_tile.toml under `.ci/run` on a clean clone with an empty
-HOME (2026-12-25, eight cores, five workers, 23 minutes, and a second run
-of the final revision in 21 minutes with the same figures), except where a
-row says otherwise. The whole-macro testbenches simulate the extracted tile
+HOME (2026-12-25, eight cores, five workers, 23 minutes, commit 45ae3ee),
+except where a row says otherwise. The whole-macro testbenches simulate the extracted tile
 in all 16 positions of the array, so the far rows of the critical column
 are extracted too, with the periphery on its schematic. The cell
 testbenches (hold SNM, write margin) simulate the schematic cell and tail,
@@ -47,22 +46,23 @@ whose junction areas come from the drawing. Mismatch rows give mean minus
 | Row | Limit | Worst | Corner | View |
 |---|---|---|---|---|
 | Pattern written, held 1 us with tails off, read back | 0 bit errors | 0 | every corner | extracted tile |
-| Clock-to-Q read access | at most 4.0 ns | 2.026 ns | ss, 1.62 V, -40 C | extracted tile |
-| Read access, stretch | at most 3.0 ns | 2.026 ns | ss, 1.62 V, -40 C | extracted tile |
+| Clock-to-Q read access | at most 4.0 ns | 2.043 ns | ss, 1.62 V, -40 C | extracted tile |
+| Read access, stretch | at most 3.0 ns | 2.043 ns | ss, 1.62 V, -40 C | extracted tile |
 | Hold SNM, tail off, 1.62 V, 85 C | at least 150 mV | 491.7 mV | sf | schematic cell, 40 seeds |
 | Write margin, wordline sweep, 1.62 V | at least 120 mV | 640.3 mV | fs, 85 C | schematic cell, 40 seeds |
 | Hold leakage per bit (VDDA), ff, 1.98 V, 85 C | at most 3.0 nA | 0.0220 nA | ff | extracted tile |
 | Hold leakage per bit, stretch | at most 1.5 nA | 0.0220 nA | ff | extracted tile |
 | Leakage below tails held on, tt, 85 C | at least 25 % | 54.9 % | tt | extracted tile |
-| Energy per 16-bit read, tt, 1.8 V | at most 6.0 pJ | 6.878 pJ, missed | tt | extracted tile |
+| Energy per 16-bit read, tt, 1.8 V | at most 6.0 pJ | 5.670 pJ | tt | extracted tile |
 | Model's read access against the transistors | at most 10 % | not built | | |
 | March C- controller: failures, reset, slack, routing | 0, 0, 0 ns, 0 | not built | | |
 
-Read energy is missed, and stands in `signoff/pending` with the attempts
-recorded in the design notes (Read energy). It counts the charge drawn from
-VDD and VDDA and the charge that the CLK pin draws from its buffer, over
-the worst read cycle. The address, data and control pins draw another
-0.305 pJ a read at tt from their drivers, printed apart.
+Read energy counts the charge drawn from VDD and VDDA and the charge that
+the CLK pin draws from its buffer, over the worst read cycle. The address,
+data and control pins draw another 0.304 pJ a read at tt from their
+drivers, printed apart. The read wordline ends just after SAE, so the
+bitlines stop near 0.7 V at tt instead of ground (design notes, Read
+energy).
 
 The project holds these rows of its own.
 
@@ -80,11 +80,11 @@ Per corner, from the same run:
 
 | Corner | Access (ns) | Read energy (pJ) | Lowest bitline (mV) | Hold SNM (mV) | Write margin (mV) |
 |---|---|---|---|---|---|
-| tt, 1.80 V, 25 C | 1.318 | 6.878 | -52.1 | 558.0 | 718.9 |
-| ss, 1.62 V, -40 C | 2.026 | 5.463 | -40.7 | 570.4 | 668.6 |
-| ff, 1.98 V, 85 C | 1.016 | 8.718 | -58.5 | 544.5 | 751.0 |
-| sf, 1.62 V, -40 C | 1.942 | 5.189 | -69.3 | 491.7 | 787.9 |
-| fs, 1.62 V, 85 C | 1.718 | 5.780 | -39.0 | 614.5 | 640.3 |
+| tt, 1.80 V, 25 C | 1.340 | 5.670 | -48.2 | 558.0 | 718.9 |
+| ss, 1.62 V, -40 C | 2.043 | 4.627 | -62.9 | 570.4 | 668.4 |
+| ff, 1.98 V, 85 C | 1.019 | 7.407 | -61.6 | 544.5 | 751.0 |
+| sf, 1.62 V, -40 C | 1.938 | 4.890 | -92.5 | 491.7 | 787.9 |
+| fs, 1.62 V, 85 C | 1.728 | 4.670 | -41.2 | 614.5 | 640.4 |
 
 Hold SNM is taken at 1.62 V and 85 C at each corner's process, and write
 margin at 1.62 V and the corner's temperature. Access runs from CLK at
@@ -189,6 +189,27 @@ undefined after power-up until the first read.
 
 The macro has no feedback amplifier, bias network or reference, so it has no
 stability or start-up figure.
+
+### Timing
+
+Every whole-macro testbench clocks the macro at a 10 ns period with CLK
+high for 5 ns, and changes CEN, WEN, A and D 4.0 ns before the rising edge
+of the cycle they belong to. These are the tested conditions. The input
+latches close at the rising edge, but their setup and hold times have not
+been characterized, so a user must keep to this table.
+
+| Parameter | Value |
+|---|---|
+| Clock period | 10 ns |
+| CLK high | 5 ns |
+| Setup of CEN, WEN, A and D before CLK rises | 4.0 ns |
+| Hold of CEN, WEN, A and D after CLK rises | until CLK falls |
+| Access, CLK rising to Q | 2.043 ns at most over the corners (results) |
+| Q held | until the access of the next read |
+
+The model (model/bittle.sv) holds a user to the same setup and hold: an
+input that moves inside them makes Q unknown, and the memory too on a
+write.
 
 ## Use
 
