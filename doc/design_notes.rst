@@ -343,6 +343,17 @@ the four 3 um tails while only pA of leakage flows into the floating net;
 no run has yet isolated it. At that level the VSSV junctions are forward
 biased by too little to conduct, and no bit error followed.
 
+One run records how long the row takes to reach its standby level. The tile
+testbench's deck was run at fs, 85 C with ``gmin=1e-15``, rows 0 to 3
+written, row 3 read at 50 ns and then 60 us of standby (``signoff sim`` of a
+scratch configuration around ``benches/tile_pattern.sp``, extracted tile,
+not kept). VSSV of the read row left the access at -3.7 mV and rose to
+-1.6 mV at 10 us, 4.2 mV at 30 us and 11.6 mV at 60 us, against the settled
+33.4 mV of the standby testbench. Row 0, last written at 10 ns, went from
+-49.7 mV to -12.2 mV over the same 60 us. The hold figures therefore apply
+about 100 us or more after the last access at fs, 85 C, not tens of
+microseconds.
+
 Periphery leakage in standby
 ----------------------------
 

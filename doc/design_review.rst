@@ -222,7 +222,10 @@ Findings of the review of the first landing
    * - D6
      - Standby current takes tens of microseconds to reach its hold figure.
      - minor
-     - The datasheet will state the settling time from the model.
-     - Not built yet (model). The extracted tile's VSSV also starts below
-       ground after an access (design notes).
+     - The model relaxes each row's VSSV after an access with the time
+       constant of its capacitance against its leakage, both from block
+       runs at the corner, and the datasheet states the settling time.
+     - The model testbench at every corner. One recorded transistor run
+       of the extracted tile at fs, 85 C follows VSSV for 60 us after a
+       read (design notes, Virtual ground below VSS after an access).
 

@@ -49,7 +49,7 @@ whose junction areas come from the drawing. Mismatch rows give mean minus
 | Clock-to-Q read access | at most 4.0 ns | 2.043 ns | ss, 1.62 V, -40 C | extracted tile |
 | Read access, stretch | at most 3.0 ns | 2.043 ns | ss, 1.62 V, -40 C | extracted tile |
 | Hold SNM, tail off, 1.62 V, 85 C | at least 150 mV | 491.7 mV | sf | schematic cell, 40 seeds |
-| Write margin, wordline sweep, 1.62 V | at least 120 mV | 640.3 mV | fs, 85 C | schematic cell, 40 seeds |
+| Write margin, wordline sweep, 1.62 V | at least 120 mV | 640.4 mV | fs, 85 C | schematic cell, 40 seeds |
 | Hold leakage per bit (VDDA), ff, 1.98 V, 85 C | at most 3.0 nA | 0.0220 nA | ff | extracted tile |
 | Hold leakage per bit, stretch | at most 1.5 nA | 0.0220 nA | ff | extracted tile |
 | Leakage below tails held on, tt, 85 C | at least 25 % | 54.9 % | tt | extracted tile |
@@ -60,9 +60,9 @@ whose junction areas come from the drawing. Mismatch rows give mean minus
 Read energy counts the charge drawn from VDD and VDDA and the charge that
 the CLK pin draws from its buffer, over the worst read cycle. The address,
 data and control pins draw another 0.304 pJ a read at tt from their
-drivers, printed apart. The read wordline ends just after SAE, so the
-bitlines stop near 0.7 V at tt instead of ground (design notes, Read
-energy).
+drivers, printed apart. The read wordline ends just after SAE, so a
+falling bitline stops near 0.9 V at tt instead of ground (design notes,
+Read energy).
 
 The project holds these rows of its own.
 
@@ -74,7 +74,7 @@ The project holds these rows of its own.
 | Read, write and read back from settled standby | 0 bit errors | 0 | tt and ff, 85 C |
 | Settled standby VSSV, fs, 1.62 V, 85 C | at most 450 mV | 33.4 mV | fs |
 | Extracted tile written, held 1 us, read back (tile_pattern) | 0 bit errors | 0 | every corner |
-| Read margin, split at SAE less the amplifier's offset | at least 20 mV | 13.3 mV at fs, 8 seeds, missed | outside CI |
+| Read margin, split at SAE less the amplifier's offset | at least 20 mV | 42.1 mV at ss, 4 seeds (8 at fs) | outside CI |
 
 Per corner, from the same run:
 
@@ -116,13 +116,23 @@ hold figures apply after that time (design notes).
 The read-margin testbench reads a word and its inverse from settled
 standby through the real timing, decoder and row drivers, with the
 extracted tile, and finds each sense amplifier's offset in the same sample.
-A sample costs 110 to 171 s of CPU, so its 40 seeds at five corners run
-outside CI (`make read-margin`). With 8 seeds at fs, 85 C the split at SAE
-is 279 mV (sigma 40 mV), the margin 139.9 mV (sigma 42.2 mV) and mean minus
-3 sigma 13.3 mV, under the 20 mV row. An earlier run of 8 seeds a corner,
-partway through the periphery's leakage sizing, gave the offset sigma as
-29 mV at tt, 28 mV at ss, 60 mV at ff, 14 mV at sf and 53 mV at fs, and
-held the row at the other four corners. Both stand in `signoff/pending`.
+Its margin is the split at SAE less the offset, smallest over the 16
+columns and both reads. A sample costs 110 to 171 s of CPU, so the row's 40
+seeds at five corners (about eight CPU-hours) run outside CI as
+`make read-margin`. The figures below come from fewer seeds (`signoff sim`
+of benches/read_margin.toml on commit 45ae3ee, extracted tile), so the row
+stays in `signoff/pending`.
+
+| Corner | Seeds | Split at SAE, mean and sigma (mV) | Offset sigma (mV) | Margin, mean and sigma (mV) | Mean minus 3 sigma (mV) |
+|---|---|---|---|---|---|
+| tt, 1.80 V, 25 C | 4 | 483, 81 | 29.1 | 445.8, 80.2 | 205.2 |
+| ss, 1.62 V, -40 C | 4 | 559, 124 | 18.4 | 532.1, 163.3 | 42.1 |
+| ff, 1.98 V, 85 C | 4 | 528, 64 | 39.0 | 479.5, 89.1 | 212.1 |
+| sf, 1.62 V, -40 C | 4 | 882, 226 | 11.7 | 880.1, 220.9 | 217.5 |
+| fs, 1.62 V, 85 C | 8 | 267, 39 | 31.8 | 220.9, 38.9 | 104.2 |
+
+The offset sigma pools every column's two searches. The limit is 20 mV.
+No read failed, and the read lifts VSSV by up to 218 mV (ff).
 
 ### Tile
 
@@ -193,7 +203,7 @@ stability or start-up figure.
 ### Timing
 
 Every whole-macro testbench clocks the macro at a 10 ns period with CLK
-high for 5 ns, and changes CEN, WEN, A and D 4.0 ns before the rising edge
+high for 5 ns, and changes CEN, WEN, A and D 2.5 ns before the rising edge
 of the cycle they belong to. These are the tested conditions. The input
 latches close at the rising edge, but their setup and hold times have not
 been characterized, so a user must keep to this table.
@@ -202,7 +212,7 @@ been characterized, so a user must keep to this table.
 |---|---|
 | Clock period | 10 ns |
 | CLK high | 5 ns |
-| Setup of CEN, WEN, A and D before CLK rises | 4.0 ns |
+| Setup of CEN, WEN, A and D before CLK rises | 2.5 ns |
 | Hold of CEN, WEN, A and D after CLK rises | until CLK falls |
 | Access, CLK rising to Q | 2.043 ns at most over the corners (results) |
 | Q held | until the access of the next read |
@@ -211,11 +221,81 @@ The model (model/bittle.sv) holds a user to the same setup and hold: an
 input that moves inside them makes Q unknown, and the memory too on a
 write.
 
+## Model
+
+model/bittle.sv is a real-number SystemVerilog model of the macro, module
+`bittle` with the macro's pins and its storage as a packed array of words
+(`mem`), so that a testbench can reach every bit. A read's access is T1
+from CLK, plus the sense amplifier's delay at the split it is given, plus
+the output stage. The split is the read current times the time from the
+read wordline's arrival to T1, over the bitline capacitance, and Q goes
+unknown where it falls below the amplifier's offset at mean plus 3 sigma.
+The standby current is the rows' and columns' leakage on VDDA plus the
+periphery's on VDD, and each row's VSSV relaxes to its standby level after
+an access with the time constant of its capacitance against its leakage.
+Writes, CEN and WEN behave as described under Operation, and an input that
+moves inside the tested setup or hold makes Q unknown, and the memory too on
+a write.
+
+The model testbench (benches/model.py) takes every parameter from block
+runs at the corner (the timing chain with its real loads, the sense
+amplifier and output stage against split, a cell's read current, the
+bitline's capacitance with the extracted tile, and the standby currents),
+simulates a short whole-macro read at that corner, runs the model in Icarus
+with those parameters and prints the model's access against the
+transistors'.
+
+## Self-test controller
+
+rtl/bittle_bist.sv runs March C- ({w0}; up(r0,w1); up(r1,w0); down(r0,w1);
+down(r1,w0); {r0}) over the 16 words, once with a solid background and once
+with a checkerboard, on the macro's own clock. Every flop is clocked on the
+falling edge of CLK, so CEN, WEN, A and D settle half a cycle ahead of the
+rising edge at which the macro samples them and hold through its high
+phase, and Q is captured at the falling edge of the read's own cycle. A run
+takes 323 cycles, 320 of them accesses. The controller reports the first
+failing address and the lowest failing bit of that word.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | input | 1 | the macro's CLK |
+| rst_n | input | 1 | reset, active low, asserted asynchronously and released through two flops |
+| start | input | 1 | a rising edge starts a run while the controller is idle |
+| done | output | 1 | high at the end of a run, held until the next start |
+| fail | output | 1 | a read returned a wrong word; held with done |
+| fail_address | output | 4 | the first failing address |
+| fail_bit | output | 4 | the lowest failing bit of that word |
+| cen, wen, a, d | output | 1, 1, 4, 16 | to the macro's CEN, WEN, A and D |
+| q | input | 16 | from the macro's Q |
+
+After reset every output is known, with cen and wen high. benches/bist.py
+runs the controller against the model in Icarus, fault-free and with memory
+faults forced on the model's storage one at a time (stuck-at 0 and 1,
+transitions, idempotent coupling between words, two addresses mapped to one
+word, coupling within a word), and counts wrong verdicts on the cases whose
+detection March C- guarantees. Coupling within a word is outside those
+guarantees, and an undetected case is printed as a listed miss. A second
+Icarus testbench checks every output after reset.
+
+benches/bist_flow.py takes the controller through the stock OpenROAD flow
+on sky130hd (flow/bist), with the slow corner at ss, -40 C, 1.60 V and the
+fast at ff, -40 C, 1.95 V, and a 5 % derate. It prints the worst setup and
+hold slack over both corners from the routed design and the routing and
+antenna violations. The SDC (flow/bist/constraint.sdc) states the budgets.
+
+| Constraint | Value |
+|---|---|
+| Clock period, CLK | 10 ns, high for 5 ns |
+| cen, wen, a, d to the macro | settled 2.5 ns before CLK rises, held until CLK falls |
+| q from the macro | valid 4.0 ns after CLK rises (the access limit), held 1.0 ns past the next rising edge |
+| start, rst_n, done, fail, fail_address, fail_bit | 3.0 ns of the period each side, for the tile's logic on the rising edge |
+
 ## Use
 
-The checks need ngspice, Magic, Netgen, KLayout, the SKY130 kit under
-`$PDK_ROOT` (sky130A) and `signoff`, the project's sign-off tool, which
-judges every figure against the specification's limits. Python 3 with numpy
+The checks need ngspice, Magic, Netgen, KLayout, Icarus Verilog, Yosys,
+OpenROAD with its stock flow (ORFS, under `$FLOW_HOME`), the SKY130 kit
+under `$PDK_ROOT` (sky130A) and `signoff`, the project's sign-off tool,
+which judges every figure against the specification's limits. Python 3 with numpy
 runs the measurements, and pytest their tests.
 
 | Command | What it does |
@@ -224,6 +304,8 @@ runs the measurements, and pytest their tests.
 | `make layout` | draws the tile in Magic into build/layout (bittle_tile.gds and the three cells) |
 | `make test` | regeneration check, the measurement tests, the layout, then `signoff run` on every configuration in signoff/, and the pending list |
 | `make read-margin` | the read-margin testbench with 40 seeds at every corner, outside CI, into build/read_margin |
+| `python3 benches/bist.py` | the March C- controller against the model in Icarus, printing failures and unknown_outputs |
+| `python3 benches/bist_flow.py` | the controller through the stock flow into build/bist_flow, printing setup_slack_ns, hold_slack_ns and violations |
 
 `make test` gives signoff one worker a core, at most five, because a
 whole-macro run takes about 3.3 GB and one core (`make test JOBS=N`
@@ -242,6 +324,9 @@ macro not yet built, each with its reason.
 | benches/ | ngspice testbenches; `generate_stimulus.py` writes the whole-macro fixture, stimuli and schedules |
 | measure/ | SNM, pattern and leakage measurements (measure/README.md) |
 | layout/ | the Magic script that draws the tile |
+| model/ | the real-number SystemVerilog model |
+| rtl/ | the March C- controller |
+| flow/ | the controller's configuration and constraints for the stock flow |
 | signoff/ | the macro's and the tile's configurations, their locked limits and the pending list |
 | tests/ | measurement tests, their inputs (tests/cases) and planted faults (tests/faults) |
 | doc/ | design review, design notes, plots and the scripts that draw them |

@@ -1,0 +1,400 @@
+# BITTLE datasheet
+
+BITTLE is a 16-word by 16-bit static RAM macro for the L1 caches of processor
+tiles, built on SKY130 from `nfet_01v8` and `pfet_01v8` only. One row holds
+one word, so every access reads or writes a whole row and no cell is ever
+half-selected. The cell is a read-decoupled 10T. Its 6T core has access
+devices that answer only to the write wordline WWL, and two read stacks
+gated by the read wordline RWL discharge BL or BLB without touching the
+storage nodes. The core's pull-downs and the read stacks of a row return to the
+row's virtual ground VSSV. Each row has a tail NMOS and a diode-connected
+clamp in every tile between VSSV and VSS. In standby the tails are off and
+VSSV floats up, which gives the access and read devices a negative
+gate-source voltage and the core's NMOS body bias. The clamp bounds VSSV
+where the pull-ups leak most. An AOI22 per row, the XOR of RWL and WWL,
+drives XWL and turns the row's four tails on for any access. The macro
+operates from 1.62 to 1.98 V and from -40 to 85 C.
+
+The figures below name their run. Most come from the clean-clone CI run of
+commit 45ae3ee (`signoff run` of signoff/bittle.toml and
+signoff/bittle_tile.toml under `.ci/run`, 2026-12-25, eight cores, 23
+minutes), called the CI run below. Each figure also names its view, which is
+one of the following.
+
+| View | What the deck contains |
+|---|---|
+| extracted tile | the whole macro, with the 4 x 4 tile as extracted by Magic in all 16 positions of the array and the periphery on its schematic with estimated wire loads |
+| schematic | the schematic cell and tail, with junction areas from the drawn tile |
+| model | the real-number SystemVerilog model |
+
+Signoff's own table marks every row of signoff/bittle.toml "met on the
+schematic", because that configuration is of kind models. The whole-macro
+decks of the CI run include the extracted tile all the same (the
+`cells.spice` of each run folder).
+
+## Block diagram
+
+```
+              A[3:0] CEN WEN                     D[15:0]
+                 |     |                            |
+          +------v-----v------+              +------v------------------+
+  CLK --->| input latches     |    CLK ----->| data latches (16)       |
+          | timing: T1, T2    |--PCHB,WDE--->| precharge, write driver |
+          +--+---------+------+--SAE-------->| StrongARM, SR latch     |---> Q[15:0]
+             | RDEN    | WLEN                +----------^--------------+
+          +--v---------v------+   RWL, WWL   +----------+--------------+
+          | 4-to-16 decoder   |------------->| 16 x 16 10T cells       |
+          | row drivers, XOR  |---- XWL ---->| 4 x 4 tiles, one tail   |
+          +-------------------+              | and clamp a row a tile  |
+                                             +-------------------------+
+```
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| CLK | input | a rising edge starts an access, the high phase evaluates and the low phase precharges |
+| CEN | input | chip enable, active low, sampled at the rising edge |
+| WEN | input | write enable, active low, sampled at the rising edge |
+| A[3:0] | input | word address |
+| D[15:0] | input | write data |
+| Q[15:0] | output | read data, held until the next read |
+| VDD | supply | periphery |
+| VDDA | supply | array: cell pull-ups, bitline precharge, equalizer and write keepers |
+| VSS | ground | common ground and substrate |
+
+VDD and VDDA must be at the same voltage in operation. VDDA carries only the
+array's current, so the array's hold leakage is read from that supply alone.
+In SPICE the top subcircuit is `bittle` (spice/bittle.spice), with its pins
+in the order of the table and the buses written A0..A3, D0..D15 and Q0..Q15.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max |
+|---|---|---|---|
+| VDD = VDDA | 1.62 V | 1.80 V | 1.98 V |
+| Temperature | -40 C | 25 C | 85 C |
+
+Each Q was tested with a kit inv_2 and 10 fF of wire as its load.
+
+Every figure is taken at one of the five corners below, named as the kit
+names its model sections. In this kit fs is the slow NMOS with the fast PMOS,
+and sf the reverse.
+
+| Corner | Process | VDD | Temperature |
+|---|---|---|---|
+| tt | typical | 1.80 V | 25 C |
+| ss | slow, resistors and capacitors high | 1.62 V | -40 C |
+| ff | fast, resistors and capacitors low | 1.98 V | 85 C |
+| sf | fast NMOS, slow PMOS | 1.62 V | -40 C |
+| fs | slow NMOS, fast PMOS | 1.62 V | 85 C |
+
+A row of the results may move its corner to another supply or temperature,
+and says so. The crossings that this table leaves out (ss and sf at 85 C, fs
+at -40 C, ff at -40 C) were run once for each block outside CI, without
+mismatch, and are listed in the design notes (Crossings).
+
+## Timing
+
+Every whole-macro testbench clocks the macro at a 10 ns period with CLK high
+for 5 ns and drives CEN, WEN, A and D 2.5 ns before the rising edge of the
+cycle they belong to. These are the tested conditions, and the setup and hold
+of the input latches have not been characterized beyond them. A user must
+keep to the table below. The diagram shows a read of word a, a write of d to
+word b and a standby cycle, one character to 0.5 ns, with the setup marked st.
+
+```
+ns               -2.5 0         5         10        15        20
+                       _________           _________           _________
+CLK       ____________|         |_________|         |_________|
+          _______                                         ______________
+CEN              |_______________________________________|
+          ___________________________                     ______________
+WEN                                  |___________________|
+A         xxxxxxxX======== a ========X======== b ========Xxxxxxxxxxxxxxx
+D         xxxxxxxxxxxxxxxxxxxxxxxxxxxX======== d ========Xxxxxxxxxxxxxxx
+Q         == old =========X============= word a ========================
+                 |<st>|                   |<-hold-->|
+                      |acc|
+                      read                write               standby
+```
+
+| Parameter | Value |
+|---|---|
+| Clock period | 10 ns |
+| CLK high | 5 ns |
+| Setup of CEN, WEN, A and D before CLK rises | 2.5 ns |
+| Hold of CEN, WEN, A and D after CLK rises | until CLK falls |
+| Access, CLK rising to Q (acc) | 2.043 ns at most over the corners |
+| Q held | until the access of the next read |
+
+Access is taken from CLK at 50 % to each toggling Q at 50 %, worst over
+every read of the pattern testbench, with each Q loaded by a kit inv_2 and
+10 fF. A write leaves Q unchanged.
+
+| Corner | Access, transistors (ns) | Access, model (ns) |
+|---|---|---|
+| tt, 1.80 V, 25 C | 1.340 | to come |
+| ss, 1.62 V, -40 C | 2.043 | to come |
+| ff, 1.98 V, 85 C | 1.019 | to come |
+| sf, 1.62 V, -40 C | 1.938 | to come |
+| fs, 1.62 V, 85 C | 1.728 | to come |
+
+The transistor figures are from the pattern testbench of the CI run
+(extracted tile). The model (model/bittle.sv) holds a user to the same setup
+and hold. An input that moves inside them makes Q unknown, and on a write
+the whole memory too.
+
+![access over the corners](access.png)
+
+The plot shows the pattern testbench's access at each corner of the CI run
+against the specification's limit and its stretch limit. It will show the
+model's access and the model testbench's own transistor read beside them
+once the model runs.
+
+## Operation
+
+### Read and write
+
+The input latches are transparent while CLK is low and hold A, D, CEN and
+WEN while CLK is high. While CLK is low the bitlines are precharged and
+equalized to VDDA, the sense amplifiers are reset and every wordline is low.
+At a rising edge with CEN low, precharge is released.
+
+On a read the timing block raises the read enable RDEN and the decoder raises
+RWL of the addressed row, whose AOI22 raises XWL at the same time to turn the
+row's tails on. The read stacks of the row discharge BL or BLB of every
+column. A chain of long-channel inverters started by the clock fires the
+sense enable SAE at its tap T1. The same tap ends RDEN, so the read wordline
+falls just after SAE and the falling bitline stops well above ground. Each
+column's StrongARM latch resolves the bitline split and sets an
+SR latch, which drives Q and holds it until the next read.
+
+On a write the timing block raises the write enable WLEN and the decoder
+raises WWL of the addressed row, with XWL as on a read. Every column's write
+driver pulls BL or BLB low through a stacked pull-down for the WLEN pulse,
+which ends at tap T2, while cross-coupled PMOS keepers hold the other bitline
+at VDDA.
+
+![a read of word 0 at tt](read_cycle.png)
+
+![a write of word 0 at tt](write_cycle.png)
+
+Both waveforms come from the pattern testbench at tt, 1.80 V, 25 C
+(extracted tile). The CI run's tt deck was replayed in ngspice with probes
+added on word 0's row and bit 0's column, the probes that the pattern
+testbench saves from the next CI run on. The replay's pattern.dat is
+identical to the CI run's. The read is the first read of word 0 after the
+1 us hold. VSSV0 is still about 50 mV below ground from the write of word 0
+before the hold, rises to 0.20 V as the read starts and returns to ground
+through the tails. Over every read of that run, bit 0's falling bitline
+stops between 0.85 and 0.93 V. The write is that of word 0 in the second
+pass, which flips bit 0.
+
+### Standby
+
+CLK low, or CEN high at a rising edge, is standby. Every wordline and XWL is
+then low, every tail is off and the bitlines stay precharged. After an access
+each row's VSSV starts below ground and takes tens of microseconds to reach
+its standby level (design notes, Virtual ground below VSS after an access),
+so the standby current figures apply once that time has passed. The standby
+figures are taken with CLK low and CEN high. With CLK stopped high the clock
+pull-ups of the 22 input and data latches leak about 0.8 uA at ff, 1.98 V,
+85 C (an estimate, not simulated), so CLK should be parked low.
+
+### Power-up
+
+The contents of the array and Q are undefined after power-up, and Q stays
+undefined until the first read. No supply ramp has been simulated. Every
+whole-macro testbench starts from cell states given by `.ic` or `.nodeset`.
+The macro has no feedback amplifier, bias network or reference, so it has no
+stability or start-up figure.
+
+## Results
+
+The table gives every row of the specification and of the project, with
+its limit and its figure at each corner that the row names. Mismatch rows
+give mean minus 3 sigma of 40 seeds. A stretch row is printed and gates
+nothing. The run is the CI run unless the Run column says otherwise.
+
+| Row | Limit | tt | ss | ff | sf | fs | View | Run |
+|---|---|---|---|---|---|---|---|---|
+| pattern_tt: checkerboard and inverse written, held 1 us with tails off, read back (bit errors) | 0 | 0 | | | | | extracted tile | CI |
+| pattern: the same at every corner (bit errors) | 0 | 0 | 0 | 0 | 0 | 0 | extracted tile | CI |
+| access: clock-to-Q read access (ns) | at most 4.0 | 1.340 | 2.043 | 1.019 | 1.938 | 1.728 | extracted tile | CI |
+| access_stretch (ns), stretch | at most 3.0 | 1.340 | 2.043 | 1.019 | 1.938 | 1.728 | extracted tile | CI |
+| hold_snm: hold SNM, tail off, 1.62 V, 85 C (mV) | at least 150 | 558.0 | 570.4 | 544.5 | 491.7 | 614.5 | schematic | CI |
+| write_margin: wordline-sweep write margin, 1.62 V (mV) | at least 120 | 718.8 | 668.4 | 751.0 | 787.9 | 640.4 | schematic | CI |
+| leak_ff: hold leakage per bit from VDDA, read stacks included (nA) | at most 3.0 | | | 0.0220 | | | extracted tile | CI |
+| leak_ff_stretch (nA), stretch | at most 1.5 | | | 0.0220 | | | extracted tile | CI |
+| leak_reduction: hold leakage below the array with its tails held on, 85 C (%) | at least 25 | 54.9 | | | | | extracted tile | CI |
+| read_energy: energy per 16-bit read (pJ) | at most 6.0 | 5.670 | | | | | extracted tile | CI |
+| model_access: model's read access against the transistors (%) | at most 10 | pending | pending | pending | pending | pending | model | not built yet |
+| bist: March C- controller against the model (failures) | 0 | pending | | | | | model | not built yet |
+| bist_reset: unknown outputs after reset in Icarus | 0 | pending | | | | | RTL | not built yet |
+| bist_setup_slack: worst setup slack, slow and fast corners, 5 % derate (ns) | at least 0 | pending | | | | | routed controller | not built yet |
+| bist_hold_slack: worst hold slack, slow and fast corners, 5 % derate (ns) | at least 0 | pending | | | | | routed controller | not built yet |
+| bist_route: routing and DRC violations | 0 | pending | | | | | routed controller | not built yet |
+| address_tt: one-hot word at every address, read back (bit errors) | 0 | 0 | | | | | extracted tile | CI |
+| write_margin_fs_cold: write margin, 1.62 V, -40 C (mV) | at least 120 | | | | | 614.9 | schematic | CI |
+| standby_wake: read, write and read back from settled standby, 85 C (bit errors) | 0 | 0 | | | | | extracted tile | CI |
+| standby_wake_ff: the same at 1.98 V, 85 C (bit errors) | 0 | | | 0 | | | extracted tile | CI |
+| standby_vssv_fs: settled standby VSSV (mV) | at most 450 | | | | | 33.4 | extracted tile | CI |
+| macro_leak_ff: whole macro's standby current from VDD and VDDA, per bit, 1.98 V, 85 C (nA) | at most 3.0 | | | 0.498 | | | extracted tile | CI |
+| macro_leak_25: the same at 25 C (nA) | at most 3.0 | 0.00165 | to come | to come | to come | to come | extracted tile | tt from `signoff sim` on a tree before commit 45ae3ee, the rest from the next CI run |
+| macro_leak_85: the same at 85 C (nA) | at most 3.0 | 0.0751 | to come | 0.498 | to come | 0.309 | extracted tile | CI standby runs at those points, ss and sf from the next CI run |
+| tile_pattern: the drawn tile with its row drivers and column periphery, written, held 1 us, read back (bit errors) | 0 | 0 | 0 | 0 | 0 | 0 | extracted tile (signoff/bittle_tile.toml) | CI |
+| read_margin: split at SAE less the sense amplifier's offset, 40 seeds at every corner (mV) | at least 20 | | | | | 13.3 on 8 seeds, missed | extracted tile | `signoff sim` outside CI, before the read wordline was ended by RDEN, pending |
+
+Every row of the CI run that has a figure holds its limit. The rows
+model_access and bist to bist_route have no figure yet, because the model,
+the March C- controller and its flow were not built at commit 45ae3ee. The rows macro_leak_25 and macro_leak_85 were added
+after the CI run, so the run did not judge them. Their figures at tt, ff and
+fs, 85 C come from the standby runs of that run at the same points, and the
+tt, 25 C figure from a `signoff sim` of the standby testbench made before
+commit 45ae3ee changed the periphery. The other points are to come from the
+next CI run (standby folders `<corner>_temp_25` and `<corner>_temp_85`).
+
+The read margin runs outside CI (`make read-margin`), because a sample costs
+110 to 171 s of CPU with the extracted tile. The 13.3 mV figure is from
+8 seeds at fs, 85 C, before the read wordline was ended by RDEN (design
+notes, Read margin). After that change 4 seeds at fs gave 103.7 mV, which
+holds the row on those seeds. An earlier run of 8 seeds a corner held the
+row at tt, ss, ff and sf. The row stands in the pending list until its
+40 seeds have run at every corner.
+
+![hold and read butterflies](butterfly.png)
+
+The butterflies are those of the seed with the lowest hold SNM of the 40 at
+sf, 1.62 V, 85 C (cell_snm of the CI run, schematic), the worst corner of
+the hold_snm row. The hold butterfly has the tail off and VSSV at its
+standby level, and the read butterfly has RWL high with the tails on.
+
+## Standby current
+
+The figures are those of the whole macro in standby (CLK low, CEN high)
+from its settled operating point, with the extracted tile. The leakage figures are taken with ngspice's
+gmin lowered to 1e-15 S, because the default adds about 1.8 pA across every
+reverse-biased junction. The total per bit is the current from both supplies
+over 256 bits.
+
+| Corner | Temperature | VDD (nA) | VDDA (nA) | Total per bit (nA) | VSSV (mV) | Run |
+|---|---|---|---|---|---|---|
+| tt, 1.80 V | 25 C | 0.332 | 0.0894 | 0.00165 | 108.0 | `signoff sim`, before commit 45ae3ee |
+| tt, 1.80 V | 85 C | 16.65 | 2.566 | 0.0751 | 66.4 | CI |
+| ss, 1.62 V | 25 C | to come | to come | to come | to come | next CI run |
+| ss, 1.62 V | 85 C | to come | to come | to come | to come | next CI run |
+| ff, 1.98 V | 25 C | to come | to come | to come | to come | next CI run |
+| ff, 1.98 V | 85 C | 121.8 | 5.627 | 0.498 | 93.6 | CI |
+| sf, 1.62 V | 25 C | to come | to come | to come | to come | next CI run |
+| sf, 1.62 V | 85 C | to come | to come | to come | to come | next CI run |
+| fs, 1.62 V | 25 C | to come | to come | to come | to come | next CI run |
+| fs, 1.62 V | 85 C | 77.61 | 1.418 | 0.309 | 33.4 | CI |
+
+The periphery on VDD draws most of the standby current. The same array with
+its tails held on draws 5.69 nA from VDDA at tt, 85 C, so the tails save
+54.9 % there.
+
+| Figure | Value |
+|---|---|
+| Settling time of the standby current after an access | to come from the model |
+
+![standby current against temperature](standby.png)
+
+The plot shows the current from each supply at every corner and temperature
+that has a standby run, the CI run's at 85 C and the `signoff sim` at tt,
+25 C.
+
+## Energy
+
+The energy of a cycle counts the charge drawn from VDD and VDDA times the
+supply, and the charge that the CLK pin draws from its buffer. The charge
+that the address, data and control pins draw from their drivers belongs to
+the driving logic and is given apart. Every figure but the mean is the worst
+cycle of its kind in the pattern testbench (extracted tile).
+
+| Corner | Read (pJ) | Other pins on a read (pJ) | Run |
+|---|---|---|---|
+| tt, 1.80 V, 25 C | 5.670 | 0.304 | CI |
+| ss, 1.62 V, -40 C | 4.627 | 0.319 | CI |
+| ff, 1.98 V, 85 C | 7.407 | 0.381 | CI |
+| sf, 1.62 V, -40 C | 4.890 | 0.217 | CI |
+| fs, 1.62 V, 85 C | 4.670 | 0.183 | CI |
+
+| Corner | Write (pJ) | Mean of the 32 writes (pJ) | Other pins on a write (pJ) | Run |
+|---|---|---|---|---|
+| tt, 1.80 V, 25 C | 5.934 | 5.604 | 0.700 | computed from the CI run's tt pattern.dat |
+
+The write figures were computed from the tt pattern folder of the CI run
+with `read_energy_pj` and `pin_energy_pj` of measure.pattern, given the 32
+write cycles of benches/pattern.schedule.csv in place of its reads. The same
+call over the reads gives 5.670 pJ, the figure that the run printed. The
+worst write is that of word 7 in the second pass (cycle 41), which flips all
+16 bits of the word. The writes of the first pass flip only the bits that
+differ from the cells' start at zero.
+
+## Area
+
+| Figure | Value |
+|---|---|
+| Cell | 7.95 x 2.11 um, 16.8 um2 |
+| Tile pitch (four cells and the 5.40 um tail column, four rows and two 1.50 um tap rows) | 37.2 x 11.44 um, 425.6 um2 |
+| Tile bounding box, as signoff reports it | 37.4 x 11.49 um, 429.7 um2, 26.9 um2 a bit |
+| Array of 4 x 4 tiles at the tile's pitch (estimate) | 148.8 x 45.8 um, 6,809 um2 |
+| Periphery (estimate) | 6,400 um2 |
+| Macro (estimate) | 13,200 um2, 52 um2 a bit |
+
+The tile was drawn, and the CI run gave it zero DRC errors (KLayout deck,
+Magic full rules) and an LVS match of 168 devices and 26 ports. Its
+extracted wiring is 158.3 fF. The bounding box exceeds the pitch by the
+metal 1 and metal 3 rails, which start 0.2 um left of the first cell, and
+by 0.025 um of p+ implant around the substrate taps at the top and bottom.
+The array has not been placed or checked by DRC, so its figure assumes that
+the tiles abut at their pitch with each tile keeping its own tap rows.
+
+The periphery has not been drawn, and its area is an estimate until it is.
+It has 1,262 devices with 1,888 um of gate width in its schematics
+(spice/), counted from the top level less the array. The drawn tile holds
+168 devices with 125.4 um of gate width in its pitch, 3.39 um2 per um of
+width, and the estimate takes the periphery at that density.
+
+| Periphery block | Devices | Gate width (um) | Estimate (um2) |
+|---|---|---|---|
+| Input latches (6) | 60 | 48.0 | 160 |
+| Timing | 58 | 119.1 | 400 |
+| Decoder | 248 | 369.0 | 1,250 |
+| Row drivers (16) | 192 | 656.0 | 2,230 |
+| Columns (16), each with precharge, write driver, sense amplifier, output latch and data latch | 704 | 696.0 | 2,360 |
+| Total | 1,262 | 1,888.1 | 6,400 |
+
+The estimate scales with gate width rather than device count, because the
+periphery's devices average 1.50 um against the tile's 0.75 um. By device
+count at the tile's 2.53 um2 a device the periphery would take 3,200 um2.
+Neither basis allows for the periphery's own routing, its supply rails or
+the pins.
+
+![the drawn tile](tile_layout.png)
+
+The tile's picture is drawn by doc/tile_layout.py from the GDS that
+`make layout` writes. It shows the n-well, diffusion and taps, poly, local
+interconnect, the first two metals and their contacts and vias.
+
+## Plots
+
+The plots are drawn by doc/plots.py, which needs matplotlib and reads only
+the run folders given on its command line. It names each plot's corner,
+supply and temperature from the folder's own deck. With the folders of a
+signoff run under build/signoff/bittle/spec:
+
+```
+python3 doc/plots.py --cell-snm build/signoff/bittle/spec/cell_snm/sf_temp_85_vdd_1.62_sample_18 \
+    --pattern build/signoff/bittle/spec/pattern/tt \
+    --access build/signoff/bittle/spec/pattern/{tt,ss,ff,sf,fs} \
+    --model build/signoff/bittle/spec/model/* \
+    --standby build/signoff/bittle/spec/standby/*
+```
+
+The plots above were drawn from the CI run's folders, the replayed tt
+pattern folder and the folder of the `signoff sim` of the standby testbench
+at tt, 25 C, without `--model`. A pattern folder without pattern_nodes.dat
+gives a read plot of CLK, Q0 and Q1 only, and no write plot.
