@@ -609,6 +609,7 @@ def model_bench(parameters, schedule):
         now = moment
     lines += [f"        #{schedule[-1].end_ns - now:.4f};",
               "        $display(\"figure split_mv %.6g\", dut.split_mv);",
+              "        $display(\"figure offset_mv %.6g\", dut.OFFSET_3SIGMA_MV);",
               "        $display(\"figure access_ns %.6g\", dut.access_ns);",
               "        $display(\"figure vssv_tau_us %.6g\", dut.vssv_tau_us());",
               "        $display(\"figure vssv_settle_us %.6g\", dut.vssv_settle_us());",
@@ -618,7 +619,7 @@ def model_bench(parameters, schedule):
     return "\n".join(lines) + "\n"
 
 
-MODEL_FIGURES = ("split_mv", "access_ns", "vssv_tau_us", "vssv_settle_us", "standby_vdda_na", "standby_vdd_na")
+MODEL_FIGURES = ("split_mv", "offset_mv", "access_ns", "vssv_tau_us", "vssv_settle_us", "standby_vdda_na", "standby_vdd_na")
 
 
 def parse_model(text):
@@ -660,10 +661,14 @@ def run_model(folder, parameters, schedule, cpu):
     return parse_model(outputs[1])
 
 
-def model_access(changes, schedule, reads, vdd):
-    """Worst access of the model over the reads, measured as measure.pattern measures the transistors."""
+def model_access(changes, schedule, reads, vdd, split_mv, offset_mv):
+    """Worst access of the model over the reads, measured as measure.pattern measures the transistors.
+
+    None where the model gives every read as unknown because its split lies below its offset."""
     known = [index for index, (_, word) in enumerate(changes) if word is not None]
     if not known:
+        if split_mv < offset_mv:
+            return None
         raise BenchError("the model's Q never took a known value")
     if unknown := [time for time, word in changes[known[0]:] if word is None]:
         raise BenchError(f"the model's Q went unknown at {unknown[0]:.3f} ns")
@@ -710,7 +715,7 @@ def main():
                       "I_PERIPHERY_VDD_NA": figures["periphery_vdd_na"], "V_VSSV_STANDBY_MV": figures["vssv_mv"],
                       "C_VSSV_FF": figures["vssv_ff"], "I_VSSV_LEAK_NA": figures["vssv_leak_na"]}
         changes, model = run_model(folder, parameters, schedule, cpu)
-        access = model_access(changes, schedule, reads[1:], vdd)
+        access = model_access(changes, schedule, reads[1:], vdd, model["split_mv"], model["offset_mv"])
     except (BenchError, KeyError, ValueError, OSError) as error:
         print(f"model: {wrdata.message(error)}", file=sys.stderr)
         return 1
@@ -718,8 +723,16 @@ def main():
     print(f"model: CPU {', '.join(f'{part} {seconds:.1f} s' for part, seconds in cpu.items())}, "
           f"total {sum(cpu.values()):.1f} s", file=sys.stderr)
     transistor = figures["transistor_access_ns"]
-    results = {"access_ns": access, "transistor_access_ns": transistor,
-               "access_error_pct": abs(access - transistor) / transistor * 100,
+    # a model that gives reads as failing where the transistors make them has no access to compare, so the
+    # error is printed as 100 %, a disagreement that no access could reduce
+    if access is None:
+        print(f"model: the model gives every read as unknown (split {model['split_mv']:.4g} mV below its "
+              f"offset {model['offset_mv']:.4g} mV), while the transistors read without error", file=sys.stderr)
+        results = {"transistor_access_ns": transistor, "access_error_pct": 100.0}
+    else:
+        results = {"access_ns": access, "transistor_access_ns": transistor,
+                   "access_error_pct": abs(access - transistor) / transistor * 100}
+    results |= {
                "split_mv": model["split_mv"], "standby_vdda_na": model["standby_vdda_na"],
                "standby_vdd_na": model["standby_vdd_na"], "vssv_tau_us": model["vssv_tau_us"],
                "vssv_settle_us": model["vssv_settle_us"]}

@@ -571,3 +571,59 @@ precharge 0.85, sense amplifiers 0.96, output latches and drivers 0.59 to
 latches 0.07 pJ. The pattern testbench then gave 5.670 pJ at tt, 1.8 V in
 the clean-clone CI run of commit 45ae3ee (extracted tile), with the worst
 access 2.043 ns at ss against 2.026 ns before, so the row is met.
+
+Self-test controller timing
+---------------------------
+
+The first routed run of the March C- controller (benches/bist_flow.py,
+stock flow on sky130hd) missed setup by 1.03 ns at the slow corner. The raw
+``start`` input, with 3.0 ns of the period taken by the tile's logic,
+reached about 20 flops clocked on the falling edge, and the outputs to the
+macro had only 1.0 ns after the falling edge, because the testbenches then
+changed the macro's inputs 4.0 ns ahead of the rising edge. The flop with
+reset in sky130hd takes 0.92 ns from clock to output there, and synthesis
+merged the 16 ``d`` flops into two, each driving eight ports. ``start`` is
+now registered before use, which adds one cycle (323 a run), and every
+testbench changes the macro's inputs 2.5 ns ahead of the rising edge, so
+the tested setup is 2.5 ns and the controller has 2.5 ns after the falling
+edge. The routed controller then met setup by 0.086 ns and hold by
+0.105 ns, with no routing or antenna violation. The slow corner is the
+kit's ss library at -40 C, 1.60 V, which at that supply is slower than the
+one at 100 C (-1.03 ns against -0.43 ns before the fixes).
+
+Icarus
+------
+
+Icarus 13 returned 1 for ``$isunknown`` of a concatenation of known bits,
+so the model's first write was marked unknown; the model tests a reduction
+XOR against ``1'bx`` instead. Icarus cannot force a word of an unpacked
+array, so the model keeps its storage as a packed array of words, whose
+bits a testbench can force and release.
+
+Model
+-----
+
+The model's first fit took its read current from one cell with RWL, XWL and
+the bitline held at the supply, and its split came out about twice the
+transistors' at SAE at every corner (972 against 489 mV at tt, 583 against
+279 mV at fs), because the current is lower while RWL rises and while the
+row's 16 read stacks lift VSSV through the four tails. The model testbench
+now integrates each column's read charge from CLK to SAE in its timing
+chain block, with the whole row reading into held bitlines, and takes the
+effective current from it. The split is then 588 mV at tt and 338 mV at fs.
+On the same row (row 15) it is 1 % (ss) to 16 % (sf) above the
+transistors', because a held bitline keeps its full drain voltage, and
+row 0 reads 60 to 80 mV below row 15 in the whole-macro run, which the
+block run does not see. The access, which the split enters only through
+the sense amplifier's logarithmic delay, agreed within 0.02 to 0.54 % at
+the five corners (``signoff sim`` of the model testbench, before the
+clean-clone run).
+
+The time constant of a row's VSSV is its capacitance times half its
+standby level over the net current into it held at that half. The model
+gives 2.0 ms at tt and 149 us at fs, 85 C. A 15 ms transient of one row of
+four extracted tiles at tt (scratch deck, not kept) put VSSV at 95 % of its
+level after 5.81 ms, against 6.08 ms from the model. At fs, 85 C the
+recorded tile run under Virtual ground below VSS after an access rose from
+-3.7 mV to 4.2 mV at 30 us and 11.6 mV at 60 us, where the model's
+exponential gives 3.0 and 8.6 mV.

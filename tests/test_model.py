@@ -99,16 +99,20 @@ def test_waves_refuse_changes_out_of_order_or_late():
 
 def test_access_of_the_model_skips_its_unknown_start():
     changes = [(21.3, None), (21.3001, 0xFFFF), (31.3, 0x0000), (41.3, 0xFFFF)]
-    assert model.model_access(changes, SCHEDULE, READS[1:], 1.8) == pytest.approx(1.3, abs=1e-9)
+    assert model.model_access(changes, SCHEDULE, READS[1:], 1.8, 300.0, 80.0) == pytest.approx(1.3, abs=1e-9)
 
 
 def test_unknown_or_wrong_model_reads_fail():
     with pytest.raises(model.BenchError, match="went unknown"):
-        model.model_access([(21.3, 0xFFFF), (31.3, None)], SCHEDULE, READS[1:], 1.8)
+        model.model_access([(21.3, 0xFFFF), (31.3, None)], SCHEDULE, READS[1:], 1.8, 300.0, 80.0)
     with pytest.raises(model.BenchError, match="bit errors"):
-        model.model_access([(21.3, 0xFFFF), (31.3, 0x0001), (41.3, 0xFFFF)], SCHEDULE, READS[1:], 1.8)
+        model.model_access([(21.3, 0xFFFF), (31.3, 0x0001), (41.3, 0xFFFF)], SCHEDULE, READS[1:], 1.8, 300.0, 80.0)
     with pytest.raises(model.BenchError, match="never took a known value"):
-        model.model_access([(21.3, None)], SCHEDULE, READS[1:], 1.8)
+        model.model_access([(21.3, None)], SCHEDULE, READS[1:], 1.8, 300.0, 80.0)
+
+
+def test_a_model_split_below_its_offset_gives_no_access():
+    assert model.model_access([(21.3, None)], SCHEDULE, READS[1:], 1.8, 60.0, 80.0) is None
 
 
 def output(changes="", figures=model.MODEL_FIGURES):

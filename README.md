@@ -35,8 +35,8 @@ section 2.4. None of that paper's figures is used here.
 
 The figures below come from `signoff run` of signoff/bittle.toml and
 signoff/bittle_tile.toml under `.ci/run` on a clean clone with an empty
-HOME (2026-12-25, eight cores, five workers, 23 minutes, commit 45ae3ee),
-except where a row says otherwise. The whole-macro testbenches simulate the extracted tile
+HOME (2026-12-25, eight cores, five workers, commit acf2c0c), except where
+a row says otherwise. The whole-macro testbenches simulate the extracted tile
 in all 16 positions of the array, so the far rows of the critical column
 are extracted too, with the periphery on its schematic. The cell
 testbenches (hold SNM, write margin) simulate the schematic cell and tail,
@@ -53,15 +53,19 @@ whose junction areas come from the drawing. Mismatch rows give mean minus
 | Hold leakage per bit (VDDA), ff, 1.98 V, 85 C | at most 3.0 nA | 0.0220 nA | ff | extracted tile |
 | Hold leakage per bit, stretch | at most 1.5 nA | 0.0220 nA | ff | extracted tile |
 | Leakage below tails held on, tt, 85 C | at least 25 % | 54.9 % | tt | extracted tile |
-| Energy per 16-bit read, tt, 1.8 V | at most 6.0 pJ | 5.670 pJ | tt | extracted tile |
-| Model's read access against the transistors | at most 10 % | not built | | |
-| March C- controller: failures, reset, slack, routing | 0, 0, 0 ns, 0 | not built | | |
+| Energy per 16-bit read, tt, 1.8 V | at most 6.0 pJ | 5.675 pJ | tt | extracted tile |
+| Model's read access against the transistors | at most 10 % | 0.537 % | fs | model against the extracted tile |
+| March C- controller against the model: wrong verdicts | 0 | 0 | logic, no corner | RTL against the model |
+| Controller reset test: unknown outputs | 0 | 0 | logic, no corner | RTL in Icarus |
+| Controller, worst setup slack over slow and fast, 5 % derate | at least 0 ns | 0.086 ns | ss, -40 C, 1.60 V library | routed, stock flow |
+| Controller, worst hold slack over slow and fast, 5 % derate | at least 0 ns | 0.105 ns | ss, -40 C, 1.60 V library | routed, stock flow |
+| Controller, routing and antenna violations | 0 | 0 | | routed, stock flow |
 
 Read energy counts the charge drawn from VDD and VDDA and the charge that
 the CLK pin draws from its buffer, over the worst read cycle. The address,
-data and control pins draw another 0.304 pJ a read at tt from their
+data and control pins draw another 0.262 pJ a read at tt from their
 drivers, printed apart. The read wordline ends just after SAE, so a
-falling bitline stops near 0.9 V at tt instead of ground (design notes,
+falling bitline stops between 0.66 and 0.93 V at tt instead of ground (design notes,
 Read energy).
 
 The project holds these rows of its own.
@@ -80,11 +84,11 @@ Per corner, from the same run:
 
 | Corner | Access (ns) | Read energy (pJ) | Lowest bitline (mV) | Hold SNM (mV) | Write margin (mV) |
 |---|---|---|---|---|---|
-| tt, 1.80 V, 25 C | 1.340 | 5.670 | -48.2 | 558.0 | 718.9 |
-| ss, 1.62 V, -40 C | 2.043 | 4.627 | -62.9 | 570.4 | 668.4 |
-| ff, 1.98 V, 85 C | 1.019 | 7.407 | -61.6 | 544.5 | 751.0 |
-| sf, 1.62 V, -40 C | 1.938 | 4.890 | -92.5 | 491.7 | 787.9 |
-| fs, 1.62 V, 85 C | 1.728 | 4.670 | -41.2 | 614.5 | 640.4 |
+| tt, 1.80 V, 25 C | 1.374 | 5.675 | -49.0 | 558.0 | 718.8 |
+| ss, 1.62 V, -40 C | 2.043 | 4.642 | -63.6 | 570.4 | 668.4 |
+| ff, 1.98 V, 85 C | 1.019 | 7.417 | -61.5 | 544.5 | 751.0 |
+| sf, 1.62 V, -40 C | 1.940 | 4.897 | -91.9 | 491.7 | 787.9 |
+| fs, 1.62 V, 85 C | 1.728 | 4.669 | -41.2 | 614.5 | 640.4 |
 
 Hold SNM is taken at 1.62 V and 85 C at each corner's process, and write
 margin at 1.62 V and the corner's temperature. Access runs from CLK at
@@ -99,17 +103,27 @@ point, with the extracted tile. Leakage figures are taken with ngspice's
 gmin lowered to 1e-15 S, because the default adds about 1.8 pA across
 every reverse-biased junction.
 
-| Corner | VDDA (nA) | VDD (nA) | Total per bit (nA) | VSSV (mV) | Run |
+| Corner | Temperature | VDDA (nA) | VDD (nA) | Total per bit (nA) | VSSV (mV) |
 |---|---|---|---|---|---|
-| ff, 1.98 V, 85 C | 5.625 | 121.8 | 0.498 | 93.6 | CI |
-| tt, 1.80 V, 85 C | 2.567 | 16.64 | 0.0750 | 66.4 | CI |
-| tt, 1.80 V, 25 C | 0.0894 | 0.332 | 0.00165 | 108.0 | `signoff sim` at tt, 25 C |
-| fs, 1.62 V, 85 C | 1.421 | 77.61 | 0.309 | 33.4 | CI |
+| tt, 1.80 V | 25 C | 0.0874 | 0.332 | 0.00164 | 108.0 |
+| tt, 1.80 V | 85 C | 2.566 | 16.65 | 0.0751 | 66.4 |
+| ss, 1.62 V | 25 C | 0.0323 | 0.0717 | 0.000406 | 95.1 |
+| ss, 1.62 V | 85 C | 1.542 | 3.097 | 0.0181 | 40.6 |
+| ff, 1.98 V | 25 C | 0.256 | 3.794 | 0.0158 | 115.1 |
+| ff, 1.98 V | 85 C | 5.627 | 121.8 | 0.498 | 93.6 |
+| sf, 1.62 V | 25 C | 0.200 | 0.167 | 0.00143 | 81.2 |
+| sf, 1.62 V | 85 C | 5.669 | 5.245 | 0.0426 | 84.2 |
+| fs, 1.62 V | 25 C | 0.0232 | 1.552 | 0.00615 | 102.2 |
+| fs, 1.62 V | 85 C | 1.418 | 77.61 | 0.309 | 33.4 |
 
 The same array with its tails held on draws 5.69 nA from VDDA at tt, 85 C,
-so the tails save 54.9 %. Each row's VSSV starts below ground after an
-access and takes tens of microseconds to reach its standby level, so the
-hold figures apply after that time (design notes).
+so the tails save 54.9 %. The worst total, 0.498 nA a bit at ff, 1.98 V,
+85 C, holds the project's 3.0 nA row (macro_leak_ff), and the rows
+macro_leak_25 and macro_leak_85 hold it at every corner. Each row's VSSV
+starts at or below ground after an access and relaxes to its standby level
+with a time constant that the model gives (below): 27 us at ff, 149 us at
+fs, 2.0 ms at tt and tens of milliseconds cold, so the hold figures apply
+once that time has passed (design notes, Model).
 
 ### Read margin
 
@@ -139,22 +153,32 @@ No read failed, and the read lifts VSSV by up to 218 mV (ff).
 | Figure | Value |
 |---|---|
 | Cell | 7.95 x 2.11 um, 16.8 um2 |
-| Tile, 4 x 4 cells, four tails and clamps, taps | 37.2 x 11.44 um; 429.7 um2 from signoff's bounding box |
+| Tile pitch, 4 x 4 cells, four tails and clamps, taps | 37.2 x 11.44 um, 425.6 um2 |
+| Tile bounding box, as signoff reports it | 37.4 x 11.49 um, 429.7 um2 |
 | Area per bit in the tile | 26.9 um2 |
 | Array of 16 tiles at the tile's pitch (estimate) | 148.8 x 45.8 um, 6,809 um2 |
 | Extracted wiring of one tile | 158.3 fF |
 | DRC (KLayout deck, Magic full rules), LVS | 0 and 0 errors, match |
 
-The macro's area needs its periphery drawn and is not stated yet.
+The periphery is not drawn. Taken at the drawn tile's density of 3.39 um2
+per um of gate width, its 1,888 um of gate width would need about
+6,400 um2, so the macro is estimated at 13,200 um2 (52 um2 a bit) until the
+periphery is drawn (datasheet, Area).
 
 ![hold and read butterflies](doc/butterfly.png)
 ![a read at tt](doc/read_cycle.png)
+![a write at tt](doc/write_cycle.png)
+![access over the corners](doc/access.png)
+![standby current against temperature](doc/standby.png)
 ![the drawn tile](doc/tile_layout.png)
 
-The plots are drawn by doc/plots.py from run folders: the butterflies from
-`signoff sim` of cell_snm at sf, 1.62 V, 85 C without mismatch, and the read
-from the pattern testbench at tt of the first landing (schematic tile). The
-tile's picture is drawn by doc/tile_layout.py from build/layout.
+The plots are drawn by doc/plots.py from the run folders of the clean-clone
+run named above: the butterflies of the seed with the lowest hold SNM at
+sf, 1.62 V, 85 C (cell_snm), the read and write of word 0 from the pattern
+testbench at tt, access from the pattern and model testbenches at every
+corner, and the standby current from the standby runs at 25 and 85 C. The
+tile's picture is drawn by doc/tile_layout.py from build/layout. The
+datasheet (doc/datasheet.md) gathers every figure with its condition.
 
 ## Pins
 
@@ -244,6 +268,21 @@ bitline's capacitance with the extracted tile, and the standby currents),
 simulates a short whole-macro read at that corner, runs the model in Icarus
 with those parameters and prints the model's access against the
 transistors'.
+
+| Corner | Model (ns) | Transistors (ns) | Error (%) | Split, model and transistors (mV) | VSSV time constant |
+|---|---|---|---|---|---|
+| tt, 1.80 V, 25 C | 1.292 | 1.288 | 0.34 | 588, 489 | 2.0 ms |
+| ss, 1.62 V, -40 C | 2.003 | 1.995 | 0.41 | 584, 509 | 25 ms |
+| ff, 1.98 V, 85 C | 0.975 | 0.975 | 0.02 | 648, 507 | 27 us |
+| sf, 1.62 V, -40 C | 1.812 | 1.822 | 0.53 | 1059, 853 | 15 ms |
+| fs, 1.62 V, 85 C | 1.616 | 1.607 | 0.54 | 338, 279 | 149 us |
+
+The transistors' access here is that of the model testbench's own short
+read (a write and three reads, `reltol=1e-4`), not the pattern testbench's
+worst read. The model's split runs 15 to 28 % above the transistors'
+smallest, so its check of the split against the offset is optimistic by
+that much (design notes, Model). The settling time to the hold figure is
+three time constants.
 
 ## Self-test controller
 

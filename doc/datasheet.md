@@ -16,7 +16,7 @@ drives XWL and turns the row's four tails on for any access. The macro
 operates from 1.62 to 1.98 V and from -40 to 85 C.
 
 The figures below name their run. Most come from the clean-clone CI run of
-commit 45ae3ee (`signoff run` of signoff/bittle.toml and
+commit acf2c0c (`signoff run` of signoff/bittle.toml and
 signoff/bittle_tile.toml under `.ci/run`, 2026-12-25, eight cores, 23
 minutes), called the CI run below. Each figure also names its view, which is
 one of the following.
@@ -134,23 +134,26 @@ every read of the pattern testbench, with each Q loaded by a kit inv_2 and
 
 | Corner | Access, transistors (ns) | Access, model (ns) |
 |---|---|---|
-| tt, 1.80 V, 25 C | 1.340 | to come |
-| ss, 1.62 V, -40 C | 2.043 | to come |
-| ff, 1.98 V, 85 C | 1.019 | to come |
-| sf, 1.62 V, -40 C | 1.938 | to come |
-| fs, 1.62 V, 85 C | 1.728 | to come |
+| tt, 1.80 V, 25 C | 1.374 | 1.292 (1.288) |
+| ss, 1.62 V, -40 C | 2.043 | 2.003 (1.995) |
+| ff, 1.98 V, 85 C | 1.019 | 0.975 (0.975) |
+| sf, 1.62 V, -40 C | 1.940 | 1.812 (1.822) |
+| fs, 1.62 V, 85 C | 1.728 | 1.616 (1.607) |
 
 The transistor figures are from the pattern testbench of the CI run
-(extracted tile). The model (model/bittle.sv) holds a user to the same setup
+(extracted tile). The model's figures come from the model testbench of the
+same run, with the access of that testbench's own short transistor read in
+parentheses, against which the row model_access is judged. That read has a
+write and three reads at `reltol=1e-4`, so its access is not the pattern
+testbench's worst. The model (model/bittle.sv) holds a user to the same setup
 and hold. An input that moves inside them makes Q unknown, and on a write
 the whole memory too.
 
 ![access over the corners](access.png)
 
 The plot shows the pattern testbench's access at each corner of the CI run
-against the specification's limit and its stretch limit. It will show the
-model's access and the model testbench's own transistor read beside them
-once the model runs.
+against the specification's limit and its stretch limit, with the model's
+access and the model testbench's own transistor read beside them.
 
 ## Operation
 
@@ -181,22 +184,20 @@ at VDDA.
 ![a write of word 0 at tt](write_cycle.png)
 
 Both waveforms come from the pattern testbench at tt, 1.80 V, 25 C
-(extracted tile). The CI run's tt deck was replayed in ngspice with probes
-added on word 0's row and bit 0's column, the probes that the pattern
-testbench saves from the next CI run on. The replay's pattern.dat is
-identical to the CI run's. The read is the first read of word 0 after the
-1 us hold. VSSV0 is still about 50 mV below ground from the write of word 0
+(extracted tile) of the CI run, which saves word 0's row and bit 0's column
+for them. The read is the first read of word 0 after the 1 us hold. VSSV0 is still about 50 mV below ground from the write of word 0
 before the hold, rises to 0.20 V as the read starts and returns to ground
 through the tails. Over every read of that run, bit 0's falling bitline
-stops between 0.85 and 0.93 V. The write is that of word 0 in the second
+stops between 0.66 and 0.93 V. The write is that of word 0 in the second
 pass, which flips bit 0.
 
 ### Standby
 
 CLK low, or CEN high at a rising edge, is standby. Every wordline and XWL is
 then low, every tail is off and the bitlines stay precharged. After an access
-each row's VSSV starts below ground and takes tens of microseconds to reach
-its standby level (design notes, Virtual ground below VSS after an access),
+each row's VSSV starts at or below ground and takes from tens of
+microseconds (ff, 85 C) to tens of milliseconds (cold) to reach its standby
+level (design notes, Virtual ground below VSS after an access),
 so the standby current figures apply once that time has passed. The standby
 figures are taken with CLK low and CEN high. With CLK stopped high the clock
 pull-ups of the 22 input and data latches leak about 0.8 uA at ff, 1.98 V,
@@ -221,47 +222,45 @@ nothing. The run is the CI run unless the Run column says otherwise.
 |---|---|---|---|---|---|---|---|---|
 | pattern_tt: checkerboard and inverse written, held 1 us with tails off, read back (bit errors) | 0 | 0 | | | | | extracted tile | CI |
 | pattern: the same at every corner (bit errors) | 0 | 0 | 0 | 0 | 0 | 0 | extracted tile | CI |
-| access: clock-to-Q read access (ns) | at most 4.0 | 1.340 | 2.043 | 1.019 | 1.938 | 1.728 | extracted tile | CI |
-| access_stretch (ns), stretch | at most 3.0 | 1.340 | 2.043 | 1.019 | 1.938 | 1.728 | extracted tile | CI |
+| access: clock-to-Q read access (ns) | at most 4.0 | 1.374 | 2.043 | 1.019 | 1.940 | 1.728 | extracted tile | CI |
+| access_stretch (ns), stretch | at most 3.0 | 1.374 | 2.043 | 1.019 | 1.940 | 1.728 | extracted tile | CI |
 | hold_snm: hold SNM, tail off, 1.62 V, 85 C (mV) | at least 150 | 558.0 | 570.4 | 544.5 | 491.7 | 614.5 | schematic | CI |
 | write_margin: wordline-sweep write margin, 1.62 V (mV) | at least 120 | 718.8 | 668.4 | 751.0 | 787.9 | 640.4 | schematic | CI |
 | leak_ff: hold leakage per bit from VDDA, read stacks included (nA) | at most 3.0 | | | 0.0220 | | | extracted tile | CI |
 | leak_ff_stretch (nA), stretch | at most 1.5 | | | 0.0220 | | | extracted tile | CI |
 | leak_reduction: hold leakage below the array with its tails held on, 85 C (%) | at least 25 | 54.9 | | | | | extracted tile | CI |
-| read_energy: energy per 16-bit read (pJ) | at most 6.0 | 5.670 | | | | | extracted tile | CI |
-| model_access: model's read access against the transistors (%) | at most 10 | pending | pending | pending | pending | pending | model | not built yet |
-| bist: March C- controller against the model (failures) | 0 | pending | | | | | model | not built yet |
-| bist_reset: unknown outputs after reset in Icarus | 0 | pending | | | | | RTL | not built yet |
-| bist_setup_slack: worst setup slack, slow and fast corners, 5 % derate (ns) | at least 0 | pending | | | | | routed controller | not built yet |
-| bist_hold_slack: worst hold slack, slow and fast corners, 5 % derate (ns) | at least 0 | pending | | | | | routed controller | not built yet |
-| bist_route: routing and DRC violations | 0 | pending | | | | | routed controller | not built yet |
+| read_energy: energy per 16-bit read (pJ) | at most 6.0 | 5.675 | | | | | extracted tile | CI |
+| model_access: model's read access against the transistors (%) | at most 10 | 0.34 | 0.41 | 0.02 | 0.53 | 0.54 | model against the extracted tile | CI |
+| bist: March C- controller against the model (failures) | 0 | 0 | | | | | RTL against the model | CI |
+| bist_reset: unknown outputs after reset in Icarus | 0 | 0 | | | | | RTL | CI |
+| bist_setup_slack: worst setup slack, slow and fast corners, 5 % derate (ns) | at least 0 | 0.086 | | | | | routed controller | CI |
+| bist_hold_slack: worst hold slack, slow and fast corners, 5 % derate (ns) | at least 0 | 0.105 | | | | | routed controller | CI |
+| bist_route: routing and antenna violations | 0 | 0 | | | | | routed controller | CI |
 | address_tt: one-hot word at every address, read back (bit errors) | 0 | 0 | | | | | extracted tile | CI |
 | write_margin_fs_cold: write margin, 1.62 V, -40 C (mV) | at least 120 | | | | | 614.9 | schematic | CI |
 | standby_wake: read, write and read back from settled standby, 85 C (bit errors) | 0 | 0 | | | | | extracted tile | CI |
 | standby_wake_ff: the same at 1.98 V, 85 C (bit errors) | 0 | | | 0 | | | extracted tile | CI |
 | standby_vssv_fs: settled standby VSSV (mV) | at most 450 | | | | | 33.4 | extracted tile | CI |
 | macro_leak_ff: whole macro's standby current from VDD and VDDA, per bit, 1.98 V, 85 C (nA) | at most 3.0 | | | 0.498 | | | extracted tile | CI |
-| macro_leak_25: the same at 25 C (nA) | at most 3.0 | 0.00165 | to come | to come | to come | to come | extracted tile | tt from `signoff sim` on a tree before commit 45ae3ee, the rest from the next CI run |
-| macro_leak_85: the same at 85 C (nA) | at most 3.0 | 0.0751 | to come | 0.498 | to come | 0.309 | extracted tile | CI standby runs at those points, ss and sf from the next CI run |
+| macro_leak_25: the same at 25 C (nA) | at most 3.0 | 0.00164 | 0.000406 | 0.0158 | 0.00143 | 0.00615 | extracted tile | CI |
+| macro_leak_85: the same at 85 C (nA) | at most 3.0 | 0.0751 | 0.0181 | 0.498 | 0.0426 | 0.309 | extracted tile | CI |
 | tile_pattern: the drawn tile with its row drivers and column periphery, written, held 1 us, read back (bit errors) | 0 | 0 | 0 | 0 | 0 | 0 | extracted tile (signoff/bittle_tile.toml) | CI |
-| read_margin: split at SAE less the sense amplifier's offset, 40 seeds at every corner (mV) | at least 20 | | | | | 13.3 on 8 seeds, missed | extracted tile | `signoff sim` outside CI, before the read wordline was ended by RDEN, pending |
+| read_margin: split at SAE less the sense amplifier's offset, 40 seeds at every corner (mV) | at least 20 | 205.2 | 42.1 | 212.1 | 217.5 | 104.2 | extracted tile | `signoff sim` outside CI on commit 45ae3ee, 4 seeds a corner and 8 at fs; pending until its 40 seeds have run |
 
-Every row of the CI run that has a figure holds its limit. The rows
-model_access and bist to bist_route have no figure yet, because the model,
-the March C- controller and its flow were not built at commit 45ae3ee. The rows macro_leak_25 and macro_leak_85 were added
-after the CI run, so the run did not judge them. Their figures at tt, ff and
-fs, 85 C come from the standby runs of that run at the same points, and the
-tt, 25 C figure from a `signoff sim` of the standby testbench made before
-commit 45ae3ee changed the periphery. The other points are to come from the
-next CI run (standby folders `<corner>_temp_25` and `<corner>_temp_85`).
+Every row of the CI run holds its limit. The read margin runs outside CI
+(`make read-margin`), because a sample costs 110 to 171 s of CPU with the
+extracted tile. Its figures come from 4 seeds a corner and 8 at fs
+(`signoff sim` of benches/read_margin.toml on the circuits of the CI run),
+and hold the row on those seeds. The row stands in the pending list until
+its 40 seeds have run at every corner.
 
-The read margin runs outside CI (`make read-margin`), because a sample costs
-110 to 171 s of CPU with the extracted tile. The 13.3 mV figure is from
-8 seeds at fs, 85 C, before the read wordline was ended by RDEN (design
-notes, Read margin). After that change 4 seeds at fs gave 103.7 mV, which
-holds the row on those seeds. An earlier run of 8 seeds a corner held the
-row at tt, ss, ff and sf. The row stands in the pending list until its
-40 seeds have run at every corner.
+| Corner | Seeds | Split at SAE, mean and sigma (mV) | Offset sigma (mV) | Margin, mean and sigma (mV) | Mean minus 3 sigma (mV) |
+|---|---|---|---|---|---|
+| tt, 1.80 V, 25 C | 4 | 483, 81 | 29.1 | 445.8, 80.2 | 205.2 |
+| ss, 1.62 V, -40 C | 4 | 559, 124 | 18.4 | 532.1, 163.3 | 42.1 |
+| ff, 1.98 V, 85 C | 4 | 528, 64 | 39.0 | 479.5, 89.1 | 212.1 |
+| sf, 1.62 V, -40 C | 4 | 882, 226 | 11.7 | 880.1, 220.9 | 217.5 |
+| fs, 1.62 V, 85 C | 8 | 267, 39 | 31.8 | 220.9, 38.9 | 104.2 |
 
 ![hold and read butterflies](butterfly.png)
 
@@ -278,32 +277,48 @@ gmin lowered to 1e-15 S, because the default adds about 1.8 pA across every
 reverse-biased junction. The total per bit is the current from both supplies
 over 256 bits.
 
-| Corner | Temperature | VDD (nA) | VDDA (nA) | Total per bit (nA) | VSSV (mV) | Run |
-|---|---|---|---|---|---|---|
-| tt, 1.80 V | 25 C | 0.332 | 0.0894 | 0.00165 | 108.0 | `signoff sim`, before commit 45ae3ee |
-| tt, 1.80 V | 85 C | 16.65 | 2.566 | 0.0751 | 66.4 | CI |
-| ss, 1.62 V | 25 C | to come | to come | to come | to come | next CI run |
-| ss, 1.62 V | 85 C | to come | to come | to come | to come | next CI run |
-| ff, 1.98 V | 25 C | to come | to come | to come | to come | next CI run |
-| ff, 1.98 V | 85 C | 121.8 | 5.627 | 0.498 | 93.6 | CI |
-| sf, 1.62 V | 25 C | to come | to come | to come | to come | next CI run |
-| sf, 1.62 V | 85 C | to come | to come | to come | to come | next CI run |
-| fs, 1.62 V | 25 C | to come | to come | to come | to come | next CI run |
-| fs, 1.62 V | 85 C | 77.61 | 1.418 | 0.309 | 33.4 | CI |
+| Corner | Temperature | VDD (nA) | VDDA (nA) | Total per bit (nA) | VSSV (mV) |
+|---|---|---|---|---|---|
+| tt, 1.80 V | 25 C | 0.332 | 0.0874 | 0.00164 | 108.0 |
+| tt, 1.80 V | 85 C | 16.65 | 2.566 | 0.0751 | 66.4 |
+| ss, 1.62 V | 25 C | 0.0717 | 0.0323 | 0.000406 | 95.1 |
+| ss, 1.62 V | 85 C | 3.097 | 1.542 | 0.0181 | 40.6 |
+| ff, 1.98 V | 25 C | 3.794 | 0.256 | 0.0158 | 115.1 |
+| ff, 1.98 V | 85 C | 121.8 | 5.627 | 0.498 | 93.6 |
+| sf, 1.62 V | 25 C | 0.167 | 0.200 | 0.00143 | 81.2 |
+| sf, 1.62 V | 85 C | 5.245 | 5.669 | 0.0426 | 84.2 |
+| fs, 1.62 V | 25 C | 1.552 | 0.0232 | 0.00615 | 102.2 |
+| fs, 1.62 V | 85 C | 77.61 | 1.418 | 0.309 | 33.4 |
 
-The periphery on VDD draws most of the standby current. The same array with
-its tails held on draws 5.69 nA from VDDA at tt, 85 C, so the tails save
-54.9 % there.
+Every figure comes from the standby testbench of the CI run. The periphery
+on VDD draws most of the standby current where it is hot. The same array
+with its tails held on draws 5.69 nA from VDDA at tt, 85 C, so the tails
+save 54.9 % there.
 
-| Figure | Value |
-|---|---|
-| Settling time of the standby current after an access | to come from the model |
+The hold figures apply once each row's VSSV has relaxed from its level
+after an access (at or below ground) to its standby level. The model gives
+the time constant as the row's VSSV capacitance times half its standby
+level over the net current into it at that half, and the settling time as
+three time constants, at each corner's own temperature:
+
+| Corner | VSSV time constant | Settling time | Run |
+|---|---|---|---|
+| tt, 1.80 V, 25 C | 2.0 ms | 6.1 ms | model testbench, CI |
+| ss, 1.62 V, -40 C | 25 ms | 76 ms | model testbench, CI |
+| ff, 1.98 V, 85 C | 27 us | 82 us | model testbench, CI |
+| sf, 1.62 V, -40 C | 15 ms | 44 ms | model testbench, CI |
+| fs, 1.62 V, 85 C | 149 us | 447 us | model testbench, CI |
+
+Two transistor runs check it (design notes, Model). A 15 ms transient of one
+row of four extracted tiles at tt put VSSV at 95 % of its level after
+5.81 ms, against 6.08 ms from the model. At fs, 85 C the extracted tile's
+read row rose from -3.7 mV to 4.2 mV at 30 us and 11.6 mV at 60 us after a
+read, where the model's exponential gives 3.0 and 8.6 mV.
 
 ![standby current against temperature](standby.png)
 
-The plot shows the current from each supply at every corner and temperature
-that has a standby run, the CI run's at 85 C and the `signoff sim` at tt,
-25 C.
+The plot shows the current from each supply at every corner at 25 and 85 C,
+from the standby runs of the CI run.
 
 ## Energy
 
@@ -315,20 +330,20 @@ cycle of its kind in the pattern testbench (extracted tile).
 
 | Corner | Read (pJ) | Other pins on a read (pJ) | Run |
 |---|---|---|---|
-| tt, 1.80 V, 25 C | 5.670 | 0.304 | CI |
-| ss, 1.62 V, -40 C | 4.627 | 0.319 | CI |
-| ff, 1.98 V, 85 C | 7.407 | 0.381 | CI |
-| sf, 1.62 V, -40 C | 4.890 | 0.217 | CI |
-| fs, 1.62 V, 85 C | 4.670 | 0.183 | CI |
+| tt, 1.80 V, 25 C | 5.675 | 0.262 | CI |
+| ss, 1.62 V, -40 C | 4.642 | 0.217 | CI |
+| ff, 1.98 V, 85 C | 7.417 | 0.373 | CI |
+| sf, 1.62 V, -40 C | 4.897 | 0.198 | CI |
+| fs, 1.62 V, 85 C | 4.669 | 0.179 | CI |
 
 | Corner | Write (pJ) | Mean of the 32 writes (pJ) | Other pins on a write (pJ) | Run |
 |---|---|---|---|---|
-| tt, 1.80 V, 25 C | 5.934 | 5.604 | 0.700 | computed from the CI run's tt pattern.dat |
+| tt, 1.80 V, 25 C | 5.952 | 5.619 | 0.580 | computed from the CI run's tt pattern.dat |
 
 The write figures were computed from the tt pattern folder of the CI run
 with `read_energy_pj` and `pin_energy_pj` of measure.pattern, given the 32
 write cycles of benches/pattern.schedule.csv in place of its reads. The same
-call over the reads gives 5.670 pJ, the figure that the run printed. The
+call over the reads gives 5.675 pJ, the figure that the run printed. The
 worst write is that of word 7 in the second pass (cycle 41), which flips all
 16 bits of the word. The writes of the first pass flip only the bits that
 differ from the cells' start at zero.
@@ -394,7 +409,6 @@ python3 doc/plots.py --cell-snm build/signoff/bittle/spec/cell_snm/sf_temp_85_vd
     --standby build/signoff/bittle/spec/standby/*
 ```
 
-The plots above were drawn from the CI run's folders, the replayed tt
-pattern folder and the folder of the `signoff sim` of the standby testbench
-at tt, 25 C, without `--model`. A pattern folder without pattern_nodes.dat
+The plots above were drawn from the CI run's folders with these options,
+the standby folders being those at 25 and 85 C. A pattern folder without pattern_nodes.dat
 gives a read plot of CLK, Q0 and Q1 only, and no write plot.
