@@ -627,3 +627,22 @@ level after 5.81 ms, against 6.08 ms from the model. At fs, 85 C the
 recorded tile run under Virtual ground below VSS after an access rose from
 -3.7 mV to 4.2 mV at 30 us and 11.6 mV at 60 us, where the model's
 exponential gives 3.0 and 8.6 mV.
+
+Planted model fault
+-------------------
+
+The planted fault of the model first drew the timing chain's delay unit at
+L = 0.20 um, so T1 came about 0.17 ns early. In the clean-clone CI run of
+acf2c0c it was not counted as caught: at tt the transistors still read every
+word with an 18 mV split, while the model gave every read as unknown
+because its 31 mV split lies below the 80 mV offset, and the testbench
+stopped with an error instead of a figure. A model that gives a read as
+failing where the transistors make it has no access to compare, so the
+testbench now prints its error as 100 % there. In the run of 68a44e4 the
+fault was still not counted, because at ff and fs the transistors' own
+reads failed (16 bit errors, a 10 mV split at ff), so those corners gave no
+figure. The fault now draws the unit at L = 0.25 um. The transistors then
+read at every corner, and at fs, 85 C the model gives every read as unknown
+(split 33 mV against the transistors' 18 mV), so model_access fails there
+at 100 % and holds at the other four corners (0.54 to 0.78 %, ``signoff
+sim`` of the model testbench on a patched copy at each corner).

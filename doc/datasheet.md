@@ -16,8 +16,8 @@ drives XWL and turns the row's four tails on for any access. The macro
 operates from 1.62 to 1.98 V and from -40 to 85 C.
 
 The figures below name their run. Most come from the clean-clone CI run of
-commit acf2c0c (`signoff run` of signoff/bittle.toml and
-signoff/bittle_tile.toml under `.ci/run`, 2026-12-25, eight cores, 23
+commit 68a44e4 (`signoff run` of signoff/bittle.toml and
+signoff/bittle_tile.toml under `.ci/run`, 2026-12-25, eight cores, 38
 minutes), called the CI run below. Each figure also names its view, which is
 one of the following.
 
@@ -347,6 +347,20 @@ call over the reads gives 5.675 pJ, the figure that the run printed. The
 worst write is that of word 7 in the second pass (cycle 41), which flips all
 16 bits of the word. The writes of the first pass flip only the bits that
 differ from the cells' start at zero.
+
+## Self-test
+
+The March C- controller (rtl/bittle_bist.sv) runs on the macro's own clock
+and drives its pins within the timing above: every flop is clocked on the
+falling edge of CLK, so the macro's inputs settle 2.5 ns ahead of the rising
+edge and hold through the high phase, and Q is captured at the falling edge
+of the read's cycle. A run of both backgrounds takes 323 cycles, 3.23 us at
+the 10 ns period. Against the model it detects every stuck-at, transition,
+address and inter-word coupling fault of its testbench at the right address,
+and six of the eight coupling faults within a word. The stock OpenROAD flow
+on sky130hd places and routes it in a die of 83.3 x 83.3 um with 0.086 ns of
+setup slack and 0.105 ns of hold slack over the slow and fast corners with a
+5 % derate, and no routing or antenna violation (CI run).
 
 ## Area
 
