@@ -35,7 +35,7 @@ section 2.4. None of that paper's figures is used here.
 
 The figures below come from `signoff run` of signoff/bittle.toml and
 signoff/bittle_tile.toml under `.ci/run` on a clean clone with an empty
-HOME (2026-12-25, eight cores, five workers, commit 68a44e4), except where
+HOME (2026-12-25, eight cores, five workers, commit 3cca04e), except where
 a row says otherwise. The whole-macro testbenches simulate the extracted tile
 in all 16 positions of the array, so the far rows of the critical column
 are extracted too, with the periphery on its schematic. The cell
@@ -348,9 +348,9 @@ runs the measurements, and pytest their tests.
 
 `make test` gives signoff one worker a core, at most five, because a
 whole-macro run takes about 3.3 GB and one core (`make test JOBS=N`
-overrides it). A whole `make test` took 38 minutes on eight cores and about
-140 CPU-minutes on a clean clone (the machine's busy time over the run, so
-an upper bound), an estimated 75 minutes on two cores, not timed there. It
+overrides it). A whole `make test` took 39 minutes on eight cores and about
+150 CPU-minutes on a clean clone (the machine's busy time over the run, so
+an upper bound), an estimated 80 minutes on two cores, not timed there. It
 exceeds 30 minutes on eight cores because the standby testbench runs at ten
 points (every corner at 25 and 85 C, for the standby table), about
 35 CPU-minutes, the model testbench at five corners, about 10, and the

@@ -16,8 +16,8 @@ drives XWL and turns the row's four tails on for any access. The macro
 operates from 1.62 to 1.98 V and from -40 to 85 C.
 
 The figures below name their run. Most come from the clean-clone CI run of
-commit 68a44e4 (`signoff run` of signoff/bittle.toml and
-signoff/bittle_tile.toml under `.ci/run`, 2026-12-25, eight cores, 38
+commit 3cca04e (`signoff run` of signoff/bittle.toml and
+signoff/bittle_tile.toml under `.ci/run`, 2026-12-25, eight cores, 39
 minutes), called the CI run below. Each figure also names its view, which is
 one of the following.
 
