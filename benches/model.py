@@ -17,7 +17,8 @@ from measure.waveform import check_time, crossings, integrate  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches"))
 from generate_stimulus import HIGH_NS, SETUP_NS, TILE_EXTRACTED, checkerboard  # noqa: E402
-from standby import log_failures  # noqa: E402
+from standby import BenchError, includes, log_failures  # noqa: E402
+from standby import environment as signoff_environment  # noqa: E402
 
 BITS = ROWS = 16
 TILE = 4
@@ -68,31 +69,11 @@ MACRO_OPTIONS = [".options bypass=1 reltol=1e-4"]
 RAIL_FRACTION = 0.1
 
 
-class BenchError(Exception):
-    pass
-
-
 def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"{', '.join(missing)} not set")
-    header, netlist, folder = (Path(os.environ[name]) for name in names[:3])
-    for path in (header, netlist, folder, *(ROOT / name for name in [MODEL, SCHEDULE, START, *LEVELS, *FIXTURE])):
-        if not path.exists():
-            raise BenchError(f"{path} is missing")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except ValueError:
-        raise BenchError(f"SIGNOFF_VDD is not a number ({os.environ['SIGNOFF_VDD']})") from None
-    return header, netlist, folder, vdd
+    return signoff_environment([MODEL, SCHEDULE, START, *LEVELS, *FIXTURE])
 
 
 # deck parts
-
-def includes(header, netlist, levels=()):
-    return [f'.include "{header}"', f'.include "{netlist}"', *(f".include {level}" for level in levels)]
-
 
 def supplies(bench=False):
     return ["* supplies", "vdd vdd 0 {vdd}", "vdda vdda 0 {vdd}", *(["vbench vbench 0 {vdd}"] * bench)]

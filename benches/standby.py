@@ -47,13 +47,14 @@ class BenchError(Exception):
     pass
 
 
-def environment():
+def environment(files=(SCHEDULE, *LEVELS, *FIXTURE)):
+    """Signoff's header, netlist, run folder and supply, with every project file the bench reads checked."""
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError(f"{', '.join(missing)} not set")
     header, netlist, folder = (Path(os.environ[name]) for name in names[:3])
-    for path in (header, netlist, folder, *(ROOT / name for name in [SCHEDULE, *LEVELS, *FIXTURE])):
+    for path in (header, netlist, folder, *(ROOT / name for name in files)):
         if not path.exists():
             raise BenchError(f"{path} is missing")
     try:
@@ -115,7 +116,7 @@ def latch_holds():
     return [f".ic v({hold})={{vdd}}" for hold, _ in map(latch_nodes, range(COLUMNS))]
 
 
-def includes(header, netlist, levels):
+def includes(header, netlist, levels=()):
     return [f'.include "{header}"', f'.include "{netlist}"', *(f".include {level}" for level in levels)]
 
 
