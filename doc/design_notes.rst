@@ -570,7 +570,10 @@ precharge 0.85, sense amplifiers 0.96, output latches and drivers 0.59 to
 0.84, row drivers 0.37, decoder 0.08 to 0.25, data latches 0.13 and input
 latches 0.07 pJ. The pattern testbench then gave 5.670 pJ at tt, 1.8 V in
 the clean-clone CI run of commit 45ae3ee (extracted tile), with the worst
-access 2.043 ns at ss against 2.026 ns before, so the row is met.
+access 2.043 ns at ss against 2.026 ns before, so the row is met. The decoder's write
+enable gate (WLEN and the decoder's own complement of WEN_L) is redundant
+since WLEN pulses on writes only; it stays until a whole run can check its
+removal.
 
 Self-test controller timing
 ---------------------------
