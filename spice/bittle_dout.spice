@@ -3,16 +3,17 @@
 
 * set-reset latch, holds while both sense outputs are high
 * both pull-ups of the low side are off in standby
+* each sense output's nmos sits at the bottom of its stack, so that its channel is at ground in either state
 * set and reset pull-ups: l=0.18 for leakage, 1.0 wide for 80 % of the drive of 0.84/0.15
 * feedback pull-ups only hold a node: l=0.20 for leakage, narrow to load the set and reset edges less
 xsp1 hold OUTB VDD VDD sky130_fd_pr__pfet_01v8 w=1.00 l=0.18 ad=0.2700 as=0.2700 pd=2.54 ps=2.54
 xsp2 hold holdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.20 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-xsn1 hold OUTB s1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.1176 pd=2.22 ps=0.28
-xsn2 s1 holdb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.2268 pd=0.28 ps=2.22
+xsn1 s1 OUTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.2268 pd=0.28 ps=2.22
+xsn2 hold holdb s1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.1176 pd=2.22 ps=0.28
 xrp1 holdb OUT VDD VDD sky130_fd_pr__pfet_01v8 w=1.00 l=0.18 ad=0.2700 as=0.2700 pd=2.54 ps=2.54
 xrp2 holdb hold VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.20 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-xrn1 holdb OUT r1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.1176 pd=2.22 ps=0.28
-xrn2 r1 hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.2268 pd=0.28 ps=2.22
+xrn1 r1 OUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.2268 pd=0.28 ps=2.22
+xrn2 holdb hold r1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.1176 pd=2.22 ps=0.28
 
 * output driver
 * a kit inv_2 and 10 fF of wire on Q

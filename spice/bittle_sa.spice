@@ -1,23 +1,42 @@
-* bittle_sa: strongarm latch on the bitlines, OUTB falls when BL is above BLB
+* bittle_sa: latch sense amplifier coupled to the bitlines through pmos isolation, OUTB falls when BL is above BLB
 .subckt bittle_sa BL BLB SAE OUT OUTB VDD VSS
 
-* clocked tail
-xtail tail SAE VSS VSS sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.5400 as=0.5400 pd=4.54 ps=4.54
+* isolation, open while SAE is low, so that the latch nodes follow the bitlines until SAE rises
+* mismatch here hardly moves the offset, since they are off before the latch draws current
+xisl sense SAE BL VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
+xisr senseb SAE BLB VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
 
-* input pair
-* 2.0 x 0.5 each, 1 um2 of gate against threshold mismatch
-xinl sl BL tail VSS sky130_fd_pr__nfet_01v8 w=2.00 l=0.50 ad=0.2800 as=0.2800 pd=0.28 ps=0.28
-xinr sr BLB tail VSS sky130_fd_pr__nfet_01v8 w=2.00 l=0.50 ad=0.2800 as=0.2800 pd=0.28 ps=0.28
+* latch
+* the nmos pair's threshold mismatch is the offset: 1.5 x 0.5 for a threshold sigma of 4.7 mV, where l=0.15 gives 16 mV
+xnl sense senseb tail VSS sky130_fd_pr__nfet_01v8 w=1.50 l=0.50 ad=0.4050 as=0.2100 pd=3.54 ps=0.28
+xnr senseb sense tail VSS sky130_fd_pr__nfet_01v8 w=1.50 l=0.50 ad=0.4050 as=0.2100 pd=3.54 ps=0.28
+* the pmos pair turns on only once the split has grown, so it is small
+xpl sense senseb VDD VDD sky130_fd_pr__pfet_01v8 w=0.50 l=0.30 ad=0.1350 as=0.1350 pd=1.54 ps=1.54
+xpr senseb sense VDD VDD sky130_fd_pr__pfet_01v8 w=0.50 l=0.30 ad=0.1350 as=0.1350 pd=1.54 ps=1.54
 
-* regenerative pair
-xnl OUTB OUT sl VSS sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.2700 as=0.1400 pd=2.54 ps=0.28
-xnr OUT OUTB sr VSS sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.2700 as=0.1400 pd=2.54 ps=0.28
-xpl OUTB OUT VDD VDD sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.2700 as=0.2700 pd=2.54 ps=2.54
-xpr OUT OUTB VDD VDD sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.2700 as=0.2700 pd=2.54 ps=2.54
+* latch enable, two inverters after SAE, so that the isolation devices are off before the latch draws current
+xe1p enb SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
+xe1n enb SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+* off in standby: l=0.25 for leakage
+xe2p en enb VDD VDD sky130_fd_pr__pfet_01v8 w=1.00 l=0.25 ad=0.2700 as=0.2700 pd=2.54 ps=2.54
+xe2n en enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1728 as=0.1728 pd=1.82 ps=1.82
+* off in standby: l=0.18 for leakage
+xtail tail en VSS VSS sky130_fd_pr__nfet_01v8 w=1.00 l=0.18 ad=0.2700 as=0.2700 pd=2.54 ps=2.54
 
-* reset while SAE is low
-xrol OUTB SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
-xror OUT SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
-xrsl sl SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-xrsr sr SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+* outputs, high while the latch is disabled, so that a write's bitlines never reach the output latch
+* each latch node drives only an inverter, whose output is low before every decision, so that the latch sees
+* the same load after either decision; a switch from a latch node to a load swayed the decision by its mismatch
+xinvp fall senseb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
+xinvn fall senseb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+xinvbp fallb sense VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
+xinvbn fallb sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+* OUTB = nand(en, fall), OUT = nand(en, fallb)
+xoutbp1 OUTB en VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
+xoutbp2 OUTB fall VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
+xoutbn1 OUTB fall outbm VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.1176 pd=2.22 ps=0.28
+xoutbn2 outbm en VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.2268 pd=0.28 ps=2.22
+xoutp1 OUT en VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
+xoutp2 OUT fallb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
+xoutn1 OUT fallb outm VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.1176 pd=2.22 ps=0.28
+xoutn2 outm en VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.2268 pd=0.28 ps=2.22
 .ends bittle_sa
