@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 all: pattern
 
-pattern: generate
+pattern: generate layout
 	$(SIGNOFF) sim signoff/bittle.toml pattern --corner tt
 
 generate:

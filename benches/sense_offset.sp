@@ -60,10 +60,11 @@ cwire_landed q_landed 0 10f
 set num_threads=1
 option bypass=1
 
-* the offset is the split (BL less BLB) at which a decision turns from 0 to 1. A search for each amplifier and
-* each previous decision: every step is a preset cycle with a 300 mV split that gives that decision, and a test
-* cycle at the middle of the bracket. The higher bitline stays at the supply, as in a read. 9 steps of a
-* 2 x 256 mV window leave a 1 mV bracket. Index 0 is the present amplifier, 1 the landed one.
+* the offset is the split (BL less BLB) at which a decision turns from 0 to 1. Each amplifier runs a search for
+* each previous decision, and each cycle takes a step of the search for the decision that the amplifier last
+* gave; where that search is done, the cycle presets the other decision with a 300 mV split, so 36 cycles
+* cover the longest search. The higher bitline stays at the supply, as in a read. 9 steps of a 2 x 256 mV
+* window leave a 1 mV bracket. Index 0 is the present amplifier, 1 the landed one.
 
 * results, kept in a plot of their own across the stops
 setplot new
@@ -71,15 +72,17 @@ set store = $curplot
 let window = 0.256
 let preset = 0.3
 let steps = 9
+let cycles = 4 * steps
 let supply = 0
 let low0 = vector(2) * 0 - window
 let high0 = vector(2) * 0 + window
 let low1 = vector(2) * 0 - window
 let high1 = vector(2) * 0 + window
-let split = vector(2) * 0 - preset
+let count0 = vector(2) * 0
+let count1 = vector(2) * 0
 let turned = vector(2) * 0
 
-* first cycle: the preset of the first search, from the sources' netlist levels
+* first cycle: a preset of 0, from the sources' netlist levels
 save v(out) v(outb) v(out_landed) v(outb_landed) v(vdd)
 stop when time > 3.75n
 tran 20p 150n
@@ -88,21 +91,13 @@ let {$store}.supply = v(vdd)[0]
 setplot $store
 
 let cycle = 0
-while cycle lt 4 * steps - 1
-  let last_split = split
+let done = 0
+while done eq 0
   let cycle = cycle + 1
-  let phase = cycle - 4 * floor(cycle / 4)
-  let state = floor(phase / 2)
-  let testing = phase - 2 * state
-  if testing eq 1
-    if state eq 0
-      let split = (low0 + high0) / 2
-    else
-      let split = (low1 + high1) / 2
-    end
-  else
-    let split = vector(2) * 0 + (2 * state - 1) * preset
-  end
+  let step0 = (1 - turned) * (count0 lt steps)
+  let step1 = turned * (count1 lt steps)
+  let other = 1 - step0 - step1
+  let split = step0 * (low0 + high0) / 2 + step1 * (low1 + high1) / 2 + other * preset * (1 - 2 * turned)
 
   * the lower bitline of each amplifier moves by the split, the other stays at the supply
   let level = supply - (split lt 0) * abs(split)
@@ -129,14 +124,16 @@ while cycle lt 4 * steps - 1
   let {$store}.turned[0] = v(out)[last] gt v(outb)[last]
   let {$store}.turned[1] = v(out_landed)[last] gt v(outb_landed)[last]
   setplot $store
-  if testing eq 1
-    if state eq 0
-      let high0 = high0 + turned * (split - high0)
-      let low0 = low0 + (1 - turned) * (split - low0)
-    else
-      let high1 = high1 + turned * (split - high1)
-      let low1 = low1 + (1 - turned) * (split - low1)
-    end
+  let high0 = high0 + step0 * turned * (split - high0)
+  let low0 = low0 + step0 * (1 - turned) * (split - low0)
+  let count0 = count0 + step0
+  let high1 = high1 + step1 * turned * (split - high1)
+  let low1 = low1 + step1 * (1 - turned) * (split - low1)
+  let count1 = count1 + step1
+  let done = (vecmin(count0) ge steps) * (vecmin(count1) ge steps)
+  if done eq 0 and cycle ge cycles
+    echo Error: the offset search did not finish in its cycles
+    let done = 1
   end
 end
 
