@@ -33,8 +33,8 @@ HIGH_NS = 5.0
 PERIOD_NS = 10.0
 ADDRESS_CHANGE_NS = 8.0
 SEARCH_EDGE_NS = 16.5
-SEARCH_PERIOD_NS = 3.5
-SEARCH_HIGH_NS = 2.5
+SEARCH_PERIOD_NS = 4.5
+SEARCH_HIGH_NS = 3.5
 
 # offset search
 # a window of 2 x 64 mV, over 8 sigma of the amplifier's offset, in 6 steps leaves a bracket of 2 mV. The

@@ -1,19 +1,18 @@
-* bittle_dout: nand set-reset latch on the sense outputs, and the Q driver
+* bittle_dout: nor set-reset latch on the rising sense outputs, and the Q driver
 .subckt bittle_dout OUT OUTB Q VDD VSS
 
-* set-reset latch, holds while both sense outputs are high
-* both pull-ups of the low side are off in standby
-* each sense output's nmos sits at the bottom of its stack, so that its channel is at ground in either state
-* set and reset pull-ups: l=0.18 for leakage, 1.0 wide for 80 % of the drive of 0.84/0.15
-* feedback pull-ups only hold a node: l=0.20 for leakage, narrow to load the set and reset edges less
-xsp1 hold OUTB VDD VDD sky130_fd_pr__pfet_01v8 w=1.00 l=0.18 ad=0.2700 as=0.2700 pd=2.54 ps=2.54
-xsp2 hold holdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.20 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-xsn1 s1 OUTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.2268 pd=0.28 ps=2.22
-xsn2 hold holdb s1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.1176 pd=2.22 ps=0.28
-xrp1 holdb OUT VDD VDD sky130_fd_pr__pfet_01v8 w=1.00 l=0.18 ad=0.2700 as=0.2700 pd=2.54 ps=2.54
-xrp2 holdb hold VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.20 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-xrn1 r1 OUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.2268 pd=0.28 ps=2.22
-xrn2 holdb hold r1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.1176 pd=2.22 ps=0.28
+* set-reset latch, holds while both sense outputs are low
+* each sense output's pmos sits at the top of its stack; the stacked pull-ups, one of each off in standby,
+* are l=0.18 for leakage
+xsp1 sm OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2268 as=0.1176 pd=2.22 ps=0.28
+xsp2 holdb hold sm VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.1176 as=0.2268 pd=0.28 ps=2.22
+xsn1 holdb OUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1728 as=0.1728 pd=1.82 ps=1.82
+* feedback pull-downs only hold a node, so they are narrow to load the set and reset edges less
+xsn2 holdb hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+xrp1 rm OUTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2268 as=0.1176 pd=2.22 ps=0.28
+xrp2 hold holdb rm VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.1176 as=0.2268 pd=0.28 ps=2.22
+xrn1 hold OUTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1728 as=0.1728 pd=1.82 ps=1.82
+xrn2 hold holdb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 
 * output driver
 * a kit inv_2 and 10 fF of wire on Q

@@ -1,4 +1,4 @@
-* bittle_sa: latch sense amplifier coupled to the bitlines through pmos isolation, OUTB falls when BL is above BLB
+* bittle_sa: latch sense amplifier coupled to the bitlines through pmos isolation, OUT rises when BL is above BLB
 .subckt bittle_sa BL BLB SAE OUT OUTB VDD VSS
 
 * isolation, open while SAE is low, so that the latch nodes follow the bitlines until SAE rises
@@ -18,25 +18,22 @@ xpr senseb sense VDD VDD sky130_fd_pr__pfet_01v8 w=0.50 l=0.30 ad=0.1350 as=0.13
 xe1p enb SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
 xe1n enb SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 * off in standby: l=0.25 for leakage
-xe2p en enb VDD VDD sky130_fd_pr__pfet_01v8 w=1.00 l=0.25 ad=0.2700 as=0.2700 pd=2.54 ps=2.54
-xe2n en enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1728 as=0.1728 pd=1.82 ps=1.82
+xe2p en enb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
+xe2n en enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 * off in standby: l=0.18 for leakage
 xtail tail en VSS VSS sky130_fd_pr__nfet_01v8 w=1.00 l=0.18 ad=0.2700 as=0.2700 pd=2.54 ps=2.54
 
-* outputs, high while the latch is disabled, so that a write's bitlines never reach the output latch
-* each latch node drives only an inverter, whose output is low before every decision, so that the latch sees
-* the same load after either decision; a switch from a latch node to a load swayed the decision by its mismatch
-xinvp fall senseb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
-xinvn fall senseb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-xinvbp fallb sense VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
-xinvbn fallb sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-* OUTB = nand(en, fall), OUT = nand(en, fallb)
-xoutbp1 OUTB en VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
-xoutbp2 OUTB fall VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
-xoutbn1 OUTB fall outbm VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.1176 pd=2.22 ps=0.28
-xoutbn2 outbm en VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.2268 pd=0.28 ps=2.22
-xoutp1 OUT en VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
-xoutp2 OUT fallb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
-xoutn1 OUT fallb outm VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.1176 pd=2.22 ps=0.28
-xoutn2 outm en VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.2268 pd=0.28 ps=2.22
+* outputs, OUT = nor(senseb, enb) and OUTB = nor(sense, enb), low while the latch is disabled, so that a write's
+* bitlines never reach the output latch
+* gate-only loads on the latch nodes: a switch from a latch node to a load swayed the decision by its mismatch.
+* the two pull-up stacks share their header, so the node below it starts every decision at the same level on
+* both sides; a header for each side kept a memory of the last decision
+* off in standby: l=0.18 for leakage
+xhead head enb VDD VDD sky130_fd_pr__pfet_01v8 w=1.00 l=0.18 ad=0.2700 as=0.2700 pd=2.54 ps=2.54
+xoutp OUT senseb head VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1728 as=0.1728 pd=1.82 ps=1.82
+xoutn OUT senseb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+xoutc OUT enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+xoutbp OUTB sense head VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1728 as=0.1728 pd=1.82 ps=1.82
+xoutbn OUTB sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+xoutbc OUTB enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 .ends bittle_sa
