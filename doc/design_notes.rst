@@ -400,6 +400,67 @@ the stored 0s). The operating point then converged without stepping, in
 The output latches failed the same way at sf, 85 C and fs, -40 C, and their
 ``hold`` nodes are held too.
 
+Sense amplifier
+---------------
+
+The first two landings used a StrongARM latch with its input pair on the
+bitlines and a NAND set-reset latch behind it. The block testbench
+``benches/sense_offset.sp`` searches an amplifier's offset, the split at
+which its decision turns from 0 to 1, once after a decision of 0 and once
+after a decision of 1, and keeps that amplifier and its output latch
+beside the present ones. Over 40 seeds at each corner the StrongARM gave
+an offset sigma of 18.6 to 26.4 mV, and its offsets after a 0 and after a
+1 lay 48 mV (ss) to 118 mV (ff) apart on average and 152 mV at most
+(``signoff sim`` of ``sense_offset``, schematic).
+
+Two causes were found with scratch decks of 40 copies of the amplifier
+(``.param MC_MM_SWITCH=1`` after the models, so that each copy draws its
+own mismatch, tt, not kept). In some of them every device but one pair
+carried ``mult=1e6``, which the kit's subcircuit uses only to scale the
+mismatch. The regenerative NMOS pair (1.0/0.15 um, a threshold sigma of
+19.9 mV) gave 27 mV of the 29 mV, the input pair 7.4 mV, and the PMOS
+pair and the reset devices nothing. With the bitlines at the supply, the
+input pair's drains must fall a threshold below the supply before the
+regenerative pair conducts, which puts the input pair in triode, so the
+regenerative pair's mismatch reaches the input at a gain of 1 and more: at
+l = 0.5 um its 5.8 mV of threshold sigma gave 16 mV. The memory went away
+with the output latch replaced by capacitors. The latch's NMOS gated by a
+sense output sat above its feedback NMOS, so its channel was inverted or
+floating according to the state the latch held, and OUT and OUTB carried
+different loads.
+
+The amplifier is now a latch coupled to the bitlines through PMOS
+isolation devices, which are on while SAE is low, so the latch nodes
+follow the bitlines. SAE turns them off, and two inverters later the tail
+turns the latch on. Its NMOS pair's threshold mismatch is then the offset
+at a gain of about 1.2, and 1.5/0.5 um devices (4.7 mV each) give an
+offset sigma of 6.7 to 7.3 mV after either decision at every corner, 40
+seeds each, with a memory of at most 1 mV (``signoff sim`` of
+``sense_offset`` at each corner, schematic). The isolation devices and the
+PMOS pair add nothing measurable. On the way:
+
+1. Outputs taken from the latch nodes through NMOS switches enabled with
+   the tail: the switches' mismatch (0.42/0.15 um, 50 mV) added 16 mV,
+   for 18.4 mV at tt, because they connected the output latch's load to
+   a falling latch node at a time that their thresholds set.
+2. Each latch node into an inverter and a NAND gate with the enable: no
+   memory and 6.6 to 7.3 mV, but the worst read at tt drew 6.235 pJ
+   (pattern testbench, extracted tile), over the 6.0 pJ limit.
+3. Each latch node into a NOR gate with the enable's complement, a header
+   PMOS for each side: a memory of 11 to 15 mV. At the reset the node
+   below the winning side's header discharged through the PMOS that its
+   still-low latch node held on, and at the next decision it charged back
+   through that PMOS's gate capacitance into that latch node.
+4. The same NOR gates with one header shared by both sides: the node
+   starts every decision at the same level on both sides, the memory is
+   at most 1 mV, and the read drew 5.781 pJ at tt.
+
+The outputs now rise on a decision, so the output latch is a NOR
+set-reset latch, with each sense output's PMOS at the top of its stack.
+A latch node swings fully in a read and is recharged from its bitline,
+which the precharge pays for: about 12 fF a node, 0.6 pJ a read for the
+16 columns.
+
 Read margin
 -----------
 

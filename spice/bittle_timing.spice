@@ -22,11 +22,17 @@ xpb2n PCHB accb VSS VSS sky130_fd_pr__nfet_01v8 w=4.00 l=0.15 ad=1.0800 as=1.080
 * delay chain, taps t1 and t2
 xd1 acc d1 VDD VSS bittle_timing_delay
 * the second unit at l=0.35, since the read wordline now rises ahead of the old chain's assumption
-xd2p1 m2 d1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
-xd2n1 m2 d1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-xd2p2 t1 m2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
-xd2n2 t1 m2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-xd3 t1 t2 VDD VSS bittle_timing_delay
+* widths doubled with the first unit's, as their threshold mismatch set most of the split's spread
+xd2p1 m2 d1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4536 as=0.4536 pd=3.90 ps=3.90
+xd2n1 m2 d1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
+xd2p2 t1 m2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4536 as=0.4536 pd=3.90 ps=3.90
+xd2n2 t1 m2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
+* the write pulse's unit: its mismatch moves only the end of WLEN, so it keeps narrow devices, which every
+* access charges
+xd3p1 m3 t1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.40 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
+xd3n1 m3 t1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.40 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+xd3p2 t2 m3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.40 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
+xd3n2 t2 m3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.40 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 
 * write wordline enable, from acc until t2
 xt2p t2b t2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
@@ -49,10 +55,10 @@ xsp3 saeb WEN_L VDD VDD sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.5400 as=0.540
 xsn1 saeb t1 s1 VSS sky130_fd_pr__nfet_01v8 w=3.00 l=0.15 ad=0.8100 as=0.4200 pd=6.54 ps=0.28
 xsn2 s1 acc s2 VSS sky130_fd_pr__nfet_01v8 w=3.00 l=0.15 ad=0.4200 as=0.4200 pd=0.28 ps=0.28
 xsn3 s2 WEN_L VSS VSS sky130_fd_pr__nfet_01v8 w=3.00 l=0.15 ad=0.4200 as=0.8100 pd=0.28 ps=6.54
-* 16 sense amplifier tails and resets, about 72 um of gate
-* off in standby: l=0.18 for leakage, width kept, since a wider device loads saeb as much as it speeds SAE
-xseop SAE saeb VDD VDD sky130_fd_pr__pfet_01v8 w=12.00 l=0.18 ad=3.2400 as=3.2400 pd=24.54 ps=24.54
-xseon SAE saeb VSS VSS sky130_fd_pr__nfet_01v8 w=6.00 l=0.15 ad=1.6200 as=1.6200 pd=12.54 ps=12.54
+* 16 sense amplifiers' isolation and enable gates, about 47 um of gate
+* off in standby: l=0.18 for leakage
+xseop SAE saeb VDD VDD sky130_fd_pr__pfet_01v8 w=9.00 l=0.18 ad=2.4300 as=2.4300 pd=18.54 ps=18.54
+xseon SAE saeb VSS VSS sky130_fd_pr__nfet_01v8 w=4.50 l=0.15 ad=1.2150 as=1.2150 pd=9.54 ps=9.54
 
 * read wordline enable, read only, from acc until t1
 * it ends at the same tap as SAE and through few stages, so that the read wordline falls just after SAE at
@@ -65,9 +71,11 @@ xrp1 rdenb acc VDD VDD sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.2700 as=0.2700
 * the edge that ends the read
 xrp2 rdenb t1b VDD VDD sky130_fd_pr__pfet_01v8 w=3.00 l=0.15 ad=0.8100 as=0.8100 pd=6.54 ps=6.54
 xrp3 rdenb WEN_L VDD VDD sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.2700 as=0.2700 pd=2.54 ps=2.54
-xrn1 rdenb t1b r1 VSS sky130_fd_pr__nfet_01v8 w=1.50 l=0.15 ad=0.4050 as=0.2100 pd=3.54 ps=0.28
-xrn2 r1 acc r2 VSS sky130_fd_pr__nfet_01v8 w=1.50 l=0.15 ad=0.2100 as=0.2100 pd=0.28 ps=0.28
-xrn3 r2 WEN_L VSS VSS sky130_fd_pr__nfet_01v8 w=1.50 l=0.15 ad=0.2100 as=0.4050 pd=0.28 ps=3.54
+* the stack whose fall raises the read wordline: 2.5 wide, as its threshold mismatch at 1.5 set a third of the
+* split's spread
+xrn1 rdenb t1b r1 VSS sky130_fd_pr__nfet_01v8 w=2.50 l=0.15 ad=0.6750 as=0.3500 pd=5.54 ps=0.28
+xrn2 r1 acc r2 VSS sky130_fd_pr__nfet_01v8 w=2.50 l=0.15 ad=0.3500 as=0.3500 pd=0.28 ps=0.28
+xrn3 r2 WEN_L VSS VSS sky130_fd_pr__nfet_01v8 w=2.50 l=0.15 ad=0.3500 as=0.6750 pd=0.28 ps=5.54
 * 16 final gates and the wire along the decoder, about 70 fF; the pull-down is wide for the wordline's end
 * off in standby: l=0.18 for leakage, 4.0 wide for the drive of 3.0/0.15
 xrdp RDEN rdenb VDD VDD sky130_fd_pr__pfet_01v8 w=4.00 l=0.18 ad=1.0800 as=1.0800 pd=8.54 ps=8.54
@@ -90,8 +98,9 @@ xwdon WDE wdeb VSS VSS sky130_fd_pr__nfet_01v8 w=4.00 l=0.15 ad=1.0800 as=1.0800
 * delay unit, two long-channel inverters
 .subckt bittle_timing_delay A Y VDD VSS
 * l=0.4 for a slow unit; the chain sets the bitline split at t1
-xp1 m A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.40 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
-xn1 m A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.40 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-xp2 Y m VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.40 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
-xn2 Y m VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.40 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+* 1.68 and 0.84 wide: at half these widths the units' threshold mismatch set most of the split's spread
+xp1 m A VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.40 ad=0.4536 as=0.4536 pd=3.90 ps=3.90
+xn1 m A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.40 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
+xp2 Y m VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.40 ad=0.4536 as=0.4536 pd=3.90 ps=3.90
+xn2 Y m VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.40 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
 .ends bittle_timing_delay
