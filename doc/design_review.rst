@@ -63,8 +63,8 @@ Findings of the first review
        against the split.
      - serious
      - A read-margin bench with 40 seeds at every corner.
-     - The read-margin testbench, run outside CI by ``make read-margin``. It
-       misses at fs (pending).
+     - The ``read_margin`` row, 40 seeds at its worst corner in CI, and
+       ``make read-margin`` at every corner (design notes, Read margin).
    * - R7
      - Each row's VSSV split into four nets, one per tile, so a row had one
        tail per net and the SNM bench showed half the spread.
@@ -101,12 +101,12 @@ Findings of the first review
      - The model counted the wordline path twice.
      - minor
      - Access is T1 plus the sense amplifier and output stage.
-     - Not built yet (model).
+     - The model testbench and its ``model_access`` row at every corner.
    * - R13
      - The model's access error could pass by its sign.
      - minor
      - Printed as a magnitude.
-     - Not built yet (model).
+     - ``model_access`` and ``model_split``, both magnitudes.
    * - R14
      - The leakage budget assumed a negative gate-source voltage on every off
        NMOS, but the off pull-down sees body bias only.
@@ -117,7 +117,7 @@ Findings of the first review
      - The self-test controller's slack rows read one corner each.
      - minor
      - Worst setup and hold over both corners.
-     - Not built yet (self-test flow).
+     - ``bist_setup_slack`` and ``bist_hold_slack`` of the flow testbench.
    * - R16
      - Sense amplifier energy low by half.
      - minor
@@ -148,7 +148,7 @@ Findings of the second reading
        and SAE through the real timing, decoder and row driver, with
        mismatch.
      - The read-margin testbench follows the rule with seven extracted
-       tiles. It runs outside CI and misses at fs (pending).
+       tiles, and its ``read_margin`` row runs in CI at the worst corner.
    * - S2
      - The checkerboard writes the same word to words w and w + 8, and every
        even bit equals every other even bit, so an address bit (A3) with no
@@ -189,7 +189,7 @@ Findings of the review of the first landing
        WDE, WLEN, the predecode lines and the decoder's enables carry wire
        loads estimated over the drawn tile's size.
      - ``read_energy`` in the pattern testbench, which also prints the
-       other input pins' charge. The row is missed (design notes, Read
+       other input pins' charge. The row is met (design notes, Read
        energy).
    * - D3
      - A whole-macro operating point could leave cells metastable unseen.

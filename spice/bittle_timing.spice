@@ -25,8 +25,8 @@ xd1 acc d1 VDD VSS bittle_timing_delay
 * widths doubled with the first unit's, as their threshold mismatch set most of the split's spread
 xd2p1 m2 d1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4536 as=0.4536 pd=3.90 ps=3.90
 xd2n1 m2 d1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
-xd2p2 t1 m2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4536 as=0.4536 pd=3.90 ps=3.90
-xd2n2 t1 m2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
+xd2p2 t1 m2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.40 ad=0.4536 as=0.4536 pd=3.90 ps=3.90
+xd2n2 t1 m2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.40 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
 * the write pulse's unit: its mismatch moves only the end of WLEN, so it keeps narrow devices, which every
 * access charges
 xd3p1 m3 t1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.40 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
