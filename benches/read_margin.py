@@ -96,7 +96,7 @@ def circuit():
         cell = "sky130_fd_sc_hd__clkbuf_4" if pin == "clk" else "sky130_fd_sc_hd__buf_2"
         lines.append(f"xbuf_{pin} {pin}_in 0 0 vbench vbench {pin} {cell}")
 
-    lines += ["", "* inputs", "* two reads from standby, row 15 at the first edge and row 14 at the second, then the offset search"]
+    lines += ["", "* inputs", "* two reads from standby, row 0 at the first edge and row 1 at the second, then the offset search"]
     clock = [(0, 0)]
     for start in (FIRST_EDGE_NS, FIRST_EDGE_NS + PERIOD_NS):
         clock += [*edge(start, 0, 1), *edge(start + HIGH_NS, 1, 0)]
@@ -191,15 +191,16 @@ def control():
     states = storage_nodes()
     reads = {1: ("word", WORD_ROW), 2: ("inverse", INVERSE_ROW)}
     probes = ["v(clk)", "v(sae)", "v(vdda)", *(f"v(rwl{row}) v(vssv{row})" for _, row in reads.values()),
-              *(f"v(bl{c}) v(blb{c})" for c in range(BITS)), *(f"v(xcol{c}.out) v(xcol{c}.outb)" for c in range(BITS))]
+              *(f"v(bl{c}) v(blb{c})" for c in range(BITS)), *(f"v(xcol{c}.out) v(xcol{c}.outb)" for c in range(BITS)),
+              *(f"v(xcol{c}.xsa.sense) v(xcol{c}.xsa.senseb) v(xcol{c}.xsa.en)" for c in range(BITS))]
     probes += sorted({f"v({node})" for high, low, ground in states for node in (high, low, ground) if node})
     stop = search_sample_ns(SEARCH_CYCLES - 1) + EDGE_NS
 
     lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "",
              "* results, kept in a plot of their own across the stops",
              "setplot new", "set store = $curplot"]
-    for name, size in (("diff", 2 * BITS), ("high", 2 * BITS), ("direction", 2 * BITS), ("decided", 2 * BITS),
-                       ("forced", BITS), ("turned", BITS)):
+    for name, size in (("diff", 2 * BITS), ("bitline", 2 * BITS), ("high", 2 * BITS), ("direction", 2 * BITS),
+                       ("decided", 2 * BITS), ("forced", BITS), ("turned", BITS)):
         lines.append(f"let {name} = vector({size}) * 0")
     for read in reads:
         for column in range(BITS):
@@ -235,7 +236,10 @@ def control():
               "wrdata read_margin.dat v(clk) v(sae) " + " ".join(f"v(rwl{row})" for _, row in reads.values()) + " "
               + " ".join(f"v(bl{c}) v(blb{c})" for c in range(BITS)), ""]
 
-    lines += ["* split at SAE, the window from the read wordline to SAE, and the virtual ground's peak",
+    lines += ["* split on each amplifier's latch nodes as its latch turns on, which is what the latch resolves: the",
+              "* nodes follow the bitlines through the isolation devices with a lag, and hold the split from the moment",
+              "* those turn off. The split on the bitlines at SAE, the window from the read wordline to SAE and the",
+              "* virtual ground's peak are printed beside it.",
               "meas tran tclk1 when v(clk)=$&half rise=1", "meas tran tclk2 when v(clk)=$&half rise=2",
               "meas tran tsae1 when v(sae)=$&half rise=1", "meas tran tsae2 when v(sae)=$&half rise=2"]
     for read, (name, row) in reads.items():
@@ -250,9 +254,13 @@ def control():
             index = (read - 1) * BITS + column
             lines += [f"meas tran bl_sae find v(bl{column}) at=$&tsae{read}",
                       f"meas tran blb_sae find v(blb{column}) at=$&tsae{read}",
+                      f"meas tran enable when v(xcol{column}.xsa.en)=$&half rise={read}",
+                      f"meas tran sense_en find v(xcol{column}.xsa.sense) at=$&enable",
+                      f"meas tran senseb_en find v(xcol{column}.xsa.senseb) at=$&enable",
                       f"meas tran sense_out find v(xcol{column}.out) at={sample:g}n",
                       f"meas tran sense_outb find v(xcol{column}.outb) at={sample:g}n",
-                      f"let {{$store}}.diff[{index}] = bl_sae - blb_sae",
+                      f"let {{$store}}.diff[{index}] = sense_en - senseb_en",
+                      f"let {{$store}}.bitline[{index}] = bl_sae - blb_sae",
                       f"let {{$store}}.high[{index}] = max(bl_sae, blb_sae)",
                       f"let {{$store}}.decided[{index}] = "
                       + ("sense_out gt sense_outb" if data(read, column) else "sense_outb gt sense_out")]
@@ -297,6 +305,7 @@ def control():
             lines.append(f"let offsets[{(read - 1) * BITS + column}] = offset[{column}]")
     lines += ["let split = direction * diff", "let margin = direction * (diff - offsets)",
               "let split_mv = 1000 * vecmin(split)",
+              "let bitline_split_mv = 1000 * vecmin(direction * bitline)",
               "let offset_max_mv = 1000 * vecmax(abs(offset))",
               "let read_margin_mv = 1000 * vecmin(margin)",
               f"let read_errors = {2 * BITS} * (1 - mean(decided))",
@@ -307,7 +316,7 @@ def control():
             lines.append(f"let split{column}_{name}_mv = 1000 * split[{(read - 1) * BITS + column}]")
             names.append(f"split{column}_{name}_mv")
         lines += [f"let offset{column}_mv = 1000 * offset[{column}]", f"print {' '.join(names)} offset{column}_mv"]
-    lines += ["print split_mv offset_max_mv read_margin_mv", ".endc"]
+    lines += ["print split_mv bitline_split_mv offset_max_mv read_margin_mv", ".endc"]
     return lines
 
 

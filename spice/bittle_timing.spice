@@ -25,14 +25,14 @@ xd1 acc d1 VDD VSS bittle_timing_delay
 * widths doubled with the first unit's, as their threshold mismatch set most of the split's spread
 xd2p1 m2 d1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4536 as=0.4536 pd=3.90 ps=3.90
 xd2n1 m2 d1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
-xd2p2 t1 m2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.40 ad=0.4536 as=0.4536 pd=3.90 ps=3.90
-xd2n2 t1 m2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.40 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
-* the write pulse's unit: its mismatch moves only the end of WLEN, so it keeps narrow devices, which every
-* access charges
-xd3p1 m3 t1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.40 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
-xd3n1 m3 t1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.40 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-xd3p2 t2 m3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.40 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
-xd3n2 t2 m3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.40 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+xd2p2 t1 m2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4536 as=0.4536 pd=3.90 ps=3.90
+xd2n2 t1 m2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
+* the third unit fires SAE, after the read wordline has fallen and the amplifiers' latch nodes have caught up
+* with the bitlines, and ends WLEN
+xd3p1 m3 t1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.40 ad=0.4536 as=0.4536 pd=3.90 ps=3.90
+xd3n1 m3 t1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.40 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
+xd3p2 t2 m3 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.40 ad=0.4536 as=0.4536 pd=3.90 ps=3.90
+xd3n2 t2 m3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.40 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
 
 * write wordline enable, from acc until t2
 xt2p t2b t2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
@@ -48,11 +48,13 @@ xwln3 w3 wr VSS VSS sky130_fd_pr__nfet_01v8 w=1.50 l=0.15 ad=0.2100 as=0.4050 pd
 xwlop WLEN wlenb VDD VDD sky130_fd_pr__pfet_01v8 w=4.00 l=0.18 ad=1.0800 as=1.0800 pd=8.54 ps=8.54
 xwlon WLEN wlenb VSS VSS sky130_fd_pr__nfet_01v8 w=1.50 l=0.15 ad=0.4050 as=0.4050 pd=3.54 ps=3.54
 
-* sense enable, read only, from t1 until CLK falls
+* sense enable, read only, from t2 until CLK falls
+* t1 ends the read wordline and t2 fires SAE a unit later, so that the bitlines have stopped and the
+* amplifiers' latch nodes, which follow them through the isolation devices with a lag, have caught up
 xsp1 saeb acc VDD VDD sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.5400 as=0.5400 pd=4.54 ps=4.54
-xsp2 saeb t1 VDD VDD sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.5400 as=0.5400 pd=4.54 ps=4.54
+xsp2 saeb t2 VDD VDD sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.5400 as=0.5400 pd=4.54 ps=4.54
 xsp3 saeb WEN_L VDD VDD sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.5400 as=0.5400 pd=4.54 ps=4.54
-xsn1 saeb t1 s1 VSS sky130_fd_pr__nfet_01v8 w=3.00 l=0.15 ad=0.8100 as=0.4200 pd=6.54 ps=0.28
+xsn1 saeb t2 s1 VSS sky130_fd_pr__nfet_01v8 w=3.00 l=0.15 ad=0.8100 as=0.4200 pd=6.54 ps=0.28
 xsn2 s1 acc s2 VSS sky130_fd_pr__nfet_01v8 w=3.00 l=0.15 ad=0.4200 as=0.4200 pd=0.28 ps=0.28
 xsn3 s2 WEN_L VSS VSS sky130_fd_pr__nfet_01v8 w=3.00 l=0.15 ad=0.4200 as=0.8100 pd=0.28 ps=6.54
 * 16 sense amplifiers' isolation and enable gates, about 47 um of gate
@@ -78,7 +80,7 @@ xrn2 r1 acc r2 VSS sky130_fd_pr__nfet_01v8 w=2.50 l=0.15 ad=0.3500 as=0.3500 pd=
 xrn3 r2 WEN_L VSS VSS sky130_fd_pr__nfet_01v8 w=2.50 l=0.15 ad=0.3500 as=0.6750 pd=0.28 ps=5.54
 * 16 final gates and the wire along the decoder, about 70 fF; the pull-down is wide for the wordline's end
 * off in standby: l=0.18 for leakage, 4.0 wide for the drive of 3.0/0.15
-xrdp RDEN rdenb VDD VDD sky130_fd_pr__pfet_01v8 w=4.00 l=0.18 ad=1.0800 as=1.0800 pd=8.54 ps=8.54
+xrdp RDEN rdenb VDD VDD sky130_fd_pr__pfet_01v8 w=8.00 l=0.18 ad=2.1600 as=2.1600 pd=16.54 ps=16.54
 xrdn RDEN rdenb VSS VSS sky130_fd_pr__nfet_01v8 w=4.50 l=0.15 ad=1.2150 as=1.2150 pd=9.54 ps=9.54
 
 * write pulse, WLEN while WEN_L is low
@@ -97,10 +99,10 @@ xwdon WDE wdeb VSS VSS sky130_fd_pr__nfet_01v8 w=4.00 l=0.15 ad=1.0800 as=1.0800
 
 * delay unit, two long-channel inverters
 .subckt bittle_timing_delay A Y VDD VSS
-* l=0.4 for a slow unit; the chain sets the bitline split at t1
+* l=0.3 for a slow unit; the chain sets the bitline split at t1
 * 1.68 and 0.84 wide: at half these widths the units' threshold mismatch set most of the split's spread
-xp1 m A VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.40 ad=0.4536 as=0.4536 pd=3.90 ps=3.90
-xn1 m A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.40 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
-xp2 Y m VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.40 ad=0.4536 as=0.4536 pd=3.90 ps=3.90
-xn2 Y m VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.40 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
+xp1 m A VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.30 ad=0.4536 as=0.4536 pd=3.90 ps=3.90
+xn1 m A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.30 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
+xp2 Y m VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.30 ad=0.4536 as=0.4536 pd=3.90 ps=3.90
+xn2 Y m VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.30 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
 .ends bittle_timing_delay
