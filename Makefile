@@ -19,12 +19,14 @@ generate:
 	$(PYTHON) benches/generate_stimulus.py
 	$(PYTHON) benches/tile_pattern.py
 	$(PYTHON) benches/read_margin.py
+	$(PYTHON) benches/model/generate_decks.py
 
 check-generated:
 	$(PYTHON) spice/generate_levels.py --check
 	$(PYTHON) benches/generate_stimulus.py --check
 	$(PYTHON) benches/tile_pattern.py --check
 	$(PYTHON) benches/read_margin.py --check
+	$(PYTHON) benches/model/generate_decks.py --check
 
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests

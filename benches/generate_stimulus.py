@@ -21,6 +21,8 @@ WORDS = 16
 CHECKERBOARD = 0x5555
 STANDBY_WORD = 15
 MODEL_WORD = 15
+# the words that the model testbench's cells start with, which its model's storage starts with too
+MODEL_START_WORDS = [0xFFFF if word == MODEL_WORD else 0x0000 for word in range(WORDS)]
 INPUT_PINS = ["clk", "cen", "wen", *(f"a{bit}" for bit in range(4)), *(f"d{bit}" for bit in range(BITS))]
 
 # the drawn tile replaces the schematic in every position, and its extraction names inner nets flat
@@ -56,9 +58,8 @@ def standby_sequence():
 
 
 def model_sequence():
-    """A word of ones written over the cells' zeros, then read, and read in turn with word 0."""
-    return [("write", MODEL_WORD, 0xFFFF), ("read", MODEL_WORD, 0xFFFF), ("read", 0, 0x0000),
-            ("read", MODEL_WORD, 0xFFFF)]
+    """The word of ones read, then row 0's zeros, and the ones again."""
+    return [("read", MODEL_WORD, 0xFFFF), ("read", 0, 0x0000), ("read", MODEL_WORD, 0xFFFF)]
 
 
 def schedule(steps):
@@ -120,6 +121,12 @@ def stimulus(cycles, stop):
     # cells start from their .ic states and the periphery settles before the first edge.
     lines = [BANNER.rstrip(), *sources(cycles), f".tran 1n {stop:g}n 0 5n uic"]
     return "\n".join(lines) + "\n"
+
+
+def model_stimulus(cycles):
+    """The model testbench's sources, its cells' .ic start and its analysis, which ends with the last cycle."""
+    start = nodesets(MODEL_START_WORDS, card=".ic").splitlines()[1:]
+    return "\n".join([BANNER.rstrip(), *sources(cycles), *start, f".tran 1n {cycles[-1]['end']:g}n 0 5n uic"]) + "\n"
 
 
 def table(cycles):
@@ -206,9 +213,12 @@ if __name__ == "__main__":
         outputs[HERE / f"{name}.stim.spice"] = stimulus(cycles, stop)
         outputs[HERE / f"{name}.schedule.csv"] = BANNER.replace("*", "#", 1) + table(cycles)
 
-    # the standby and model testbenches write their own analysis lines, so their stimuli have none
-    for name, steps in (("standby", standby_sequence()), ("model", model_sequence())):
-        cycles, _ = schedule(steps)
-        outputs[HERE / f"{name}.stim.spice"] = "\n".join([BANNER.rstrip(), *sources(cycles)]) + "\n"
-        outputs[HERE / f"{name}.schedule.csv"] = BANNER.replace("*", "#", 1) + table(cycles)
+    # the standby testbench writes its own analysis lines, so its stimulus has none
+    cycles, _ = schedule(standby_sequence())
+    outputs[HERE / "standby.stim.spice"] = "\n".join([BANNER.rstrip(), *sources(cycles)]) + "\n"
+    outputs[HERE / "standby.schedule.csv"] = BANNER.replace("*", "#", 1) + table(cycles)
+
+    cycles, _ = schedule(model_sequence())
+    outputs[HERE / "model.stim.spice"] = model_stimulus(cycles)
+    outputs[HERE / "model.schedule.csv"] = BANNER.replace("*", "#", 1) + table(cycles)
     sys.exit(write(outputs))

@@ -16,7 +16,9 @@ from measure import cells, leakage, pattern, wrdata  # noqa: E402
 from measure.waveform import check_time, crossings, integrate  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches"))
-from generate_stimulus import HIGH_NS, SETUP_NS, TILE_EXTRACTED, checkerboard  # noqa: E402
+sys.path.insert(0, str(ROOT / "benches" / "model"))
+import generate_decks as decks  # noqa: E402
+from generate_stimulus import HIGH_NS, MODEL_START_WORDS, SETUP_NS  # noqa: E402
 from standby import BenchError, includes, log_failures  # noqa: E402
 from standby import environment as signoff_environment  # noqa: E402
 
@@ -24,313 +26,64 @@ BITS = ROWS = 16
 TILE = 4
 MODEL = "model/bittle.sv"
 SCHEDULE = "benches/model.schedule.csv"
+DECKS = "benches/model"
+NAMES = ("chain", "sense", "sense_offset", "current", "bitline", "rows", "vssv", "periphery", "macro")
 # the tile comes with the cells in signoff's netlist, extracted from its layout
 LEVELS = ["spice/bittle_array.spice", "spice/bittle_column.spice", "spice/bittle.spice"]
-FIXTURE = ["benches/macro_fixture.spice", "benches/cells_zero.ic.spice", "benches/model.stim.spice"]
-# the words that the cells' .ic start holds, which the model's storage starts with too
-START_WORDS = [0x0000] * ROWS
+FIXTURE = ["benches/macro_fixture.spice", "benches/model.stim.spice"]
 START = "benches/cells_start.spice"
-
-# read chain
-READ_ROW = 15
-CLOCK_NS = 1.0
-CHAIN_STOP_NS = 6.0
+START_WORDS = MODEL_START_WORDS
 
 # sense amplifier and output stage
 SPLITS_MV = (100, 150, 200, 300, 400, 600, 800)
-SENSE_STOP_NS = 4.0
+OFFSET_COPIES = decks.COPIES
 
 # read current
 CURRENT_WINDOW_NS = (1.0, 2.0)
 
-# bitline: BL stepped down and back, then BLB
+# bitline
 BITLINE_STEP_V = 0.3
-BITLINE_STEPS_NS = {"bl": 1.0, "blb": 5.0}
-BITLINE_HOLD_NS = 2.0
-BITLINE_STOP_NS = 8.0
 
 # standby
 STANDBY_WINDOW_NS = (10.0, 20.0)
 VSSV_WINDOW_NS = (2.0, 4.5)
-VSSV_STEP_NS = 5.0
-VSSV_STOP_NS = 8.0
-
-# a coarse step with a tight tolerance, which resolves a chain's delay to 0.3 %
-TIMING_OPTIONS = [".options reltol=1e-4"]
-# the trapezoidal rule rings in the current of a source that steps a capacitive node
-CHARGE_OPTIONS = [".options method=gear"]
-LEAKAGE_OPTIONS = ["* the default gmin of 1e-12 on every junction outweighs the leakage measured here, and the",
-                   "* operating point at fs needs more than 100 iterations",
-                   ".options gmin=1e-15 itl1=500"]
-# the pattern testbench's default reltol reads the access 2 % late at tt, and this one within 0.1 % of reltol=1e-5
-MACRO_OPTIONS = [".options bypass=1 reltol=1e-4"]
 
 # a node is at its rail when within this share of the supply
 RAIL_FRACTION = 0.1
 
 
 def environment():
-    return signoff_environment([MODEL, SCHEDULE, START, *LEVELS, *FIXTURE])
+    return signoff_environment([MODEL, SCHEDULE, START, *LEVELS, *FIXTURE, *(f"{DECKS}/{name}.sp" for name in NAMES)])
 
 
-# deck parts
+def assemble(text, header, netlist, conditions=None):
+    """A block deck with signoff's header and netlist after its title, and each condition's .param after its own.
 
-def supplies(bench=False):
-    return ["* supplies", "vdd vdd 0 {vdd}", "vdda vdda 0 {vdd}", *(["vbench vbench 0 {vdd}"] * bench)]
-
-
-def global_wires():
-    """The top level's estimated global wire loads, from spice/bittle.spice."""
-    text = (ROOT / "spice/bittle.spice").read_text()
-    wires = [f"{name} {net.lower()} 0 {value}"
-             for name, net, value in re.findall(r"(?im)^(cwire_\w+)\s+(\S+)\s+vss\s+(\S+)\s*$", text)]
-    if not wires:
-        raise BenchError("spice/bittle.spice has no global wire loads (cwire_...)")
-    return wires
-
-
-def tile(tile_row, tile_column, wordline):
-    """A tile on the array's net names; wordline(kind, row) names a row's WWL, RWL or XWL."""
-    rows = range(tile_row * TILE, (tile_row + 1) * TILE)
-    columns = range(tile_column * TILE, (tile_column + 1) * TILE)
-    ports = [*(f"bl{c}" for c in columns), *(f"blb{c}" for c in columns),
-             *(wordline(kind, row) for kind in ("wwl", "rwl", "xwl") for row in rows),
-             *(f"vssv{row}" for row in rows), "vdda", "0"]
-    return f"xt{tile_row}_{tile_column} {' '.join(ports)} bittle_tile"
+    ngspice takes the last definition of a parameter, so each condition follows the deck's default."""
+    lines = text.splitlines()
+    if not lines or not lines[0].strip() or lines[0].startswith(("*", ".")):
+        raise BenchError("a block deck must begin with its title line")
+    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".end"]
+    if not ends:
+        raise BenchError(f"the deck '{lines[0]}' has no .end line")
+    overrides = []
+    for name, value in (conditions or {}).items():
+        if not re.search(rf"(?im)^\.param\b.*\s{re.escape(name)}\s*=", " " + text):
+            raise BenchError(f"the deck '{lines[0]}' sets no .param {name}")
+        overrides.append(f".param {name}={value:.6g}")
+    body = lines[1:ends[-1]]
+    return "\n".join([lines[0], *includes(header, netlist), *body,
+                      *(["* conditions from the model testbench", *overrides] if overrides else []), ".end"]) + "\n"
 
 
-def storage(row, column, node):
-    """A storage node's name; the extracted tile is flat, with the cell's nets named xcR_C_q."""
-    name = f"xt{row // TILE}_{column // TILE}.xc{row % TILE}_{column % TILE}"
-    return f"{name}_{node}" if TILE_EXTRACTED else f"{name}.{node}"
-
-
-def bit(row, column):
-    return (checkerboard(row, False) >> column) & 1
-
-
-def read_sides(row, column):
-    """(reading, idle) bitline of a cell, the reading one being that on which its read stack conducts."""
-    return ("blb", "bl") if bit(row, column) else ("bl", "blb")
-
-
-def cells_of(tiles):
-    """{row: [columns]} of the cells in the tiles."""
-    found = {}
-    for tile_row, tile_column in tiles:
-        for row in range(tile_row * TILE, (tile_row + 1) * TILE):
-            found.setdefault(row, []).extend(range(tile_column * TILE, (tile_column + 1) * TILE))
-    return found
-
-
-def held_ones(tiles):
-    """Each cell's high node held at the supply through the operating point, checkerboard data.
-
-    The low node and the row's VSSV settle by themselves."""
-    lines = []
-    for row, columns in cells_of(tiles).items():
-        nodes = [storage(row, column, "q" if bit(row, column) else "qb") for column in columns]
-        lines.append(".ic " + " ".join(f"v({node})={{vdd}}" for node in nodes))
-    return lines
-
-
-def storage_nodes(tiles):
-    return [storage(row, column, node) for row, columns in cells_of(tiles).items() for column in columns
-            for node in ("q", "qb")]
-
-
-def start_print(name, nodes):
-    """Saves of the nodes, and prints of each one's first point into NAME_start.txt."""
-    groups = [nodes[index:index + 32] for index in range(0, len(nodes), 32)]
-    saves = [f"save {' '.join(f'v({node})' for node in group)}" for group in groups]
-    prints = [f"print {' '.join(f'v({node})[0]' for node in group)} {'>' if index == 0 else '>>'} {name}_start.txt"
-              for index, group in enumerate(groups)]
-    return saves, prints
-
-
-def deck(name, title, body, probes, analysis, start=None, options=()):
-    saves, prints = start_print(name, start) if start else ([], [])
-    lines = [f"BITTLE model: {title}", "", *body, "", *options, "", ".control", "set num_threads=1",
-             f"save {' '.join(probes)}", *saves, analysis, "set wr_singlescale", "set wr_vecnames",
-             f"wrdata {name}.dat {' '.join(probes)}", *prints, ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def decoder_line():
-    enables = " ".join([*(f"reb{row}" for row in range(ROWS)), *(f"web{row}" for row in range(ROWS))])
-    return f"xdecoder al0 al1 al2 al3 abl0 abl1 abl2 abl3 wlen rden wen_l {enables} vdd 0 bittle_decoder"
-
-
-def input_latches(address):
-    return [*(f"xla{index} {net} clk al{index} abl{index} vdd 0 bittle_latch" for index, net in enumerate(address)),
-            "xlcen cen clk cen_l cenb_l vdd 0 bittle_latch", "xlwen wen clk wen_l wenb_l vdd 0 bittle_latch"]
-
-
-# block decks
-
-def chain_deck(name, header, netlist):
-    """Latches, timing, decoder and the addressed row's driver and tiles, 16 sense amplifiers and precharges.
-
-    The bitlines are held at the supply, and each one's current is saved for the row's read charge."""
-    tiles = [(READ_ROW // TILE, column) for column in range(BITS // TILE)]
-
-    def wordline(kind, row):
-        return f"{kind}{row}" if row == READ_ROW else "0"
-
-    body = [*includes(header, netlist), "", *supplies(bench=True), "",
-            "* a read of one row, the clock through the fixture's buffer",
-            f"vclk clk_in 0 pwl(0n 0 {CLOCK_NS - 0.05:g}n 0 {CLOCK_NS + 0.05:g}n {{vdd}})",
-            "xbuf_clk clk_in 0 0 vbench vbench clk sky130_fd_sc_hd__clkbuf_4",
-            *(f"va{index} a{index} 0 {'{vdd}' if (READ_ROW >> index) & 1 else '0'}" for index in range(4)),
-            "vcen cen 0 0", "vwen wen 0 {vdd}", "vd d 0 0", "",
-            "* input latches, and the data latches on the clock", *input_latches([f"a{index}" for index in range(4)]),
-            *(f"xdl{column} d clk dl{column} dlb{column} vdd 0 bittle_latch" for column in range(BITS)), "",
-            "* timing, decoder and the addressed row's driver",
-            "xtiming clk cen_l wen_l pchb wlen rden sae wde vdd 0 bittle_timing", decoder_line(),
-            f"xrow{READ_ROW} reb{READ_ROW} web{READ_ROW} rwl{READ_ROW} wwl{READ_ROW} xwl{READ_ROW} vdd 0 bittle_rowdrv", "",
-            "* the addressed row's tiles, their other rows off", *(tile(*position, wordline) for position in tiles), "",
-            "* bitlines held at the supply, each through a 0 V source that carries its read current",
-            "vbit bit 0 {vdd}", *(f"v{side}{column} bit {side}{column} 0" for column in range(BITS) for side in ("bl", "blb")),
-            "",
-            "* sense amplifiers on SAE and precharges on PCHB",
-            *(f"xsa{column} bl{column} blb{column} sae out{column} outb{column} vdd 0 bittle_sa" for column in range(BITS)),
-            *(f"xpre{column} bl{column} blb{column} pchb vdda bittle_precharge" for column in range(BITS)), "",
-            "* global wire loads, as in the top level", *global_wires(), "",
-            "* stored data", *held_ones(tiles)]
-    probes = ["v(clk)", "v(sae)", f"v(rwl{READ_ROW})",
-              *(f"i(v{side}{column})" for column in range(BITS) for side in ("bl", "blb"))]
-    return deck(name, "clock to sense enable and to the read wordline, with their loads, and the row's read charge",
-                body, probes, f"tran 0.1n {CHAIN_STOP_NS:g}n", storage_nodes(tiles), TIMING_OPTIONS)
-
-
-def sense_copies():
-    """(name, split in mV, True where Q rises) of each copy of the sense amplifier and output stage."""
-    return [(f"{'r' if rising else 'f'}{split}", split, rising) for split in SPLITS_MV for rising in (True, False)]
-
-
-def sense_deck(name, header, netlist, sae_rise_ns):
-    # a straight ramp with the 10 to 90 % time of SAE in the chain block
-    ramp_ns = sae_rise_ns / 0.8
-    body = [*includes(header, netlist), "", *supplies(bench=True), "",
-            "* sense enable",
-            f"vsae sae 0 pwl(0n 0 {CLOCK_NS - ramp_ns / 2:.6g}n 0 {CLOCK_NS + ramp_ns / 2:.6g}n {{vdd}})", "",
-            "* an amplifier and output stage for each split and direction, Q loaded as in the fixture",
-            "* the output latch starts opposite to the read, so that Q toggles"]
-    for copy, split, rising in sense_copies():
-        low = f"{{vdd - {split / 1000:g}}}"
-        bl, blb = ("{vdd}", low) if rising else (low, "{vdd}")
-        body += [f"vbl_{copy} bl_{copy} 0 {bl}", f"vblb_{copy} blb_{copy} 0 {blb}",
-                 f"xsa_{copy} bl_{copy} blb_{copy} sae out_{copy} outb_{copy} vdd 0 bittle_sa",
-                 f"xdo_{copy} out_{copy} outb_{copy} q_{copy} vdd 0 bittle_dout",
-                 f"xload_{copy} q_{copy} 0 0 vbench vbench qn_{copy} sky130_fd_sc_hd__inv_2",
-                 f"cwire_{copy} q_{copy} 0 10f",
-                 f".ic v(xdo_{copy}.{'holdb' if rising else 'hold'})={{vdd}}"]
-    probes = ["v(sae)", *(f"v({net}_{copy})" for copy, _, _ in sense_copies() for net in ("out", "outb", "q"))]
-    return deck(name, "sense amplifier and output stage against the bitline split", body, probes,
-                f"tran 0.1n {SENSE_STOP_NS:g}n", options=TIMING_OPTIONS)
-
-
-def read_current_deck(name, header, netlist):
-    """One tile with row 0 read into bitlines held at the supply."""
-    def wordline(kind, row):
-        return "vdd" if kind != "wwl" and row == 0 else "0"
-
-    body = [*includes(header, netlist), "", *supplies(), "",
-            "* bitlines held at the supply, each through its own source",
-            *(f"v{side}{column} {side}{column} 0 {{vdd}}" for column in range(TILE) for side in ("bl", "blb")), "",
-            "* row 0 read, four cells on the tile's tail as in the macro's rows", tile(0, 0, wordline), "",
-            "* stored data", *held_ones([(0, 0)])]
-    probes = [f"i(v{side}{column})" for column in range(TILE) for side in ("bl", "blb")]
-    return deck(name, "one cell's read current, its row's tails on", body, probes,
-                f"tran 0.1n {CURRENT_WINDOW_NS[1]:g}n", storage_nodes([(0, 0)]))
-
-
-def bitline_deck(name, header, netlist):
-    """One column of four tiles with its column peripheries off, each bitline stepped in turn."""
-    tiles = [(row, 0) for row in range(BITS // TILE)]
-    body = [*includes(header, netlist, ["spice/bittle_column.spice"]), "", *supplies(), "",
-            "* precharge, write pulse and sense enable off, latches transparent",
-            "vpchb pchb 0 {vdd}", "vwde wde 0 0", "vsae sae 0 0", "vclk clk 0 0", "vd d 0 0", "",
-            f"* each bitline stepped {BITLINE_STEP_V * 1000:g} mV down and back, BL and then BLB"]
-    for side, start in BITLINE_STEPS_NS.items():
-        low = f"{{vdd - {BITLINE_STEP_V:g}}}"
-        steps = (f"pwl(0n {{vdd}} {start:g}n {{vdd}} {start + 0.05:g}n {low} {start + BITLINE_HOLD_NS:g}n {low} "
-                 f"{start + BITLINE_HOLD_NS + 0.05:g}n {{vdd}})")
-        body += [f"v{side}{column} {side}{column} 0 {steps}" for column in range(TILE)]
-    body += ["", "* wordlines and tails off", *(tile(*position, lambda kind, row: "0") for position in tiles), "",
-             "* column peripheries",
-             *(f"xcol{column} bl{column} blb{column} pchb wde sae clk d q{column} vdd vdda 0 bittle_column"
-               for column in range(TILE)),
-             *(f".ic v(xcol{column}.xdo.hold)={{vdd}}" for column in range(TILE)), "",
-             "* stored data", *held_ones(tiles)]
-    probes = [f"i(v{side}{column})" for column in range(TILE) for side in ("bl", "blb")]
-    return deck(name, "bitline capacitance, extracted tiles and the column periphery", body, probes,
-                f"tran 0.1n {BITLINE_STOP_NS:g}n", storage_nodes(tiles), CHARGE_OPTIONS)
-
-
-def row_deck(name, header, netlist, vssv_mv=None):
-    """One row of tiles in standby, its bitlines held at the supply through a source of their own.
-
-    With vssv_mv, each row's VSSV is held at half that level, and then stepped to it."""
-    tiles = [(0, column) for column in range(BITS // TILE)]
-    body = [*includes(header, netlist), "", *supplies(), "",
-            "* bitlines at the supply, wordlines and tails off",
-            "vbit bit 0 {vdd}",
-            *(f"v{side}{column} {side}{column} bit 0" for column in range(BITS) for side in ("bl", "blb")),
-            *(tile(*position, lambda kind, row: "0") for position in tiles)]
-    probes = ["i(vdda)", "i(vbit)", *(f"v(vssv{row})" for row in range(TILE))]
-    if vssv_mv is None:
-        title, analysis, options = "rows in standby", f"tran 1n {STANDBY_WINDOW_NS[1]:g}n", LEAKAGE_OPTIONS
-    else:
-        body += ["", "* virtual grounds held at half their standby levels, then stepped to them"]
-        for row, level in enumerate(vssv_mv):
-            half, full = f"{level / 2000:.6g}", f"{level / 1000:.6g}"
-            body.append(f"vvssv{row} vssv{row} 0 pwl(0n {half} {VSSV_STEP_NS:g}n {half} {VSSV_STEP_NS + 0.1:g}n {full})")
-        probes += [f"i(vvssv{row})" for row in range(TILE)]
-        title, analysis = "rows with their virtual grounds held and stepped", f"tran 0.1n {VSSV_STOP_NS:g}n"
-        options = LEAKAGE_OPTIONS + CHARGE_OPTIONS
-    body += ["", "* stored data", *held_ones(tiles)]
-    return deck(name, title, body, probes, analysis, storage_nodes(tiles), options)
-
-
-def periphery_deck(name, header, netlist):
-    """Latches, timing, decoder, row drivers and columns in standby, with CLK low and CEN high."""
-    body = [*includes(header, netlist, ["spice/bittle_column.spice"]), "", *supplies(bench=True), "",
-            "* standby inputs", "vclk clk 0 0", "vcen cen 0 {vdd}", "vwen wen 0 {vdd}", "vin in 0 0", "",
-            "* input latches", *input_latches(["in"] * 4), "",
-            "* timing, decoder and row drivers",
-            "xtiming clk cen_l wen_l pchb wlen rden sae wde vdd 0 bittle_timing", decoder_line(),
-            *(f"xrow{row} reb{row} web{row} rwl{row} wwl{row} xwl{row} vdd 0 bittle_rowdrv" for row in range(ROWS)), "",
-            "* columns, their bitlines without the array, Q loaded as in the fixture",
-            *(f"xcol{column} bl{column} blb{column} pchb wde sae clk in q{column} vdd vdda 0 bittle_column"
-              for column in range(BITS)),
-            *(f"xload{column} q{column} 0 0 vbench vbench qn{column} sky130_fd_sc_hd__inv_2" for column in range(BITS)),
-            *(f"cwire{column} q{column} 0 10f" for column in range(BITS)), "",
-            "* global wire loads, as in the top level", *global_wires(), "",
-            "* output latches",
-            "* a latch left at its balance point draws microamperes, so each holds a 1 through the operating point",
-            *(f".ic v(xcol{column}.xdo.hold)={{vdd}}" for column in range(BITS))]
-    latches = [f"xcol{column}.xdo.{node}" for column in range(BITS) for node in ("hold", "holdb")]
-    return deck(name, "periphery and columns in standby", body, ["i(vdd)", "i(vdda)"],
-                f"tran 1n {STANDBY_WINDOW_NS[1]:g}n", latches, LEAKAGE_OPTIONS)
-
-
-def macro_deck(name, header, netlist, stop_ns):
-    """The whole macro through the model's sequence, from the cells' .ic start as in the pattern testbench."""
-    probes = ["v(clk)", *(f"v(q{index})" for index in range(BITS)), "v(xdut.sae)",
-              *(f"v(xdut.{side}{column})" for column in range(BITS) for side in ("bl", "blb"))]
-    lines = ["BITTLE model: a write and reads of both data, whole macro", "",
-             *includes(header, netlist, LEVELS + FIXTURE), "", *MACRO_OPTIONS, "", *supplies(bench=True), "",
-             ".control", "set num_threads=1", f"save {' '.join(probes)}", f"tran 1n {stop_ns:g}n 0 5n uic",
-             "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.dat {' '.join(probes)}", ".endc", "",
-             "* every storage node 1 ns before the first edge, printed after the run", f".include {START}", ".end"]
-    return "\n".join(lines) + "\n"
+def block(name, header, netlist, conditions=None):
+    return assemble((ROOT / DECKS / f"{name}.sp").read_text(), header, netlist, conditions)
 
 
 # runs
 
 def simulate(folder, name, text, cpu, part):
-    """Run one deck in batch mode and add its CPU seconds to cpu[part]."""
+    """Run one deck in batch mode, add its CPU seconds to cpu[part], and return its log."""
     (folder / f"{name}.sp").write_text(text)
     log = folder / f"{name}.log"
     for output in (f"{name}.dat", f"{name}_start.txt"):
@@ -347,6 +100,11 @@ def simulate(folder, name, text, cpu, part):
         raise BenchError(f"ngspice exited with {os.waitstatus_to_exitcode(status)} on {name}.sp; see {log}")
     if failures := log_failures(text):
         raise BenchError(f"{name}.sp: {failures[0]}; see {log}")
+    return text
+
+
+def waves(folder, name, text, cpu, part):
+    simulate(folder, name, text, cpu, part)
     return wrdata.read(folder / f"{name}.dat")
 
 
@@ -395,6 +153,24 @@ def effective_current_ua(charge_fc, t1_ns, wordline_ns):
     return charge_fc / (t1_ns - wordline_ns)
 
 
+def latch_splits_mv(data, columns, stored, after_ns, vdd, prefix=""):
+    """Each column's split on its amplifier's latch nodes as that latch turns on (its enable's 50 % rise after
+    after_ns), the idle side less the reading one, in mV.
+
+    The latch nodes follow the bitlines through the isolation devices with a lag, so this is the split that the
+    latch resolves. A stored 0 reads on BL, whose latch node is sense; stored(column) is the bit that the column
+    reads. A negative split reads the wrong way."""
+    time = check_time(data["time"])
+    splits = []
+    for column in columns:
+        amplifier = f"{prefix}xcol{column}.xsa"
+        enable = crossing_ns(time, data[f"v({amplifier}.en)"], vdd / 2, True, after_ns, f"the enable of {amplifier}")
+        reading, idle = ("senseb", "sense") if stored(column) else ("sense", "senseb")
+        splits.append((np.interp(enable * 1e-9, time, data[f"v({amplifier}.{idle})"])
+                       - np.interp(enable * 1e-9, time, data[f"v({amplifier}.{reading})"])) * 1000)
+    return splits
+
+
 def fit_sense(splits_mv, delays_ns, vdd):
     """Least squares of delay = t0 + tau * ln(vdd / split); returns t0 and tau in ns."""
     splits = np.asarray(splits_mv, float)
@@ -405,6 +181,31 @@ def fit_sense(splits_mv, delays_ns, vdd):
         raise ValueError("the splits must be at least two different values between 0 and the supply")
     tau, t0 = np.polyfit(np.log(1000 * vdd / splits), delays, 1)
     return float(t0), float(tau)
+
+
+def parse_offsets(text, count):
+    """[offset in mV] of each copy from the lines 'offset COPY VALUE' of the offset deck's log, in copy order."""
+    found = {}
+    for copy, value in re.findall(r"(?m)^offset (\S+) (\S+)\s*$", text):
+        try:
+            index, offset = int(copy), float(value)
+        except ValueError:
+            raise BenchError(f"the offset line 'offset {copy} {value}' is not a copy and a number") from None
+        if not 0 <= index < count or index in found or not math.isfinite(offset):
+            raise BenchError(f"the offset line 'offset {copy} {value}' is out of range, repeated or not finite")
+        found[index] = offset
+    if len(found) != count:
+        raise BenchError(f"{len(found)} of {count} sense amplifier offsets were printed")
+    return [found[index] for index in range(count)]
+
+
+def offset_statistics(offsets_mv):
+    """Mean, sample standard deviation and |mean| + 3 sigma, the worse direction's mean plus 3 sigma, in mV."""
+    offsets = np.asarray(offsets_mv, float)
+    if offsets.size < 2 or not np.all(np.isfinite(offsets)):
+        raise ValueError("the offset statistics need at least two finite offsets")
+    mean, sigma = float(np.mean(offsets)), float(np.std(offsets, ddof=1))
+    return mean, sigma, abs(mean) + 3 * sigma
 
 
 def model_waves(changes, clock_edges, stop_ns, vdd):
@@ -434,54 +235,54 @@ def model_waves(changes, clock_edges, stop_ns, vdd):
     return time * 1e-9, clk, q
 
 
-def bitline_split_mv(data, reads, vdd):
-    """Smallest split over the columns at SAE's 50 % rise of each read, in mV."""
-    time = check_time(data["time"])
+def latch_split_mv(data, reads, vdd):
+    """Smallest split over the columns and reads on the amplifiers' latch nodes as each latch turns on, in mV."""
     splits = []
     for cycle in reads:
-        enable = crossing_ns(time, data["v(xdut.sae)"], vdd / 2, True, cycle.start_ns - 0.5, f"SAE in cycle {cycle.number}")
-        for column in range(BITS):
-            bl, blb = (np.interp(enable * 1e-9, time, data[f"v(xdut.{side}{column})"]) for side in ("bl", "blb"))
-            splits.append(abs(bl - blb) * 1000)
+        splits += [abs(split) for split in latch_splits_mv(data, range(BITS), lambda column: 0, cycle.start_ns - 0.5,
+                                                           vdd, "xdut.")]
     return min(splits)
+
+
+def error_pct(model, transistor):
+    """|model - transistor| / transistor * 100."""
+    if transistor <= 0:
+        raise ValueError(f"the transistors' figure {transistor:.4g} is not positive")
+    return abs(model - transistor) / transistor * 100
 
 
 # blocks
 
 def chain(folder, header, netlist, vdd, cpu):
-    data = simulate(folder, "model_chain", chain_deck("model_chain", header, netlist), cpu, "chain")
-    check_cells(folder / "model_chain_start.txt", vdd, BITS * TILE)
+    data = waves(folder, "chain", block("chain", header, netlist), cpu, "chain")
+    check_cells(folder / "chain_start.txt", vdd, len(decks.CHAIN_TILES) * TILE * TILE)
     time, sae = data["time"], data["v(sae)"]
     clock = crossing_ns(time, data["v(clk)"], vdd / 2, True, 0.0, "CLK")
-    wordline = crossing_ns(time, data[f"v(rwl{READ_ROW})"], vdd / 2, True, clock, f"RWL{READ_ROW}")
+    wordline = crossing_ns(time, data[f"v(rwl{decks.READ_ROW})"], vdd / 2, True, clock, f"RWL{decks.READ_ROW}")
     enable = crossing_ns(time, sae, vdd / 2, True, clock, "SAE")
     rise = crossing_ns(time, sae, 0.9 * vdd, True, clock, "SAE") - crossing_ns(time, sae, 0.1 * vdd, True, clock, "SAE")
-
-    # a column's charge is its reading bitline's less its idle one's, because PCHB, RWL and SAE couple alike
-    # into both bitlines and make no split
-    charges = []
-    for column in range(BITS):
-        reading, idle = read_sides(READ_ROW, column)
-        current = data[f"i(v{reading}{column})"] - data[f"i(v{idle}{column})"]
-        charges.append(step_charge_fc(time, current, clock, enable))
-    if min(charges) <= 0:
-        raise BenchError(f"a column's read charge at SAE is {min(charges):.4g} fC")
-    return {"t1_ns": enable - clock, "wordline_ns": wordline - clock, "sae_rise_ns": rise,
-            "read_charge_fc": min(charges),
-            "read_current_ua": effective_current_ua(min(charges), enable - clock, wordline - clock)}
+    splits = latch_splits_mv(data, decks.FULL_COLUMNS, lambda column: decks.chain_bit(decks.READ_ROW, column), clock, vdd)
+    if min(splits) <= 0:
+        raise BenchError(f"a column's split on its latch nodes is {min(splits):.4g} mV in the chain block")
+    return {"t1_ns": enable - clock, "wordline_ns": wordline - clock, "sae_rise_ns": rise, "chain_split_mv": min(splits)}
 
 
 def sense(folder, header, netlist, vdd, sae_rise_ns, cpu):
-    data = simulate(folder, "model_sense", sense_deck("model_sense", header, netlist, sae_rise_ns), cpu, "sense")
+    # a straight ramp with the 10 to 90 % time of SAE in the chain block
+    conditions = {f"split{index}": split / 1000 for index, split in enumerate(SPLITS_MV, start=1)}
+    conditions["ramp"] = sae_rise_ns / 0.8 * 1e-9
+    data = waves(folder, "sense", block("sense", header, netlist, conditions), cpu, "sense")
     time = data["time"]
     enable = crossing_ns(time, data["v(sae)"], vdd / 2, True, 0.0, "SAE")
     delays = {True: ([], []), False: ([], [])}
-    for copy, _, rising in sense_copies():
-        side = "outb" if rising else "out"
-        decided = crossing_ns(time, data[f"v({side}_{copy})"], vdd / 2, False, enable, f"{side.upper()} of copy {copy}")
-        settled = crossing_ns(time, data[f"v(q_{copy})"], vdd / 2, rising, decided, f"Q of copy {copy}")
-        delays[rising][0].append(decided - enable)
-        delays[rising][1].append(settled - decided)
+    for index in range(1, len(SPLITS_MV) + 1):
+        for rising in (True, False):
+            copy = f"{'r' if rising else 'f'}{index}"
+            side = "out" if rising else "outb"
+            decided = crossing_ns(time, data[f"v({side}_{copy})"], vdd / 2, True, enable, f"{side.upper()} of copy {copy}")
+            settled = crossing_ns(time, data[f"v(q_{copy})"], vdd / 2, rising, decided, f"Q of copy {copy}")
+            delays[rising][0].append(decided - enable)
+            delays[rising][1].append(settled - decided)
 
     # the model has one output delay, so it takes the direction in which Q is the slower
     rising = max((True, False), key=lambda direction: np.mean(np.add(*delays[direction])))
@@ -494,40 +295,48 @@ def sense(folder, header, netlist, vdd, sae_rise_ns, cpu):
     return {"sense_t0_ns": t0, "sense_tau_ns": tau, "output_ns": float(np.mean(output))}
 
 
+def sense_offset(folder, header, netlist, cpu):
+    log = simulate(folder, "sense_offset", block("sense_offset", header, netlist), cpu, "sense offset")
+    mean, sigma, worst = offset_statistics(parse_offsets(log, OFFSET_COPIES))
+    return {"sense_offset_mean_mv": mean, "sense_offset_sigma_mv": sigma, "offset_mv": worst}
+
+
 def read_current(folder, header, netlist, vdd, cpu):
-    data = simulate(folder, "model_current", read_current_deck("model_current", header, netlist), cpu, "read current")
-    check_cells(folder / "model_current_start.txt", vdd, TILE * TILE)
-    currents = [-window_mean(data, f"i(v{read_sides(0, column)[0]}{column})", CURRENT_WINDOW_NS) * 1e6
-                for column in range(TILE)]
+    data = waves(folder, "current", block("current", header, netlist), cpu, "read current")
+    check_cells(folder / "current_start.txt", vdd, TILE * TILE)
+    currents = [-window_mean(data, f"i(v{'blb' if decks.checkerboard_bit(0, column) else 'bl'}{column})",
+                             CURRENT_WINDOW_NS) * 1e6 for column in range(TILE)]
     if min(currents) <= 0:
         raise BenchError(f"a cell's read current is {min(currents):.4g} uA")
     return {"cell_current_ua": float(np.mean(currents))}
 
 
 def bitline(folder, header, netlist, vdd, cpu):
-    data = simulate(folder, "model_bitline", bitline_deck("model_bitline", header, netlist), cpu, "bitline")
-    check_cells(folder / "model_bitline_start.txt", vdd, BITS * TILE)
-    capacitances = [step_charge_fc(data["time"], data[f"i(v{side}{column})"], start - 0.5, start + BITLINE_HOLD_NS - 0.1)
-                    / BITLINE_STEP_V for side, start in BITLINE_STEPS_NS.items() for column in range(TILE)]
+    data = waves(folder, "bitline", block("bitline", header, netlist, {"step": BITLINE_STEP_V}), cpu, "bitline")
+    check_cells(folder / "bitline_start.txt", vdd, BITS * TILE)
+    capacitances = [step_charge_fc(data["time"], data[f"i(v{side}{column})"], start - 0.5,
+                                   start + decks.BITLINE_HOLD_NS - 0.1) / BITLINE_STEP_V
+                    for side, start in decks.BITLINE_STEPS_NS.items() for column in range(TILE)]
     if min(capacitances) <= 0:
         raise BenchError(f"a bitline's capacitance is {min(capacitances):.4g} fF")
     return {"bitline_ff": float(np.mean(capacitances))}
 
 
 def rows(folder, header, netlist, vdd, cpu):
-    data = simulate(folder, "model_rows", row_deck("model_rows", header, netlist), cpu, "rows")
-    check_cells(folder / "model_rows_start.txt", vdd, BITS * TILE)
+    data = waves(folder, "rows", block("rows", header, netlist), cpu, "rows")
+    check_cells(folder / "rows_start.txt", vdd, BITS * TILE)
     supply = leakage.supply_current_na([window_mean(data, "i(vdda)", STANDBY_WINDOW_NS)
                                         + window_mean(data, "i(vbit)", STANDBY_WINDOW_NS)])
     levels = [window_mean(data, f"v(vssv{row})", STANDBY_WINDOW_NS) * 1000 for row in range(TILE)]
     if min(levels) <= 0:
         raise BenchError(f"a row's standby VSSV is {min(levels):.4g} mV")
 
-    data = simulate(folder, "model_vssv", row_deck("model_vssv", header, netlist, levels), cpu, "rows")
-    check_cells(folder / "model_vssv_start.txt", vdd, BITS * TILE)
+    conditions = {f"vssv{row}": level / 1000 for row, level in enumerate(levels)}
+    data = waves(folder, "vssv", block("vssv", header, netlist, conditions), cpu, "rows")
+    check_cells(folder / "vssv_start.txt", vdd, BITS * TILE)
     leaks = [window_mean(data, f"i(vvssv{row})", VSSV_WINDOW_NS) * 1e9 for row in range(TILE)]
-    capacitances = [-step_charge_fc(data["time"], data[f"i(vvssv{row})"], VSSV_STEP_NS - 0.05, VSSV_STOP_NS) / (level / 2000)
-                    for row, level in enumerate(levels)]
+    capacitances = [-step_charge_fc(data["time"], data[f"i(vvssv{row})"], decks.VSSV_STEP_NS - 0.05,
+                                    decks.VSSV_STOP_NS) / (level / 2000) for row, level in enumerate(levels)]
     if min(leaks) <= 0 or min(capacitances) <= 0:
         raise BenchError(f"a row's leakage into VSSV or its capacitance is not positive "
                          f"({min(leaks):.4g} nA, {min(capacitances):.4g} fF)")
@@ -536,22 +345,22 @@ def rows(folder, header, netlist, vdd, cpu):
 
 
 def periphery(folder, header, netlist, vdd, cpu):
-    data = simulate(folder, "model_periphery", periphery_deck("model_periphery", header, netlist), cpu, "periphery")
-    check_latches(folder / "model_periphery_start.txt", vdd)
+    data = waves(folder, "periphery", block("periphery", header, netlist), cpu, "periphery")
+    check_latches(folder / "periphery_start.txt", vdd)
     return {"periphery_vdd_na": leakage.supply_current_na([window_mean(data, "i(vdd)", STANDBY_WINDOW_NS)]),
             "columns_vdda_na": leakage.supply_current_na([window_mean(data, "i(vdda)", STANDBY_WINDOW_NS)])}
 
 
-def transistors(folder, header, netlist, vdd, schedule, reads, cpu):
+def transistors(folder, header, netlist, vdd, reads, cpu):
     (folder / "cells_start.txt").unlink(missing_ok=True)
-    data = simulate(folder, "model_macro", macro_deck("model_macro", header, netlist, schedule[-1].end_ns), cpu, "macro")
+    data = waves(folder, "macro", block("macro", header, netlist), cpu, "macro")
     check_cells(folder / "cells_start.txt", vdd, ROWS * BITS)
     time = check_time(data["time"])
     q = np.array([data[f"v(q{index})"] for index in range(BITS)])
     words, invalid = pattern.sample_words(time, q, [pattern.sample_ns(cycle) * 1e-9 for cycle in reads], vdd)
     pattern.print_misses(reads, words, invalid, "model: transistors, ")
     errors = pattern.bit_errors(words, [cycle.expected for cycle in reads], invalid)
-    split = bitline_split_mv(data, reads, vdd)
+    split = latch_split_mv(data, reads, vdd)
     if errors:
         raise BenchError(f"the transistors' reads have {errors} bit errors, with a split at SAE of {split:.4g} mV")
     # Q is unknown in the model until its first read, so access is taken over the later reads in both
@@ -591,6 +400,7 @@ def model_bench(parameters, schedule):
     lines += [f"        #{schedule[-1].end_ns - now:.4f};",
               "        $display(\"figure split_mv %.6g\", dut.split_mv);",
               "        $display(\"figure offset_mv %.6g\", dut.OFFSET_3SIGMA_MV);",
+              "        $display(\"figure margin_mv %.6g\", dut.margin_mv);",
               "        $display(\"figure access_ns %.6g\", dut.access_ns);",
               "        $display(\"figure vssv_tau_us %.6g\", dut.vssv_tau_us());",
               "        $display(\"figure vssv_settle_us %.6g\", dut.vssv_settle_us());",
@@ -600,7 +410,8 @@ def model_bench(parameters, schedule):
     return "\n".join(lines) + "\n"
 
 
-MODEL_FIGURES = ("split_mv", "offset_mv", "access_ns", "vssv_tau_us", "vssv_settle_us", "standby_vdda_na", "standby_vdd_na")
+MODEL_FIGURES = ("split_mv", "offset_mv", "margin_mv", "access_ns", "vssv_tau_us", "vssv_settle_us",
+                 "standby_vdda_na", "standby_vdd_na")
 
 
 def parse_model(text):
@@ -642,13 +453,13 @@ def run_model(folder, parameters, schedule, cpu):
     return parse_model(outputs[1])
 
 
-def model_access(changes, schedule, reads, vdd, split_mv, offset_mv):
+def model_access(changes, schedule, reads, vdd, margin_mv):
     """Worst access of the model over the reads, measured as measure.pattern measures the transistors.
 
     None where the model gives every read as unknown because its split lies below its offset."""
     known = [index for index, (_, word) in enumerate(changes) if word is not None]
     if not known:
-        if split_mv < offset_mv:
+        if margin_mv < 0:
             return None
         raise BenchError("the model's Q never took a known value")
     if unknown := [time for time, word in changes[known[0]:] if word is None]:
@@ -679,24 +490,33 @@ def main():
         reads = [cycle for cycle in schedule if cycle.op == "read"]
         if len(reads) < 3:
             raise BenchError(f"{SCHEDULE} must hold at least three reads")
+        if not any(cycle.address == decks.READ_ROW for cycle in reads):
+            raise BenchError(f"{SCHEDULE} must read row {decks.READ_ROW}, the chain block's row")
 
         figures = note(chain(folder, header, netlist, vdd, cpu))
         figures |= note(sense(folder, header, netlist, vdd, figures["sae_rise_ns"], cpu))
+        figures |= note(sense_offset(folder, header, netlist, cpu))
         figures |= note(read_current(folder, header, netlist, vdd, cpu))
         figures |= note(bitline(folder, header, netlist, vdd, cpu))
         figures |= note(rows(folder, header, netlist, vdd, cpu))
         figures |= note(periphery(folder, header, netlist, vdd, cpu))
-        figures |= note(transistors(folder, header, netlist, vdd, schedule, reads, cpu))
+        figures |= note(transistors(folder, header, netlist, vdd, reads, cpu))
 
+        # the effective current gives the chain block's split into a bitline of the bitline block's capacitance
+        figures["read_charge_fc"] = figures["chain_split_mv"] * figures["bitline_ff"] / 1000
+        figures["read_current_ua"] = effective_current_ua(figures["read_charge_fc"], figures["t1_ns"],
+                                                          figures["wordline_ns"])
         parameters = {"VDD_V": vdd, "T1_NS": figures["t1_ns"], "T_WORDLINE_NS": figures["wordline_ns"],
                       "I_READ_UA": figures["read_current_ua"], "C_BITLINE_FF": figures["bitline_ff"],
                       "T_SENSE0_NS": figures["sense_t0_ns"], "TAU_SENSE_NS": figures["sense_tau_ns"],
-                      "T_OUTPUT_NS": figures["output_ns"], "T_SETUP_NS": SETUP_NS,
-                      "I_ROW_VDDA_NA": figures["row_vdda_na"], "I_COLUMNS_VDDA_NA": figures["columns_vdda_na"],
-                      "I_PERIPHERY_VDD_NA": figures["periphery_vdd_na"], "V_VSSV_STANDBY_MV": figures["vssv_mv"],
-                      "C_VSSV_FF": figures["vssv_ff"], "I_VSSV_LEAK_NA": figures["vssv_leak_na"]}
+                      "T_OUTPUT_NS": figures["output_ns"], "OFFSET_3SIGMA_MV": figures["offset_mv"],
+                      "T_SETUP_NS": SETUP_NS, "I_ROW_VDDA_NA": figures["row_vdda_na"],
+                      "I_COLUMNS_VDDA_NA": figures["columns_vdda_na"], "I_PERIPHERY_VDD_NA": figures["periphery_vdd_na"],
+                      "V_VSSV_STANDBY_MV": figures["vssv_mv"], "C_VSSV_FF": figures["vssv_ff"],
+                      "I_VSSV_LEAK_NA": figures["vssv_leak_na"]}
         changes, model = run_model(folder, parameters, schedule, cpu)
-        access = model_access(changes, schedule, reads[1:], vdd, model["split_mv"], model["offset_mv"])
+        access = model_access(changes, schedule, reads[1:], vdd, model["margin_mv"])
+        split_error = error_pct(model["split_mv"], figures["transistor_split_mv"])
     except (BenchError, KeyError, ValueError, OSError) as error:
         print(f"model: {wrdata.message(error)}", file=sys.stderr)
         return 1
@@ -712,11 +532,10 @@ def main():
         results = {"transistor_access_ns": transistor, "access_error_pct": 100.0}
     else:
         results = {"access_ns": access, "transistor_access_ns": transistor,
-                   "access_error_pct": abs(access - transistor) / transistor * 100}
-    results |= {
-               "split_mv": model["split_mv"], "standby_vdda_na": model["standby_vdda_na"],
-               "standby_vdd_na": model["standby_vdd_na"], "vssv_tau_us": model["vssv_tau_us"],
-               "vssv_settle_us": model["vssv_settle_us"]}
+                   "access_error_pct": error_pct(access, transistor)}
+    results |= {"split_mv": model["split_mv"], "split_error_pct": split_error, "model_margin_mv": model["margin_mv"],
+                "standby_vdda_na": model["standby_vdda_na"], "standby_vdd_na": model["standby_vdd_na"],
+                "vssv_tau_us": model["vssv_tau_us"], "vssv_settle_us": model["vssv_settle_us"]}
     results |= {name: value for name, value in figures.items() if name not in results}
     for name, value in results.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")

@@ -464,19 +464,101 @@ which the precharge pays for: about 12 fF a node, 0.6 pJ a read for the
 Read margin
 -----------
 
-The read-margin testbench (``benches/read_margin.py``) reads row 15 and
-then row 14, which hold a word and its inverse, from settled standby
-through the real latches, timing, decoder and row drivers. The array is
-seven extracted tiles: the tile row of the two words and the other three
-tiles of columns 0 to 3, whose cells leak against the reads. After the
-reads, resistors on every bitline switch from 1e15 ohm to 1 ohm and a
-binary search over 8 steps, on all 16 columns at once, finds each sense
-amplifier's offset at the common mode of its own read. In a first search
-the offset depended on the amplifier's last decision by up to +-83 mV
-without mismatch, so the search is run once for each state of the output
-latch and each read is judged against the offset for the state it must
-change. A sample costs 110 to 171 s of CPU and 2.1 GB, so its 40 seeds at
-five corners (about eight CPU-hours) run outside CI as ``make read-margin``.
+The read-margin testbench (``benches/read_margin.py`` writes
+``benches/read_margin.sp``) reads row 0, the weakest in the whole macro,
+and then row 1, which holds its inverse, from settled standby through the
+real latches, timing, decoder and row drivers, with mismatch in every
+device. The array is seven extracted tiles: the tile row of the two words
+and the other three tiles of columns 0 to 3, whose cells leak against the
+reads and load the bitlines. After the reads, resistors on every bitline
+close to sources that hold the higher bitline at its level at SAE and the
+lower one below it, and a bisection of 6 steps over +-64 mV finds each
+sense amplifier's offset, one search per amplifier, since the amplifier
+keeps no memory of its last decision. Each sample prints the split at SAE
+of every column and read, each amplifier's offset, the window from the
+read wordline's rise to SAE for each read and the virtual ground's peak.
+
+A sample costs about 45 s of CPU and 2.1 GB, against 110 to 171 s before.
+Three changes made it faster. The single search takes 6 cycles of 4.5 ns
+in place of 22 cycles of 8 ns. A nodeset of 0.1 V on every virtual ground
+spares the operating point its gmin stepping (93 iterations against 419
+without bypass). Bypass is now set in the netlist: the control section's
+``option bypass=1`` after the operating point had no effect on the resumed
+transient (3,621 iterations with and without it), while ``.options
+bypass=1`` halved the transient. The step is set by ``trtol=3``, which
+costs 1.6 times the timepoints, because the default put the read
+wordline's rise 62 ps and SAE 47 ps late at fs against a run at
+``reltol=1e-4``, and the split 20 mV low (256 against 276 mV on one seed),
+by an amount that varied from seed to seed. With ``trtol=3`` both edges
+lie within 5 ps of that run and the split within 1 mV (``ngspice`` on
+the run folders of ``signoff sim`` at fs, not kept).
+
+The split's spread comes from the timing block. On 8 seeds at fs the split
+followed the window from the read wordline to SAE, and the window's sigma
+of 15.9 ps became 3.2 ps with the timing block's devices free of mismatch
+(scratch copies of the run folders with ``mult=1e6`` on those devices,
+which the kit's subcircuit uses only to scale the mismatch, not kept).
+Freed one group at a time, the delay units took the window's variance
+down by 58 %, the read enable's pull-down stack (1.5/0.15 um devices in
+series) by 37 % and the sense enable's NAND and driver by 11 %, while the
+decoder and the row drivers changed nothing. The cells' read current
+mismatch took about 22 mV off the smallest split of a sample without
+adding to its spread.
+
+Attempts at the split's spread, each with ``signoff sim`` of the
+read-margin testbench (8 seeds, extracted tile):
+
+1. The delay units' widths doubled (1.68/0.84 um at L = 0.40 and
+   0.35 um), the read enable's stack 2.5 um wide and the sense enable's
+   driver narrowed from 12/6 to 9/4.5 um for the lighter amplifier: at fs
+   the window's sigma fell from 15.3 to 10.9 ps and the split's from 27.6
+   to 18.3 mV, but SAE came 54 ps earlier, so the margin went from 153.9
+   to 132.7 mV, and the read at tt cost 5.908 pJ against 5.781 pJ.
+2. The write pulse's delay unit, which every access charges, back at its
+   narrow widths, since its mismatch moves only the end of WLEN: 5.730 pJ
+   at tt, but t1 lost that unit's load and SAE came 40 ps earlier again,
+   which left ss with a window of 163 ps and a margin of 18.4 mV.
+3. The second delay unit's output stage at L = 0.40 um: at ss the window
+   grew to 214 ps and the margin to 82.5 mV, and the read at tt cost
+   5.893 pJ with an access of 1.538 ns.
+
+Up to here the testbench took the split on the bitlines at SAE. A run
+with the latch nodes saved (ss, one seed, not kept) showed that they held
+only 25 to 30 % of it as the latch turned on. They follow the bitlines
+through the isolation devices with a lag of about 60 ps at ss, the read
+wordline was still on at SAE, and SAE's rise kicked them up by 40 to
+70 mV, more on the higher side. Taken on the latch nodes as each latch
+turns on, which is what the latch resolves, the margin at ss was
+-5.4 mV on 8 seeds. The testbench takes the split there since. The
+design was then changed so that the read wordline ends first and SAE
+fires after the latch nodes have caught up:
+
+4. SAE from t2, a unit after t1, which still ends the read wordline:
+   t1 lost the load of SAE's NAND and came earlier, so at ss the read
+   wordline became a 300 ps triangle that peaked at 1.0 V, and the margin
+   was -17.6 mV.
+5. The third unit at the first unit's widths, which gave t1 about its old
+   load: 43.3 mV at ss, with a split of 246 mV and a sigma of 61 mV. The
+   read wordline still peaked at 1.32 V at ss, because the read enable
+   rose in 300 ps against the 16 final gates' enable inputs (about
+   110 fF) from a 4.0 um pull-up.
+6. The read enable's pull-up at 8.0 um: a full read wordline at ss and a
+   margin of 433 mV there, but the read at tt cost 6.088 pJ, since the
+   wordline was now on longer at every corner.
+7. The second unit's output stage back at L = 0.35 um (6.065 pJ), and
+   the first unit at L = 0.30 um with the third unit kept at L = 0.40 um,
+   so that SAE still waits for the latch nodes: 5.703 pJ and an access of
+   1.637 ns at tt, and 8-seed margins of 172 (ss), 208 (fs), 294 (tt),
+   355 (sf) and 412 mV (ff). This is the landed sizing.
+
+Read margin of the first two landings
+-------------------------------------
+
+With the StrongARM amplifier the testbench read row 15 and then row 14.
+Its offset depended on the amplifier's last decision by up to +-83 mV
+without mismatch, so the search ran once for each state of the output
+latch, 22 cycles of 8 ns, and each read was judged against the offset for
+the state it had to change. A sample cost 110 to 171 s of CPU.
 
 With T1 as landed, 8 seeds a corner (``signoff sim ... --samples 8``,
 extracted tile, with the periphery as it stood partway through its

@@ -229,3 +229,142 @@ Findings of the review of the first landing
        of the extracted tile at fs, 85 C follows VSSV for 60 us after a
        read (design notes, Virtual ground below VSS after an access).
 
+
+Findings of the review of the second landing
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The read-margin row read rows 15 and 14, while row 0 reads 60 to
+       80 mV lower, and its 4 to 8 seeds could not judge a 3 sigma row.
+     - serious
+     - The testbench reads row 0 and its inverse in row 1 and prints the
+       split of every column, the window from the read wordline to SAE and
+       the virtual ground's peak of every sample. The row runs its 40
+       seeds in CI at fs, its worst corner, and at every corner as ``make
+       read-margin``.
+     - ``read_margin`` (fs, 40 seeds) and the five-corner run recorded in
+       the design notes (Read margin) and the README.
+   * - E2
+     - The StrongARM's offset moved with its last decision by up to 83 mV
+       without mismatch.
+     - serious
+     - The memory came from the NAND output latch's state-dependent load,
+       and the large offsets from the regenerative pair working at a gain
+       above 1 with its input pair in triode. The amplifier is now a latch
+       behind PMOS isolation, with NOR outputs that share one header, and
+       the output latch a NOR latch.
+     - ``sense_offset_after0``, ``sense_offset_after1`` (sigma of 40 seeds
+       at every corner) and ``sense_memory`` (every corner, no mismatch),
+       with the landed amplifier printed beside it.
+   * - E3
+     - The sense timing does not track the cell; the window from the read
+       wordline to SAE is a quarter of T1, so the chain's mismatch
+       dominates the split's spread.
+     - serious
+     - No replica in this macro (P1, P2). The per-sample figures showed the
+       timing block's delay units and read enable stack setting the
+       window's spread; both were widened within the energy headroom.
+     - ``read_margin`` and the design notes (Read margin), which give the
+       window's and the split's sigma before and after.
+   * - E4
+     - The model's read check used one hand-set offset and a split from
+       row 15 into held bitlines.
+     - serious
+     - The model's offset is the amplifier's mean plus 3 sigma from a block
+       run of 40 copies at the corner, and its split is row 0's into
+       floating bitlines. The split is compared with the transistors'.
+     - ``model_split`` (split_error_pct, every corner), ``model_margin``
+       and ``model_access``.
+   * - E5
+     - Standby current after real accesses, with the inputs where use left
+       them and CLK parked low or high, is 4 to 40 times the standby
+       testbench's figure, past the 3.0 nA a bit row with CLK high.
+     - serious
+     - Not built yet. The standby testbench still starts from its power-up
+       state with CLK low, and the figures hold only there.
+     - Open. README and datasheet say to park CLK low.
+   * - E6
+     - The output hold (the earliest Q change after CLK rises) is not given,
+       while the controller's constraints assume 1.0 ns.
+     - moderate
+     - Not built yet.
+     - Open. The access at ff, 1.98 V, -40 C was 0.879 ns (design notes,
+       Crossings), before the present amplifier.
+   * - E7
+     - ``make`` on a fresh clone failed, because the pattern target did not
+       build the layout.
+     - moderate
+     - The pattern target depends on the layout target.
+     - ``make`` run on a fresh clone (closing record of this change).
+   * - E8
+     - Input setup and hold are untested beyond the testbenches' 2.5 ns and
+       the high phase.
+     - moderate
+     - Not built yet.
+     - Open. The datasheet states the tested timing only.
+   * - E9
+     - The review table was stale (R6, R12, R13, R15, S1, D2).
+     - minor
+     - Those rows name the run or row that covers them now.
+     - This table, kept with each change.
+
+Findings of the review of the plan beyond the specification
+-----------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A replica bitline cannot reach a 150 to 250 mV split in a 16-row
+       array, because its detector and driver delay does not track.
+     - serious
+     - No replica in this macro; the chain's devices were widened where the
+       per-sample figures put the spread.
+     - ``read_margin`` and the design notes (Read margin).
+   * - P2
+     - A replica would break the read-energy row.
+     - serious
+     - Every change to the read path was costed against the read energy at
+       tt.
+     - ``read_energy`` and the design notes (Sense amplifier, Read margin).
+   * - P3
+     - In sleep an input pin powers the gated rail back up.
+     - serious
+     - Not built yet (sleep mode).
+     - Open.
+   * - P4
+     - With CLK parked high the latches' input PMOS break the standby row.
+     - serious
+     - Not built yet.
+     - Open (E5).
+   * - P5
+     - The read-margin row at two corners does not fit the CI budget.
+     - serious
+     - A sample costs about 45 s; CI runs the row at its worst corner alone
+       and ``make read-margin`` runs every corner.
+     - ``read_margin`` at fs and the recorded five-corner run.
+   * - P6
+     - Buffers between the amplifier and its output latch once made the
+       offsets worse, and a test without mismatch would not see that.
+     - moderate
+     - The amplifier's block testbench runs 40 seeds at every corner after
+       either decision, beside the landed amplifier. Switches from the
+       latch nodes (the same fault as those buffers) added 16 mV there and
+       were replaced by gate-only stages.
+     - ``sense_offset_after0``, ``sense_offset_after1`` and
+       ``sense_memory``.

@@ -7,23 +7,22 @@ module bittle #(
     parameter real VDD_V = 1.8,
 
     // read path
-    parameter real T1_NS = 0.980,             // CLK at 50 % to SAE at 50 %
-    parameter real T_WORDLINE_NS = 0.778,     // CLK at 50 % to the addressed RWL at 50 %
-    parameter real I_READ_UA = 102.2,         // a column's read charge from CLK to SAE over T1_NS - T_WORDLINE_NS
-    parameter real C_BITLINE_FF = 35.2,       // one bitline: four extracted tiles and its column
-    parameter real T_SENSE0_NS = 0.078,       // SAE at 50 % to OUT or OUTB at 50 %, at a split of VDD_V
-    parameter real TAU_SENSE_NS = 0.0119,     // that delay's slope against ln(VDD_V / split)
-    parameter real T_OUTPUT_NS = 0.221,       // OUT or OUTB at 50 % to Q at 50 %, into an inv_2 and 10 fF
+    parameter real T1_NS = 0.918,             // CLK at 50 % to SAE at 50 %
+    parameter real T_WORDLINE_NS = 0.765,     // CLK at 50 % to row 0's RWL at 50 %
+    parameter real I_READ_UA = 79.55,         // row 0's split times C_BITLINE_FF over T1_NS - T_WORDLINE_NS
+    parameter real C_BITLINE_FF = 38.8,       // one bitline: four extracted tiles and its column
+    parameter real T_SENSE0_NS = 0.198,       // SAE at 50 % to OUT or OUTB at 50 %, at a split of VDD_V
+    parameter real TAU_SENSE_NS = 0.0431,     // that delay's slope against ln(VDD_V / split)
+    parameter real T_OUTPUT_NS = 0.287,       // OUT or OUTB at 50 % to Q at 50 %, into an inv_2 and 10 fF
+    parameter real OFFSET_3SIGMA_MV = 25.6,   // sense amplifier offset, |mean| + 3 sigma of 40 mismatch samples
 
-    // not fitted by the model bench: the offset is the largest that the read-margin testbench found at fs
-    // (79 mV on 4 seeds), and the setup time is the one that the testbenches apply
-    parameter real OFFSET_3SIGMA_MV = 80.0,
+    // not fitted by the model bench: the setup time that the testbenches apply
     parameter real T_SETUP_NS = 2.5,
 
     // standby
     parameter real I_ROW_VDDA_NA = 0.0047,      // one settled row, its bitline leakage included
-    parameter real I_COLUMNS_VDDA_NA = 0.0122,  // the 16 columns
-    parameter real I_PERIPHERY_VDD_NA = 0.332,
+    parameter real I_COLUMNS_VDDA_NA = 0.0125,  // the 16 columns
+    parameter real I_PERIPHERY_VDD_NA = 0.328,
     parameter real V_VSSV_STANDBY_MV = 108.0,   // one row's settled virtual ground
     parameter real C_VSSV_FF = 224.0,           // one row's virtual ground, the storage nodes that follow it included
     parameter real I_VSSV_LEAK_NA = 0.0060      // net current into one row's virtual ground held at half its level
@@ -45,9 +44,6 @@ module bittle #(
     logic [15:0][15:0] mem;
 
     // read access
-    // I_READ_UA comes from a read of row 15 into bitlines held at the supply, which keep the read stacks' full
-    // drain voltage. The split is therefore high, by up to 16 % against the transistors' reads of row 15 and by
-    // 15 to 28 % against their smallest split, which is that of row 0.
     function automatic real bitline_split_mv();
         real split;
         split = 1000.0 * I_READ_UA * (T1_NS - T_WORDLINE_NS) / C_BITLINE_FF;
@@ -63,10 +59,12 @@ module bittle #(
     endfunction
 
     real split_mv;
+    real margin_mv;
     real access_ns;
 
     initial begin
         split_mv = bitline_split_mv();
+        margin_mv = split_mv - OFFSET_3SIGMA_MV;
         access_ns = T1_NS + (split_mv > 0.0 ? sense_delay_ns(split_mv) : 0.0) + T_OUTPUT_NS;
     end
 
@@ -164,7 +162,7 @@ module bittle #(
                 Q <= #(access_ns) 'x;
             end else if (write_enable === 1'b0) begin
                 mem[address] = data;
-            end else if (split_mv < OFFSET_3SIGMA_MV) begin
+            end else if (margin_mv < 0.0) begin
                 Q <= #(access_ns) 'x;
             end else begin
                 Q <= #(access_ns) mem[address];

@@ -13,17 +13,34 @@ ROOT = Path(__file__).resolve().parent.parent
 spec = importlib.util.spec_from_file_location("model", ROOT / "benches" / "model.py")
 model = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(model)
+decks = model.decks
 
 SCHEDULE = pattern.read_schedule(ROOT / model.SCHEDULE)
 READS = [cycle for cycle in SCHEDULE if cycle.op == "read"]
 EDGES = [(cycle.start_ns, cycle.start_ns + model.HIGH_NS) for cycle in SCHEDULE]
+HEADER, NETLIST = "/run/header.spice", "/run/cells.spice"
 
 
-def test_schedule_reads_a_word_and_its_inverse_after_a_write():
-    assert SCHEDULE[0].op == "write" and len(READS) >= 3
+def test_schedule_reads_row_0_between_reads_of_the_inverse():
+    assert all(cycle.op == "read" for cycle in SCHEDULE) and len(READS) >= 3
+    assert READS[1].address == decks.READ_ROW
     expected = [cycle.expected for cycle in READS]
-    assert all(later == earlier ^ 0xFFFF for earlier, later in zip(expected[1:], expected[2:]))
-    assert expected[1] == model.START_WORDS[READS[1].address]
+    assert all(later == earlier ^ 0xFFFF for earlier, later in zip(expected, expected[1:]))
+    assert all(cycle.expected == model.START_WORDS[cycle.address] for cycle in READS)
+
+
+def test_macro_starts_from_the_model_words_by_ic():
+    stimulus = (ROOT / "benches/model.stim.spice").read_text()
+    analysis = re.findall(r"(?m)^\.tran .*$", stimulus)
+    assert len(analysis) == 1 and analysis[0].endswith(" uic")
+    assert float(analysis[0].split()[2].rstrip("n")) == pytest.approx(SCHEDULE[-1].end_ns)
+    states = dict(re.findall(r"v\((xdut\.xarray\.\S+?)\)=(\{vdd\}|0)(?=\s|$)", stimulus))
+    assert len(states) == 2 * model.ROWS * model.BITS
+    for row, word in enumerate(model.START_WORDS):
+        for column in range(model.BITS):
+            cell = f"xdut.xarray.xt{row // 4}_{column // 4}.xc{row % 4}_{column % 4}"
+            high = (word >> column) & 1
+            assert (states[f"{cell}_q"], states[f"{cell}_qb"]) == (("{vdd}", "0") if high else ("0", "{vdd}"))
 
 
 @pytest.mark.parametrize("vdd", [1.62, 1.8, 1.98])
@@ -55,11 +72,49 @@ def test_effective_current_spreads_the_charge_from_wordline_to_sae():
         model.effective_current_ua(20.0, 0.78, 0.78)
 
 
-def test_each_column_reads_on_one_bitline_of_the_stored_data():
-    for column in range(model.BITS):
-        reading, idle = model.read_sides(model.READ_ROW, column)
-        assert {reading, idle} == {"bl", "blb"}
-        assert (reading == "blb") == bool(model.bit(model.READ_ROW, column))
+def latches(falling, enables=(1.6, 1.6, 1.6, 1.6)):
+    """Latch nodes of columns 0 to 3 from 1.8 V, each falling side at 0.5 V/ns from 1 ns, and each amplifier's
+    enable rising through half the supply at enables[column] ns; falling[column] is the falling node."""
+    time = np.linspace(0, 2e-9, 2001)
+    ramp = 1.8 - 0.5e9 * np.clip(time - 1e-9, 0, None)
+    data = {"time": time}
+    for column, node in enumerate(falling):
+        data[f"v(xcol{column}.xsa.sense)"] = ramp if node == "sense" else np.full(time.size, 1.8)
+        data[f"v(xcol{column}.xsa.senseb)"] = ramp if node == "senseb" else np.full(time.size, 1.8)
+        data[f"v(xcol{column}.xsa.en)"] = 1.8 * np.clip((time * 1e9 - enables[column]) / 0.1 + 0.5, 0, 1)
+    return data
+
+
+def test_split_is_taken_from_the_idle_latch_node_to_the_reading_one_as_the_latch_turns_on():
+    data = latches(["sense", "senseb", "senseb", "sense"])
+    splits = model.latch_splits_mv(data, range(4), lambda column: decks.WORD[column], 0.0, 1.8)
+    assert splits == pytest.approx([300.0] * 4, abs=0.5)
+
+
+def test_each_column_takes_its_own_enable():
+    data = latches(["sense", "senseb", "senseb", "sense"], enables=(1.6, 1.6, 1.4, 1.8))
+    splits = model.latch_splits_mv(data, range(4), lambda column: decks.WORD[column], 0.0, 1.8)
+    assert splits == pytest.approx([300.0, 300.0, 200.0, 400.0], abs=0.5)
+
+
+def test_a_column_that_reads_the_wrong_way_gives_a_negative_split():
+    data = latches(["sense", "sense", "senseb", "sense"])
+    splits = model.latch_splits_mv(data, range(4), lambda column: decks.WORD[column], 0.0, 1.8)
+    assert splits[1] == pytest.approx(-300.0, abs=0.5) and min(splits) < 0
+
+
+def test_a_missing_latch_node_fails():
+    data = latches(["sense", "senseb", "senseb", "sense"])
+    del data["v(xcol2.xsa.senseb)"]
+    with pytest.raises(KeyError):
+        model.latch_splits_mv(data, range(4), lambda column: decks.WORD[column], 0.0, 1.8)
+
+
+def test_an_enable_that_never_rises_fails():
+    data = latches(["sense", "senseb", "senseb", "sense"])
+    data["v(xcol3.xsa.en)"] = np.zeros(data["time"].size)
+    with pytest.raises(model.BenchError, match="xcol3"):
+        model.latch_splits_mv(data, range(4), lambda column: decks.WORD[column], 0.0, 1.8)
 
 
 def test_crossing_is_the_first_after_the_given_time():
@@ -71,18 +126,58 @@ def test_crossing_is_the_first_after_the_given_time():
         model.crossing_ns(time, wave, 2.0, True, 0.0, "w")
 
 
+def offset_log(offsets):
+    return "Circuit: deck\n" + "".join(f"offset {copy} {value}\n" for copy, value in offsets) + "Note: done\n"
+
+
+def test_offsets_are_read_in_copy_order():
+    text = offset_log([(1, -2.5), (0, 3.5), (2, 0.5)])
+    assert model.parse_offsets(text, 3) == [3.5, -2.5, 0.5]
+
+
+@pytest.mark.parametrize("offsets", [[(0, 1.5), (1, 2.5)], [(0, 1.5), (1, 2.5), (1, 0.5)],
+                                     [(0, 1.5), (1, 2.5), (3, 0.5)], [(0, 1.5), (1, "nan"), (2, 0.5)],
+                                     [(0, 1.5), (1, "2.5.1"), (2, 0.5)], [(0, 1.5), ("x", 2.5), (2, 0.5)]])
+def test_missing_repeated_or_garbled_offsets_fail(offsets):
+    with pytest.raises(model.BenchError):
+        model.parse_offsets(offset_log(offsets), 3)
+
+
+@pytest.mark.parametrize("offsets, mean", [([-1.0, 1.0, 3.0], 1.0), ([3.0, 1.0, -1.0], 1.0),
+                                           ([1.0, -1.0, -3.0], -1.0), ([-3.0, -1.0, 1.0], -1.0)])
+def test_offset_is_the_worse_direction_of_mean_and_3_sigma(offsets, mean):
+    found, sigma, worst = model.offset_statistics(offsets)
+    assert found == pytest.approx(mean) and sigma == pytest.approx(2.0)
+    assert worst == pytest.approx(7.0)
+
+
+@pytest.mark.parametrize("offsets", [[1.0], [], [1.0, float("nan"), 2.0]])
+def test_offset_statistics_refuse_too_few_or_unfinished_offsets(offsets):
+    with pytest.raises(ValueError):
+        model.offset_statistics(offsets)
+
+
+@pytest.mark.parametrize("first, second", [(90.0, 100.0), (110.0, 100.0)])
+def test_error_is_a_magnitude_against_the_transistors(first, second):
+    assert model.error_pct(first, second) == pytest.approx(10.0)
+    with pytest.raises(ValueError):
+        model.error_pct(first, 0.0)
+
+
 def test_waves_of_the_model_give_its_change_times_as_access():
-    changes = [(21.3, 0xFFFF), (31.3, 0x0000), (41.25, 0xFFFF)]
+    second, third = READS[1].start_ns, READS[2].start_ns
+    changes = [(READS[0].start_ns + 1.3, READS[0].expected), (second + 1.3, READS[1].expected),
+               (third + 1.25, READS[2].expected)]
     time, clk, q = model.model_waves(changes, EDGES, SCHEDULE[-1].end_ns, 1.8)
     delays, missed = pattern.read_delays(time, clk, q, READS[1:], 1.8)
     assert missed == 0
     assert sorted(delays) == pytest.approx([1.25] * 16 + [1.3] * 16, abs=1e-9)
     words, invalid = pattern.sample_words(time, q, [pattern.sample_ns(cycle) * 1e-9 for cycle in READS[1:]], 1.8)
-    assert words == [0x0000, 0xFFFF] and invalid == [0, 0]
+    assert words == [cycle.expected for cycle in READS[1:]] and invalid == [0, 0]
 
 
 def test_waves_toggle_only_the_bits_that_change():
-    changes = [(21.3, 0x00FF), (31.4, 0x0F0F)]
+    changes = [(READS[0].start_ns + 1.3, 0x00FF), (READS[1].start_ns + 1.4, 0x0F0F)]
     time, clk, q = model.model_waves(changes, EDGES, SCHEDULE[-1].end_ns, 1.0)
     delays, _ = pattern.read_delays(time, clk, q, READS[1:2], 1.0)
     assert delays == pytest.approx([1.4] * 8, abs=1e-9)
@@ -97,22 +192,31 @@ def test_waves_refuse_changes_out_of_order_or_late():
         model.model_waves([], EDGES, 50.0, 1.8)
 
 
+def good_changes(unknown_first=False):
+    changes = [(read.start_ns + 1.3, read.expected) for read in READS]
+    if unknown_first:
+        changes = [(READS[0].start_ns + 1.3, None), (READS[0].start_ns + 1.3001, READS[0].expected), *changes[1:]]
+    return changes
+
+
 def test_access_of_the_model_skips_its_unknown_start():
-    changes = [(21.3, None), (21.3001, 0xFFFF), (31.3, 0x0000), (41.3, 0xFFFF)]
-    assert model.model_access(changes, SCHEDULE, READS[1:], 1.8, 300.0, 80.0) == pytest.approx(1.3, abs=1e-9)
+    access = model.model_access(good_changes(unknown_first=True), SCHEDULE, READS[1:], 1.8, 200.0)
+    assert access == pytest.approx(1.3, abs=1e-9)
 
 
 def test_unknown_or_wrong_model_reads_fail():
+    changes = good_changes()
     with pytest.raises(model.BenchError, match="went unknown"):
-        model.model_access([(21.3, 0xFFFF), (31.3, None)], SCHEDULE, READS[1:], 1.8, 300.0, 80.0)
+        model.model_access([changes[0], (changes[1][0], None)], SCHEDULE, READS[1:], 1.8, 200.0)
     with pytest.raises(model.BenchError, match="bit errors"):
-        model.model_access([(21.3, 0xFFFF), (31.3, 0x0001), (41.3, 0xFFFF)], SCHEDULE, READS[1:], 1.8, 300.0, 80.0)
+        model.model_access([changes[0], (changes[1][0], changes[1][1] ^ 1), changes[2]], SCHEDULE, READS[1:], 1.8,
+                           200.0)
     with pytest.raises(model.BenchError, match="never took a known value"):
-        model.model_access([(21.3, None)], SCHEDULE, READS[1:], 1.8, 300.0, 80.0)
+        model.model_access([(changes[0][0], None)], SCHEDULE, READS[1:], 1.8, 200.0)
 
 
 def test_a_model_split_below_its_offset_gives_no_access():
-    assert model.model_access([(21.3, None)], SCHEDULE, READS[1:], 1.8, 60.0, 80.0) is None
+    assert model.model_access([(READS[0].start_ns + 1.3, None)], SCHEDULE, READS[1:], 1.8, -20.0) is None
 
 
 def output(changes="", figures=model.MODEL_FIGURES):
@@ -145,67 +249,120 @@ def test_model_bench_applies_the_schedule():
     assert clock == pytest.approx([cycle.start_ns for cycle in SCHEDULE])
     assert now == pytest.approx(SCHEDULE[-1].end_ns)
     assert source.count("dut.mem[") == model.ROWS
+    assert "dut.margin_mv" in source
 
 
-BUILDERS = {"chain": lambda: model.chain_deck("model_chain", "/run/header.spice", "/run/cells.spice"),
-            "sense": lambda: model.sense_deck("model_sense", "/run/header.spice", "/run/cells.spice", 0.2),
-            "current": lambda: model.read_current_deck("model_current", "/run/header.spice", "/run/cells.spice"),
-            "bitline": lambda: model.bitline_deck("model_bitline", "/run/header.spice", "/run/cells.spice"),
-            "rows": lambda: model.row_deck("model_rows", "/run/header.spice", "/run/cells.spice"),
-            "vssv": lambda: model.row_deck("model_vssv", "/run/header.spice", "/run/cells.spice", [100.0] * 4),
-            "periphery": lambda: model.periphery_deck("model_periphery", "/run/header.spice", "/run/cells.spice"),
-            "macro": lambda: model.macro_deck("model_macro", "/run/header.spice", "/run/cells.spice", 50.0)}
+# decks
+
+def test_generated_decks_are_those_that_their_generator_writes():
+    for name, text in {"chain": decks.chain(), "current": decks.read_current(), "bitline": decks.bitline(),
+                       "rows": decks.rows(held=False), "vssv": decks.rows(held=True), "periphery": decks.periphery(),
+                       "sense_offset": decks.sense_offset()}.items():
+        assert (ROOT / model.DECKS / f"{name}.sp").read_text() == text, f"{name}.sp is stale"
 
 
-@pytest.mark.parametrize("name", BUILDERS)
+@pytest.mark.parametrize("name", model.NAMES)
 def test_decks_take_corner_and_cells_from_signoff(name):
-    deck = BUILDERS[name]()
-    assert deck.startswith("BITTLE model: ") and deck.endswith(".end\n")
-    assert '.include "/run/header.spice"' in deck and '.include "/run/cells.spice"' in deck
-    assert not re.search(r"(?im)^\.(temp|option\w*\s+.*seed|lib)\b", deck)
+    deck = model.block(name, HEADER, NETLIST)
+    lines = deck.splitlines()
+    assert lines[0].startswith("BITTLE model: ") and lines[-1] == ".end"
+    assert lines[1:3] == [f'.include "{HEADER}"', f'.include "{NETLIST}"']
+    assert not re.search(r"(?im)^\s*(\.temp|\.lib|\.option\w*\s+.*seed|set\s+rndseed)\b", deck)
     assert "set num_threads=1" in deck
     assert "bittle_tile.spice" not in deck
-    # only stored 1s and latch holds are held through the operating point
-    assert not re.search(r"(?im)^\.ic\b.*=\s*0\b", deck)
+    # only stored 1s and latch holds are held through an operating point
+    if not re.search(r"(?im)^\s*\.?tran\b.*\buic\b", deck):
+        assert not re.search(r"(?im)^\.ic\b.*=\s*0\b", deck)
+
+
+def test_conditions_follow_the_defaults_that_they_replace():
+    deck = model.block("vssv", HEADER, NETLIST, {"vssv0": 0.05, "vssv3": 0.125})
+    lines = deck.splitlines()
+    default = next(index for index, line in enumerate(lines) if re.match(r"\.param vssv0=", line))
+    assert lines.index(".param vssv0=0.05") > default and ".param vssv3=0.125" in lines
+    assert lines.index(".param vssv3=0.125") < lines.index(".end")
+
+
+@pytest.mark.parametrize("text", ["BITTLE x\n.param ramp=1n\nv1 a 0 {ramp}\n.end\n",
+                                  "BITTLE x\n.param ramps=1n\nv1 a 0 {ramps}\n.end\n"])
+def test_a_condition_without_its_parameter_fails(text):
+    with pytest.raises(model.BenchError, match="sets no .param split1"):
+        model.assemble(text, HEADER, NETLIST, {"split1": 0.1})
+
+
+@pytest.mark.parametrize("text", ["* no title\nv1 a 0 1\n.end\n", "BITTLE x\nv1 a 0 1\n", ""])
+def test_a_deck_without_its_title_or_end_fails(text):
+    with pytest.raises(model.BenchError):
+        model.assemble(text, HEADER, NETLIST)
 
 
 @pytest.mark.parametrize("name", ["rows", "vssv", "periphery"])
 def test_leakage_decks_lower_gmin(name):
-    assert re.search(r"(?m)^\.options gmin=1e-15 ", BUILDERS[name]())
+    assert re.search(r"(?m)^\.options gmin=1e-15 ", model.block(name, HEADER, NETLIST))
 
 
 def test_sense_deck_holds_every_split_both_ways():
-    deck = BUILDERS["sense"]()
-    for split in model.SPLITS_MV:
-        assert f"vblb_r{split} blb_r{split} 0 {{vdd - {split / 1000:g}}}" in deck
-        assert f"vbl_f{split} bl_f{split} 0 {{vdd - {split / 1000:g}}}" in deck
-        assert f".ic v(xdo_r{split}.holdb)={{vdd}}" in deck and f".ic v(xdo_f{split}.hold)={{vdd}}" in deck
+    conditions = {f"split{index}": split / 1000 for index, split in enumerate(model.SPLITS_MV, start=1)}
+    deck = model.block("sense", HEADER, NETLIST, conditions | {"ramp": 0.2e-9})
+    for index, split in enumerate(model.SPLITS_MV, start=1):
+        assert f".param split{index}={split / 1000:g}" in deck
+        assert re.search(rf"(?m)^xr{index} sae out_r{index} .* bl={{vdd}} blb={{vdd - split{index}}}$", deck)
+        assert re.search(rf"(?m)^xf{index} sae out_f{index} .* bl={{vdd - split{index}}} blb={{vdd}}$", deck)
+        assert f"v(xr{index}.xdo.holdb)={{vdd}}" in deck and f"v(xf{index}.xdo.hold)={{vdd}}" in deck
 
 
-def test_chain_drives_only_the_read_row():
-    deck = BUILDERS["chain"]()
-    rows = {int(row) for row in re.findall(r"\brwl(\d+)\b", deck)}
-    assert rows == {model.READ_ROW}
-    assert len(re.findall(r"(?m)^xsa\d+ .* bittle_sa$", deck)) == model.BITS
-    assert len(re.findall(r"(?m)^xpre\d+ .* bittle_precharge$", deck)) == model.BITS
-    assert len(re.findall(r"(?m)^x\w+ .* bittle_latch$", deck)) == 6 + model.BITS
+def test_chain_reads_row_0_into_floating_bitlines():
+    deck = model.block("chain", HEADER, NETLIST)
+    assert all(re.search(rf"(?m)^va{index} a{index} 0 0$", deck) for index in range(4))
+    assert len(re.findall(r"(?m)^xcol\d+ bl\d+ blb\d+ pchb .* bittle_column$", deck)) == model.BITS
+    assert len(re.findall(r"(?m)^xrow\d+ .* bittle_rowdrv$", deck)) == model.ROWS
+    assert len(re.findall(r"(?m)^x\w+ .* bittle_latch$", deck)) == 6
+    assert not re.search(r"(?im)^v\w* +(bl|blb)\d+ ", deck)
+    tiles = re.findall(r"(?m)^xt(\d)_(\d) .* bittle_tile$", deck)
+    assert sorted((int(row), int(column)) for row, column in tiles) == sorted(decks.CHAIN_TILES)
+    for column in decks.FULL_COLUMNS:
+        assert sum(1 for row, tile_column in decks.CHAIN_TILES if tile_column == column // 4) == model.ROWS // 4
 
 
-def test_chain_holds_and_probes_every_bitline():
-    deck = BUILDERS["chain"]()
-    assert re.search(r"(?m)^vbit bit 0 \{vdd\}$", deck)
-    for column in range(model.BITS):
-        for side in ("bl", "blb"):
-            assert re.search(rf"(?m)^v{side}{column} bit {side}{column} 0$", deck)
-            assert f"i(v{side}{column})" in re.search(r"(?m)^wrdata .*$", deck)[0]
+def test_chain_starts_as_the_macro_with_row_0s_word_and_its_inverse_elsewhere():
+    deck = model.block("chain", HEADER, NETLIST)
+    assert re.search(rf"(?m)^tran 1n \S+ 0 5n uic$", deck)
+    assert f"{decks.FIRST_EDGE_NS - 0.05:g}n 0 {decks.FIRST_EDGE_NS + 0.05:g}n {{vdd}})" in deck
+    states = dict(re.findall(r"v\((xt\d_\d\.xc\d_\d_qb?)\)=(\{vdd\}|0)(?=\s|$)", deck))
+    assert len(states) == 2 * 16 * len(decks.CHAIN_TILES)
+    for column in range(4):
+        word = decks.WORD[column]
+        assert states[f"xt0_0.xc0_{column}_q"] == ("{vdd}" if word else "0")
+        assert states[f"xt3_0.xc3_{column}_q"] == ("0" if word else "{vdd}")
+        assert states[f"xt3_0.xc3_{column}_qb"] == ("{vdd}" if word else "0")
+
+
+def test_offset_deck_draws_mismatch_in_each_copy_after_the_header():
+    deck = model.block("sense_offset", HEADER, NETLIST)
+    lines = deck.splitlines()
+    assert lines.index(".param MC_MM_SWITCH=1") > lines.index(f'.include "{NETLIST}"')
+    copies = re.findall(r"(?m)^xcopy(\d+) sae_in bl_source(\d+) blb_source(\d+) out(\d+) outb(\d+) .* offset_copy$", deck)
+    assert [tuple(map(int, copy)) for copy in copies] == [(copy,) * 5 for copy in range(model.OFFSET_COPIES)]
+    for copy in range(model.OFFSET_COPIES):
+        assert re.search(rf"(?m)^vbl{copy} bl_source{copy} 0 ", deck) and re.search(rf"(?m)^vblb{copy} blb_source{copy} 0 ", deck)
+    body = re.search(r"(?ms)^\.subckt offset_copy .*?^\.ends", deck)[0]
+    assert "sky130_fd_sc_hd__clkinv_4" in body and "bittle_sa" in body and "bittle_dout" in body
+    assert not re.search(r"(?m)\bm\s*=", deck)
+    assert f"while cycle lt {decks.STEPS}" in deck
+    assert decks.WINDOW_V * 2 / 2 ** decks.STEPS <= 0.001
 
 
 def test_split_is_the_smallest_over_the_columns_and_reads():
-    # SAE rises 1 ns after each read's edge, when every BL has fallen 100 mV, and column 5's BLB 50 mV in one read
-    time = np.linspace(0, 50e-9, 50001)
+    # each latch turns on 1 ns after its read's edge, when every sense node has fallen 100 mV, and column 5's
+    # senseb 50 mV in one read
+    time = np.linspace(0, SCHEDULE[-1].end_ns * 1e-9, 50001)
     since = {cycle.number: np.clip(time * 1e9 - cycle.start_ns, 0, None) * (time * 1e9 < cycle.end_ns) for cycle in READS}
-    data = {"time": time, "v(xdut.sae)": sum(1.8 * (elapsed > 1.0) for elapsed in since.values())}
+    enable = sum(1.8 * np.clip((elapsed - 1.0) / 0.1 + 0.5, 0, 1) * (elapsed > 0) for elapsed in since.values())
+    data = {"time": time}
     for column in range(model.BITS):
-        data[f"v(xdut.bl{column})"] = 1.8 - sum(0.1 * elapsed for elapsed in since.values())
-        data[f"v(xdut.blb{column})"] = 1.8 - (0.05 * since[READS[1].number] if column == 5 else 0 * time)
-    assert model.bitline_split_mv(data, READS, 1.8) == pytest.approx(50.0, abs=0.5)
+        data[f"v(xdut.xcol{column}.xsa.en)"] = enable
+        data[f"v(xdut.xcol{column}.xsa.sense)"] = 1.8 - sum(0.1 * elapsed for elapsed in since.values())
+        data[f"v(xdut.xcol{column}.xsa.senseb)"] = 1.8 - (0.05 * since[READS[1].number] if column == 5 else 0 * time)
+    assert model.latch_split_mv(data, READS, 1.8) == pytest.approx(50.0, abs=0.5)
+
+

@@ -22,7 +22,7 @@ section 2.4. None of that paper's figures is used here.
           +------v-----v------+              +------v------------------+
   CLK --->| input latches     |    CLK ----->| data latches (16)       |
           | timing: T1, T2    |--PCHB,WDE--->| precharge, write driver |
-          +--+---------+------+--SAE-------->| StrongARM, SR latch     |---> Q[15:0]
+          +--+---------+------+--SAE-------->| sense latch, SR latch   |---> Q[15:0]
              | RDEN    | WLEN                +----------^--------------+
           +--v---------v------+   RWL, WWL   +----------+--------------+
           | 4-to-16 decoder   |------------->| 16 x 16 10T cells       |
@@ -211,8 +211,10 @@ raises WWL. The row's XOR raises XWL to turn its four tails on. A chain of
 long-channel inverters started by the clock fires the sense enable SAE at
 its tap T1 on a read. The same tap ends RDEN, so the read wordline falls
 just after SAE and the bitlines stop well above ground. A write's WLEN ends
-at tap T2. Each column's StrongARM latch resolves the bitline split and
-sets an SR latch that holds Q until the next read. A write pulls BL or BLB
+at tap T2. Each column's sense amplifier is a latch whose nodes follow the
+bitlines through PMOS isolation devices until SAE rises. SAE turns them
+off, the latch resolves the split that they hold, and a gate on each latch
+node sets an SR latch that holds Q until the next read. A write pulls BL or BLB
 of every column low through a stacked pull-down for the WLEN pulse while
 cross-coupled PMOS keepers hold the other bitline at VDDA. CLK low or CEN high is standby, with every tail off. The
 standby figures below are taken with CLK low and CEN high. With CLK stopped

@@ -40,7 +40,7 @@ decks of the CI run include the extracted tile all the same (the
           +------v-----v------+              +------v------------------+
   CLK --->| input latches     |    CLK ----->| data latches (16)       |
           | timing: T1, T2    |--PCHB,WDE--->| precharge, write driver |
-          +--+---------+------+--SAE-------->| StrongARM, SR latch     |---> Q[15:0]
+          +--+---------+------+--SAE-------->| sense latch, SR latch   |---> Q[15:0]
              | RDEN    | WLEN                +----------^--------------+
           +--v---------v------+   RWL, WWL   +----------+--------------+
           | 4-to-16 decoder   |------------->| 16 x 16 10T cells       |
@@ -170,8 +170,12 @@ row's tails on. The read stacks of the row discharge BL or BLB of every
 column. A chain of long-channel inverters started by the clock fires the
 sense enable SAE at its tap T1. The same tap ends RDEN, so the read wordline
 falls just after SAE and the falling bitline stops well above ground. Each
-column's StrongARM latch resolves the bitline split and sets an
-SR latch, which drives Q and holds it until the next read.
+column's sense amplifier is a latch whose nodes follow the bitlines through
+PMOS isolation devices while SAE is low. SAE turns the isolation off, two
+inverters later the latch resolves the split that its nodes hold, and a NOR
+gate on each latch node sets an SR latch, which drives Q and holds it until
+the next read. The gates stay low while SAE is low, so a write leaves Q
+unchanged.
 
 On a write the timing block raises the write enable WLEN and the decoder
 raises WWL of the addressed row, with XWL as on a read. Every column's write
