@@ -47,7 +47,7 @@ rblb_landed blb_landed_source blb_landed {rbitline}
 cblb_landed blb_landed 0 {cbitline}
 
 * amplifiers and output latches, each Q loaded by a kit inverter and 10 fF of wire
-xsa bl blb sae out outb vdd 0 bittle_sa
+xsa bl blb sae out outb vdd vdd 0 bittle_sa
 xdout out outb q vdd 0 bittle_dout
 xload q 0 0 vbench vbench qn sky130_fd_sc_hd__inv_2
 cwire q 0 10f

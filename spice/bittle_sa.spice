@@ -1,18 +1,20 @@
 * bittle_sa: latch sense amplifier coupled to the bitlines through pmos isolation, OUT rises when BL is above BLB
-.subckt bittle_sa BL BLB SAE OUT OUTB VDD VSS
+.subckt bittle_sa BL BLB SAE OUT OUTB VDD VDDA VSS
 
 * isolation, open while SAE is low, so that the latch nodes follow the bitlines until SAE rises
 * mismatch here hardly moves the offset, since they are off before the latch draws current
-xisl sense SAE BL VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
-xisr senseb SAE BLB VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
+* the isolation devices and the latch pmos share a well on vdda, so that only gates cross from the bitlines
+* into the vdd domain, whichever supply is up
+xisl sense SAE BL VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
+xisr senseb SAE BLB VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
 
 * latch
 * the nmos pair's threshold mismatch is the offset: 1.5 x 0.5 for a threshold sigma of 4.7 mV, where l=0.15 gives 16 mV
 xnl sense senseb tail VSS sky130_fd_pr__nfet_01v8 w=1.50 l=0.50 ad=0.4050 as=0.2100 pd=3.54 ps=0.28
 xnr senseb sense tail VSS sky130_fd_pr__nfet_01v8 w=1.50 l=0.50 ad=0.4050 as=0.2100 pd=3.54 ps=0.28
 * the pmos pair turns on only once the split has grown, so it is small
-xpl sense senseb VDD VDD sky130_fd_pr__pfet_01v8 w=0.50 l=0.30 ad=0.1350 as=0.1350 pd=1.54 ps=1.54
-xpr senseb sense VDD VDD sky130_fd_pr__pfet_01v8 w=0.50 l=0.30 ad=0.1350 as=0.1350 pd=1.54 ps=1.54
+xpl sense senseb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.50 l=0.30 ad=0.1350 as=0.1350 pd=1.54 ps=1.54
+xpr senseb sense VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.50 l=0.30 ad=0.1350 as=0.1350 pd=1.54 ps=1.54
 
 * latch enable, two inverters after SAE, so that the isolation devices are off before the latch draws current
 xe1p enb SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22

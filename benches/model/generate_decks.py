@@ -307,7 +307,7 @@ def sense_offset():
              "csae sae 0 {csae}",
              "rbl BL_SOURCE bl {rbitline}", "cbl bl 0 {cbitline}",
              "rblb BLB_SOURCE blb {rbitline}", "cblb blb 0 {cbitline}",
-             "xsa bl blb sae OUT OUTB VDD 0 bittle_sa",
+             "xsa bl blb sae OUT OUTB VDD VDD 0 bittle_sa",
              "xdout OUT OUTB q VDD 0 bittle_dout",
              "xload q 0 0 VBENCH VBENCH qn sky130_fd_sc_hd__inv_2",
              "cwire q 0 10f",
