@@ -16,6 +16,7 @@ SETUP_NS = 2.5
 FIRST_EDGE_NS = 10.0
 HOLD_NS = 1000.0
 CHECK_NS = FIRST_EDGE_NS - 1.0
+HELD_OHM = "1k"
 BITS = 16
 WORDS = 16
 CHECKERBOARD = 0x5555
@@ -179,14 +180,22 @@ def nodesets(words, instance="xdut.xarray", card=".nodeset"):
 
 
 def held_ones(words, instance="xdut.xarray"):
-    """The node that stores a 1 in every cell, held at the supply through the operating point.
+    """A resistor from the node that stores a 1 in every cell to vdda, for the operating point.
 
-    Holding only the high node leaves no cell a balance point, while the low node and VSSV settle by themselves."""
+    Holding only the high node leaves no cell a balance point, while the low node and VSSV settle by themselves.
+    The testbench opens the resistors once the transient has started. An .ic on each node held them as well, but
+    ngspice clears a row of the matrix for every .ic node on every iteration of the operating point, which cost
+    0.29 s an iteration against 0.017 s without them."""
     lines = [BANNER.rstrip()]
     for row in range(WORDS):
-        nodes = [storage(row, column, "q" if (words[row] >> column) & 1 else "qb", instance) for column in range(BITS)]
-        lines.append(".ic " + " ".join(f"v({node})={{vdd}}" for node in nodes))
+        for column in range(BITS):
+            node = storage(row, column, "q" if (words[row] >> column) & 1 else "qb", instance)
+            lines.append(f"{held_resistor(row, column)} {node} vdda {HELD_OHM}")
     return "\n".join(lines) + "\n"
+
+
+def held_resistor(row, column):
+    return f"rheld{row}_{column}"
 
 
 def start_states(instance="xdut.xarray"):
@@ -206,7 +215,7 @@ def start_states(instance="xdut.xarray"):
 if __name__ == "__main__":
     outputs = {HERE / "macro_fixture.spice": fixture(),
                HERE / "cells_zero.ic.spice": nodesets([0] * WORDS, card=".ic"),
-               HERE / "cells_checkerboard.ones.spice": held_ones([checkerboard(word, False) for word in range(WORDS)]),
+               HERE / "cells_checkerboard.held.spice": held_ones([checkerboard(word, False) for word in range(WORDS)]),
                HERE / "cells_start.spice": start_states()}
     for name, steps in (("pattern", pattern_sequence()), ("address", address_sequence())):
         cycles, stop = schedule(steps)

@@ -22,16 +22,21 @@ ROWS = COLUMNS = 16
 SCHEDULE = "benches/standby.schedule.csv"
 # the tile comes with the cells in signoff's netlist, extracted from its layout
 LEVELS = ["spice/bittle_array.spice", "spice/bittle_column.spice", "spice/bittle.spice"]
-FIXTURE = ["benches/macro_fixture.spice", "benches/cells_checkerboard.ones.spice", "benches/standby.stim.spice"]
+FIXTURE = ["benches/macro_fixture.spice", "benches/cells_checkerboard.held.spice", "benches/standby.stim.spice"]
 SUPPLY = "i(vdda)"
 PERIPHERY = "i(vdd)"
 
 # the pattern bench's step cap: the quiescent standby passes in a few hundred points, and the edges set the step elsewhere
 MAX_STEP_NS = 5.0
 
+# the resistors that hold each stored 1 and each output latch through the operating point open here, long before
+# the standby window
+RELEASE_NS = 1.0
+OPEN_OHM = "1e15"
+
 OPTIONS = ["* the default gmin of 1e-12 on every junction adds 3.4 nA to the 5.3 nA reference at tt 85 C",
-           "* at fs the operating point needs more than 100 iterations; each cell's stored 1 is held by .ic through it, so",
-           "* that gmin stepping can leave no cell at its balance point, while the stored 0 and vssv settle by themselves",
+           "* at fs the operating point needs more than 100 iterations; each cell's stored 1 is held through it by a resistor,",
+           "* so that gmin stepping can leave no cell at its balance point, while the stored 0 and vssv settle by themselves",
            ".options gmin=1e-15 itl1=500"]
 
 # an operating point found only by ngspice's transient fallback leaves latches and vssv unsettled, so it voids the run
@@ -113,7 +118,19 @@ def start_control(name, latches):
 
 
 def latch_holds():
-    return [f".ic v({hold})={{vdd}}" for hold, _ in map(latch_nodes, range(COLUMNS))]
+    return [f"{latch_resistor(column)} {latch_nodes(column)[0]} vdd {generate_stimulus.HELD_OHM}" for column in range(COLUMNS)]
+
+
+def latch_resistor(column):
+    return f"rheld_latch{column}"
+
+
+def release(latches):
+    """Run the transient to RELEASE_NS, open every holding resistor, and go on."""
+    names = [generate_stimulus.held_resistor(row, column) for row in range(ROWS) for column in range(COLUMNS)]
+    if latches:
+        names += [latch_resistor(column) for column in range(COLUMNS)]
+    return [f"alter {name} = {OPEN_OHM}" for name in names] + ["delete all", "resume"]
 
 
 def includes(header, netlist, levels=()):
@@ -129,10 +146,12 @@ def macro_deck(header, netlist, row, stop_ns):
     lines = ["BITTLE standby: the macro held in standby from its operating point, then a read, a write and a read back", "",
              *includes(header, netlist, LEVELS + FIXTURE), "",
              "* output latches",
-             "* Q is undefined until the first read, but a latch left at its balance point draws microamperes",
+             "* Q is undefined until the first read, but a latch left at its balance point draws microamperes, so each",
+             "* is held through the operating point",
              *latch_holds(), "",
              "* supplies", "vdd vdd 0 {vdd}", "vdda vdda 0 {vdd}", "vbench vbench 0 {vdd}", "",
-             *OPTIONS, "", ".control", f"save {' '.join(probes)}", *saves, f"tran 1n {stop_ns:g}n 0 {MAX_STEP_NS:g}n",
+             *OPTIONS, "", ".control", f"save {' '.join(probes)}", *saves, f"stop when time > {RELEASE_NS:g}n",
+             f"tran 1n {stop_ns:g}n 0 {MAX_STEP_NS:g}n", *release(latches=True),
              "set wr_singlescale", "set wr_vecnames", f"wrdata standby_macro.dat {' '.join(probes)}", *prints,
              ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -148,14 +167,15 @@ def reference_deck(header, netlist, row, stop_ns):
     probes = [SUPPLY, f"v(xdut.xarray.vssv{row})"]
     saves, prints = start_control("standby_reference", latches=False)
     lines = ["BITTLE standby reference: the macro's array with every tail held on, and its precharge and write drivers", "",
-             *includes(header, netlist, LEVELS[:1]), ".include benches/cells_checkerboard.ones.spice", "",
+             *includes(header, netlist, LEVELS[:1]), ".include benches/cells_checkerboard.held.spice", "",
              "* array and columns",
              "* wordlines low, tail gates at vdd, precharge on, write pulse off",
              "* xdut.xarray as in the macro, so that the macro's held nodes reach these cells",
              ".subckt standby_reference VDD VDDA VSS", f"xarray {ports} bittle_array", *columns, ".ends standby_reference", "",
              "* supplies", "vdd vdd 0 {vdd}", "vdda vdda 0 {vdd}", "",
              "xdut vdd vdda 0 standby_reference", "",
-             *OPTIONS, "", ".control", f"save {' '.join(probes)}", *saves, f"tran 1n {stop_ns:g}n 0 {MAX_STEP_NS:g}n",
+             *OPTIONS, "", ".control", f"save {' '.join(probes)}", *saves, f"stop when time > {RELEASE_NS:g}n",
+             f"tran 1n {stop_ns:g}n 0 {MAX_STEP_NS:g}n", *release(latches=False),
              "set wr_singlescale", "set wr_vecnames", f"wrdata standby_reference.dat {' '.join(probes)}", *prints,
              ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -108,8 +108,19 @@ def test_start_control_prints_every_cell(latches):
 
 def test_macro_sets_its_output_latches():
     deck = standby.macro_deck("header.spice", "cells.spice", 15, 1040.0)
-    assert len(re.findall(r"(?m)^\.ic v\(xdut\.xcol\d+\.xdo\.hold\)=\{vdd\}$", deck)) == 16
+    held = re.findall(r"(?m)^(rheld_latch\d+) xdut\.xcol\d+\.xdo\.hold vdd 1k$", deck)
+    assert len(set(held)) == 16
     assert "xcol" not in standby.reference_deck("header.spice", "cells.spice", 15, 1040.0)
+
+
+@pytest.mark.parametrize("build, count", [(standby.macro_deck, 256 + 16), (standby.reference_deck, 256)])
+def test_decks_open_every_hold_before_the_window(build, count):
+    deck = build("header.spice", "cells.spice", 15, 1040.0)
+    opened = re.findall(r"(?m)^alter (rheld\w+) = 1e15$", deck)
+    assert len(set(opened)) == len(opened) == count
+    stop = re.search(r"(?m)^stop when time > (\S+)n$", deck)
+    assert stop and float(stop.group(1)) < 10
+    assert deck.index("\ntran ") < deck.index("\nalter ") < deck.index("\nresume") < deck.index("\nwrdata ")
 
 
 @pytest.mark.parametrize("build", [standby.macro_deck, standby.reference_deck])
