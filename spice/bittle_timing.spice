@@ -2,12 +2,13 @@
 .subckt bittle_timing CLK CEN_L WEN_L PCHB WLEN RDEN SAE WDE VDD VSS
 
 * clock buffer and access gate
-xckp clkb CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3402 as=0.3402 pd=3.06 ps=3.06
-xckn clkb CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1728 as=0.1728 pd=1.82 ps=1.82
-* off with CEN high, so the pair leaks through it: l=0.18 for leakage, 3.0 wide to keep SAE on time
-xap1 a1 CEN_L VDD VDD sky130_fd_pr__pfet_01v8 w=3.00 l=0.18 ad=0.8100 as=0.4200 pd=6.54 ps=0.28
+* the access gate's pull-ups are wide, since its rise through two pmos in series starts every access
+xckp clkb CLK VDD VDD sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.5400 as=0.5400 pd=4.54 ps=4.54
+xckn clkb CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.2700 as=0.2700 pd=2.54 ps=2.54
+* off with CEN high, so the pair leaks through it: l=0.18 for leakage
+xap1 a1 CEN_L VDD VDD sky130_fd_pr__pfet_01v8 w=6.00 l=0.18 ad=1.6200 as=0.8400 pd=12.54 ps=0.28
 * kept at l=0.15, because its edge starts the chain; it leaks alone while CEN is low in standby
-xap2 acc clkb a1 VDD sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.2800 as=0.5400 pd=0.28 ps=4.54
+xap2 acc clkb a1 VDD sky130_fd_pr__pfet_01v8 w=4.00 l=0.15 ad=0.5600 as=1.0800 pd=0.28 ps=8.54
 xan1 acc clkb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
 xan2 acc CEN_L VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
 
@@ -27,12 +28,12 @@ xd2p1 m2 d1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4536 as=0.4536 pd
 xd2n1 m2 d1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
 xd2p2 t1 m2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4536 as=0.4536 pd=3.90 ps=3.90
 xd2n2 t1 m2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
-* the third unit fires SAE, after the read wordline has fallen and the amplifiers' latch nodes have caught up
-* with the bitlines, and ends WLEN
-xd3p1 m3 t1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.40 ad=0.4536 as=0.4536 pd=3.90 ps=3.90
-xd3n1 m3 t1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.40 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
-xd3p2 t2 m3 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.40 ad=0.4536 as=0.4536 pd=3.90 ps=3.90
-xd3n2 t2 m3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.40 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
+* the third unit fires SAE just after the read wordline has fallen, once the amplifiers' latch nodes have
+* nearly caught up with the bitlines, and ends WLEN. At l=0.40 it waited a whole slow unit for the last few mV.
+xd3p1 m3 t1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.30 ad=0.4536 as=0.4536 pd=3.90 ps=3.90
+xd3n1 m3 t1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.30 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
+xd3p2 t2 m3 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.30 ad=0.4536 as=0.4536 pd=3.90 ps=3.90
+xd3n2 t2 m3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.30 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
 
 * write wordline enable, from acc until t2
 xt2p t2b t2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
@@ -74,9 +75,9 @@ xrp1 rdenb acc VDD VDD sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.2700 as=0.2700
 xrp2 rdenb t1b VDD VDD sky130_fd_pr__pfet_01v8 w=3.00 l=0.15 ad=0.8100 as=0.8100 pd=6.54 ps=6.54
 xrp3 rdenb WEN_L VDD VDD sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.2700 as=0.2700 pd=2.54 ps=2.54
 * the stack whose fall raises the read wordline: 2.5 wide, as its threshold mismatch at 1.5 set a third of the
-* split's spread
-xrn1 rdenb t1b r1 VSS sky130_fd_pr__nfet_01v8 w=2.50 l=0.15 ad=0.6750 as=0.3500 pd=5.54 ps=0.28
-xrn2 r1 acc r2 VSS sky130_fd_pr__nfet_01v8 w=2.50 l=0.15 ad=0.3500 as=0.3500 pd=0.28 ps=0.28
+* split's spread. acc arrives last, so it sits at the top, where the node below is already low
+xrn1 rdenb acc r1 VSS sky130_fd_pr__nfet_01v8 w=2.50 l=0.15 ad=0.6750 as=0.3500 pd=5.54 ps=0.28
+xrn2 r1 t1b r2 VSS sky130_fd_pr__nfet_01v8 w=2.50 l=0.15 ad=0.3500 as=0.3500 pd=0.28 ps=0.28
 xrn3 r2 WEN_L VSS VSS sky130_fd_pr__nfet_01v8 w=2.50 l=0.15 ad=0.3500 as=0.6750 pd=0.28 ps=5.54
 * 16 final gates and the wire along the decoder, about 70 fF; the pull-down is wide for the wordline's end
 * off in standby: l=0.18 for leakage, 4.0 wide for the drive of 3.0/0.15
