@@ -400,6 +400,38 @@ the stored 0s). The operating point then converged without stepping, in
 The output latches failed the same way at sf, 85 C and fs, -40 C, and their
 ``hold`` nodes are held too.
 
+Standby testbench's run time
+----------------------------
+
+In the clean-clone CI run of 1dbaf32 the standby testbench took about
+10 minutes of CPU a point, where the ten points of ed755d7 had taken about
+35 minutes in all. Profiled with ngspice's ``rusage`` on the ff, 25 C deck
+of that commit (``ngspice`` on a copy of the run folder of ``signoff sim``,
+not kept), the macro's run took 332 s, of which the transient was 43 s and
+the operating point 274 s. That operating point needed 929 iterations
+(dynamic gmin stepping since the amplifiers moved behind isolation
+devices), each 0.29 s, against 0.017 s an iteration of the same circuit
+without its ``.ic`` lines. For every ``.ic`` node ngspice clears that
+node's row of the matrix on every iteration of the operating point, by a
+walk over every node of the circuit, and the deck held 272 nodes so (each
+cell's stored 1 and each output latch).
+
+Each of those nodes is now held through the operating point by a 1 kohm
+resistor to its rail, which the testbench opens (``alter`` to 1e15 ohm) at
+1 ns, long before its standby window. At ff, 1.98 V, 85 C the macro's run
+took 69.6 s of CPU and the reference 13.8 s, against 256.6 s and 18.6 s,
+and every figure held: 0.469121 against 0.469141 nA a bit, hold leakage
+0.0221692 against 0.0221862 nA a bit, VSSV 93.6 mV and no wake-up error
+(``signoff sim`` of ``standby`` at ff, schematic periphery and extracted
+tile). The operating point still needs gmin stepping at some corners, and
+the storage check after it is unchanged.
+
+Two of the twelve points repeated another's conditions: ff at 85 C is the
+ff corner's own 1.98 V, and fs is already at 85 C. The row standby_vssv_fs
+now names 85 C, so it shares the fs, 85 C run of macro_leak_85, and
+macro_leak_85 leaves ff to macro_leak_ff, which holds the same figure to
+the same limit at that point.
+
 Sense amplifier
 ---------------
 
