@@ -67,9 +67,9 @@ let turned = 0
 let failed = 0
 
 * first cycle: a preset of 0, from the sources' netlist levels
-save v(out) v(outb) v(vdd)
+save v(out) v(outb) v(q) v(vdd)
 stop when time > 3.75n
-tran 20p 120n
+tran 20p 140n
 set run = $curplot
 let {$store}.supply = v(vdd)[0]
 setplot $store
@@ -121,12 +121,66 @@ if high0 ge window or low0 le -window or high1 ge window or low1 le -window
   let failed = 1
 end
 
+* Q's excursion on a decision 3 mV from the offset that leaves Q unchanged, for Q at 1 and at 0, each after a
+* preset of its decision
+let test_split = vector(4)
+let test_split[0] = preset
+let test_split[1] = (low1 + high1) / 2 + 0.003
+let test_split[2] = -preset
+let test_split[3] = (low0 + high0) / 2 - 0.003
+let q_low = 0
+let q_high = 0
+let q_fall = 0
+let q_rise = 0
+let test = 0
+while test lt 4 and failed eq 0
+  let cycle = cycle + 1
+  let split = test_split[test]
+  let level = supply - (split lt 0) * abs(split)
+  alter vbl dc = $&level
+  let level = supply - (split gt 0) * abs(split)
+  alter vblb dc = $&level
+  let start_time = cycle * 4e-9 - 0.25e-9
+  set start_time = "$&start_time"
+  let stop_time = cycle * 4e-9 + 3.75e-9
+  set stop_time = "$&stop_time"
+  delete all
+  stop when time > $stop_time
+  resume
+
+  setplot $run
+  let last = length(time) - 1
+  let inside = time gt $start_time
+  let {$store}.turned = v(out)[last] gt v(outb)[last]
+  let {$store}.q_low = vecmin(v(q) + (1 - inside) * 10)
+  let {$store}.q_high = vecmax(v(q) * inside)
+  setplot $store
+  if test eq 1
+    let q_fall = 100 * (supply - q_low) / supply
+  end
+  if test eq 3
+    let q_rise = 100 * q_high / supply
+  end
+  if (test eq 1 and turned eq 0) or (test eq 3 and turned eq 1)
+    echo Error: a decision 3 mV from the offset did not leave Q unchanged
+    let failed = 1
+  end
+  let test = test + 1
+end
+
 * figures
 if failed eq 0
   let offset_after0_mv = 1000 * (low0 + high0) / 2
   let offset_after1_mv = 1000 * (low1 + high1) / 2
   let memory_mv = abs(offset_after1_mv - offset_after0_mv)
   print offset_after0_mv offset_after1_mv memory_mv
+  let q_fall_pct = q_fall
+  let q_rise_pct = q_rise
+  let q_excursion_pct = q_fall
+  if q_rise gt q_fall
+    let q_excursion_pct = q_rise
+  end
+  print q_fall_pct q_rise_pct q_excursion_pct
 end
 .endc
 .end
