@@ -17,9 +17,7 @@ TILE = 4
 # row 0 reads 60 to 80 mV below row 15 in the whole macro, and row 1 holds its inverse
 WORD_ROW = 0
 INVERSE_ROW = 1
-CRITICAL_TILE_COLUMN = 0
-TILES = [(WORD_ROW // TILE, column) for column in range(BITS // TILE)]
-TILES += [(row, CRITICAL_TILE_COLUMN) for row in range(BITS // TILE) if row != WORD_ROW // TILE]
+TILES = [(row, column) for row in range(BITS // TILE) for column in range(BITS // TILE)]
 
 # the word in row 0, by column modulo 4; row 1 holds its inverse
 WORD = [0, 1, 1, 0]
@@ -124,7 +122,7 @@ def circuit():
     for row in range(BITS):
         lines.append(f"xrow{row} reb{row} web{row} rwl{row} wwl{row} xwl{row} vdd 0 bittle_rowdrv")
 
-    lines += ["", "* bit array", "* the tile row of the read rows, and the other three tiles of columns 0 to 3"]
+    lines += ["", "* bit array", "* every tile, so that each column carries its whole bitline and the other rows' leakage"]
     for tile_row, tile_column in TILES:
         rows = range(tile_row * TILE, tile_row * TILE + TILE)
         columns = range(tile_column * TILE, tile_column * TILE + TILE)
