@@ -41,6 +41,10 @@ SEARCH_MV = 64.0
 SEARCH_STEPS = 6
 SEARCH_CYCLES = SEARCH_STEPS
 
+# start-up checks, before the first edge
+ENABLE_LOW = 0.1
+LATCH_GAP_V = 0.01
+
 # bench resistors
 HELD_OHM = "1k"
 OPEN_OHM = "1e15"
@@ -183,16 +187,30 @@ def search_sample_ns(step):
     return search_edge_ns(step) + SEARCH_HIGH_NS - EDGE_NS
 
 
+def measured(name, spec, low, high, where=""):
+    """A measure that stops the sample with an error unless its value lies between low and high."""
+    return [f"let {name} = {low} - 1", f"meas tran {name} {spec}",
+            f"if {name} lt {low} or {name} gt {high}",
+            f"  echo Error: measure {name}{where} failed or lies outside its window",
+            "  quit 1", "end"]
+
+
+def failure(condition, message):
+    return [f"if {condition}", f"  echo Error: {message}", "  quit 1", "end"]
+
+
 def control():
-    first_fall = FIRST_EDGE_NS + HIGH_NS
-    second_sample = FIRST_EDGE_NS + PERIOD_NS + HIGH_NS - EDGE_NS
     states = storage_nodes()
     reads = {1: ("word", WORD_ROW), 2: ("inverse", INVERSE_ROW)}
+    edges = {read: FIRST_EDGE_NS + (read - 1) * PERIOD_NS for read in reads}
+    falls = {read: edges[read] + HIGH_NS for read in reads}
+    samples = {read: falls[read] - EDGE_NS for read in reads}
     probes = ["v(clk)", "v(sae)", "v(vdda)", *(f"v(rwl{row}) v(vssv{row})" for _, row in reads.values()),
               *(f"v(bl{c}) v(blb{c})" for c in range(BITS)), *(f"v(xcol{c}.out) v(xcol{c}.outb)" for c in range(BITS)),
               *(f"v(xcol{c}.xsa.sense) v(xcol{c}.xsa.senseb) v(xcol{c}.xsa.en)" for c in range(BITS))]
     probes += sorted({f"v({node})" for high, low, ground in states for node in (high, low, ground) if node})
     stop = search_sample_ns(SEARCH_CYCLES - 1) + EDGE_NS
+    volts = ("-0.5", "supply + 0.5")
 
     lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "",
              "* results, kept in a plot of their own across the stops",
@@ -206,7 +224,10 @@ def control():
     lines += [f"let low = vector({BITS}) * 0 - {SEARCH_MV / 1000:g}",
               f"let high_bound = vector({BITS}) * 0 + {SEARCH_MV / 1000:g}", "let half = 0", ""]
 
-    lines += ["* standby operating point", "save " + " ".join(probes), f"stop when time > {RELEASE_NS:g}n",
+    lines += ["* standby operating point",
+              "* the first stop also prints the operating point's last message, often \"Too many iterations without",
+              "* convergence\" from the direct newton attempt that gmin stepping then completed, not from the transient",
+              "save " + " ".join(probes), f"stop when time > {RELEASE_NS:g}n",
               f"tran 1n {stop:g}n", "set run = $curplot", "let supply = v(vdda)[0]", "let half = supply / 2",
               "let {$store}.half = half", ""]
 
@@ -225,38 +246,57 @@ def control():
     for index, (high, low, ground) in enumerate(states):
         if ground:
             lines.append(f"let gap[{index}] = abs(v({low})[last] - v({ground})[last])")
-    lines += ["if vecmin(level) lt 0.9 or vecmax(gap) gt 0.005",
-              "  echo Error: a storage node is not at its rail after the standby operating point",
-              "end",
-              *(f"let vssv_{name}_mv = 1000 * v(vssv{row})[last]" for name, row in reads.values()), ""]
+    lines += failure("vecmin(level) lt 0.9 or vecmax(gap) gt 0.005",
+                     "a storage node is not at its rail after the standby operating point")
 
-    lines += ["* reads", "delete all", f"stop when time > {second_sample:g}n", "resume",
+    lines += ["", "* amplifiers disabled since the operating point, latch nodes at the precharged bitlines",
+              f"let enable_peak = vector({BITS}) * 0", f"let latch_gap = vector({2 * BITS}) * 0"]
+    for column in range(BITS):
+        lines += [f"let enable_peak[{column}] = vecmax(v(xcol{column}.xsa.en))",
+                  f"let latch_gap[{2 * column}] = abs(supply - v(xcol{column}.xsa.sense)[last])",
+                  f"let latch_gap[{2 * column + 1}] = abs(supply - v(xcol{column}.xsa.senseb)[last])"]
+    lines += failure(f"vecmax(enable_peak) gt {ENABLE_LOW:g} * supply or vecmax(latch_gap) gt {LATCH_GAP_V:g}",
+                     "a sense amplifier is enabled, or its latch nodes are off the bitlines, before the first edge")
+    lines += [*(f"let vssv_{name}_mv = 1000 * v(vssv{row})[last]" for name, row in reads.values()), ""]
+
+    lines += ["* reads", "delete all", f"stop when time > {samples[2]:g}n", "resume",
               "wrdata read_margin.dat v(clk) v(sae) " + " ".join(f"v(rwl{row})" for _, row in reads.values()) + " "
               + " ".join(f"v(bl{c}) v(blb{c})" for c in range(BITS)), ""]
+
+    lines += ["* clock edges",
+              "* each edge is searched from the start of its own input edge, and every later crossing from the edge",
+              "* it belongs to, because a crossing searched over the whole run can come from the start-up"]
+    for read in reads:
+        start, end = (edges[read] - EDGE_NS / 2) * 1e-9, falls[read] * 1e-9
+        lines += measured(f"tclk{read}", f"when v(clk)=$&half rise=1 from={start:g} to={end:g}", f"{start:g}", f"{end:g}")
+    lines.append("")
 
     lines += ["* split on each amplifier's latch nodes as its latch turns on, which is what the latch resolves: the",
               "* nodes follow the bitlines through the isolation devices with a lag, and hold the split from the moment",
               "* those turn off. The split on the bitlines at SAE, the window from the read wordline to SAE and the",
-              "* virtual ground's peak are printed beside it.",
-              "meas tran tclk1 when v(clk)=$&half rise=1", "meas tran tclk2 when v(clk)=$&half rise=2",
-              "meas tran tsae1 when v(sae)=$&half rise=1", "meas tran tsae2 when v(sae)=$&half rise=2"]
+              "* virtual ground's peak are printed beside it."]
     for read, (name, row) in reads.items():
-        end = first_fall if read == 1 else second_sample
-        lines += [f"meas tran trwl{read} when v(rwl{row})=$&half rise=1",
-                  f"meas tran vssv_peak{read} max v(vssv{row}) from=$&tclk{read} to={end:g}n",
+        end = f"{falls[read] * 1e-9:g}"
+        window = f"from=$&tclk{read} to={end}"
+        lines += [*measured(f"tsae{read}", f"when v(sae)=$&half rise=1 {window}", f"tclk{read}", end),
+                  *measured(f"trwl{read}", f"when v(rwl{row})=$&half rise=1 {window}", f"tclk{read}", end),
+                  *measured(f"vssv_peak{read}", f"max v(vssv{row}) {window}", *volts),
                   f"let window_{name}_ps = 1e12 * (tsae{read} - trwl{read})",
                   f"let vssv_peak_{name}_mv = 1000 * vssv_peak{read}"]
     for read, (name, row) in reads.items():
-        sample = first_fall - EDGE_NS if read == 1 else second_sample
+        end = f"{falls[read] * 1e-9:g}"
+        sample = f"{samples[read]:g}n"
         for column in range(BITS):
             index = (read - 1) * BITS + column
-            lines += [f"meas tran bl_sae find v(bl{column}) at=$&tsae{read}",
-                      f"meas tran blb_sae find v(blb{column}) at=$&tsae{read}",
-                      f"meas tran enable when v(xcol{column}.xsa.en)=$&half rise={read}",
-                      f"meas tran sense_en find v(xcol{column}.xsa.sense) at=$&enable",
-                      f"meas tran senseb_en find v(xcol{column}.xsa.senseb) at=$&enable",
-                      f"meas tran sense_out find v(xcol{column}.out) at={sample:g}n",
-                      f"meas tran sense_outb find v(xcol{column}.outb) at={sample:g}n",
+            where = f" in column {column}, {name} read"
+            lines += [*measured("bl_sae", f"find v(bl{column}) at=$&tsae{read}", *volts, where),
+                      *measured("blb_sae", f"find v(blb{column}) at=$&tsae{read}", *volts, where),
+                      *measured("enable", f"when v(xcol{column}.xsa.en)=$&half rise=1 from=$&tsae{read} to={end}",
+                                f"tsae{read}", end, where),
+                      *measured("sense_en", f"find v(xcol{column}.xsa.sense) at=$&enable", *volts, where),
+                      *measured("senseb_en", f"find v(xcol{column}.xsa.senseb) at=$&enable", *volts, where),
+                      *measured("sense_out", f"find v(xcol{column}.out) at={sample}", *volts, where),
+                      *measured("sense_outb", f"find v(xcol{column}.outb) at={sample}", *volts, where),
                       f"let {{$store}}.diff[{index}] = sense_en - senseb_en",
                       f"let {{$store}}.bitline[{index}] = bl_sae - blb_sae",
                       f"let {{$store}}.high[{index}] = max(bl_sae, blb_sae)",
@@ -291,9 +331,8 @@ def control():
               "  let low = low + (1 - turned) * (middle - low)",
               "  let cycle = cycle + 1",
               "end",
-              f"if vecmax(high_bound) ge {SEARCH_MV / 1000:g} or vecmin(low) le -{SEARCH_MV / 1000:g}",
-              "  echo Error: a sense amplifier offset lies outside the search window",
-              "end", ""]
+              *failure(f"vecmax(high_bound) ge {SEARCH_MV / 1000:g} or vecmin(low) le -{SEARCH_MV / 1000:g}",
+                       "a sense amplifier offset lies outside the search window"), ""]
 
     lines += ["* figures",
               "let offset = (low + high_bound) / 2",
