@@ -161,10 +161,34 @@ def circuit():
               "* The output latches are held opposite to the first read, so that it sets them."]
     for index, (high, _, ground) in enumerate(storage_nodes()):
         lines.append(f"rheld{index} {high} {'vdda' if ground else 'vdd'} {HELD_OHM}")
+    lines += ["* the periphery's nets are held at their standby levels in the same way. Without them gmin stepping at",
+              "* sf, -40 C failed on some seeds, and the true gmin stepping after it reported success with the",
+              "* periphery near mid-supply."]
+    for index, (node, rail) in enumerate(standby_levels()):
+        lines.append(f"rstandby{index} {node} {rail} {HELD_OHM}")
     rows = sorted({row for tile_row, _ in TILES for row in range(tile_row * TILE, tile_row * TILE + TILE)})
-    lines += ["* a guess of 0.1 V for every virtual ground spares the operating point its gmin stepping; each still",
-              "* settles by itself", ".nodeset " + " ".join(f"v(vssv{row})=0.1" for row in rows)]
+    lines += ["* a guess of 0.1 V for every virtual ground, which still settles by itself",
+              ".nodeset " + " ".join(f"v(vssv{row})=0.1" for row in rows)]
     return lines
+
+
+def standby_levels():
+    """(net, rail) of the periphery's nets in standby before the first read, with CLK low and row 0 addressed."""
+    address = [(WORD_ROW >> index) & 1 for index in range(4)]
+    rail = {0: "0", 1: "vdd"}
+    levels = [("clk", "0"), ("cen", "0"), ("wen", "vdd"), ("cen_l", "0"), ("cenb_l", "vdd"), ("wen_l", "vdd"),
+              ("wenb_l", "0"), ("pchb", "0"), ("wlen", "0"), ("rden", "0"), ("sae", "0"), ("wde", "0")]
+    for index, bit_value in enumerate(address):
+        levels += [(f"a{index}", rail[bit_value]), (f"al{index}", rail[bit_value]), (f"abl{index}", rail[1 - bit_value])]
+    for row in range(BITS):
+        levels += [(f"reb{row}", "vdd"), (f"web{row}", "vdd"), (f"rwl{row}", "0"), (f"wwl{row}", "0"), (f"xwl{row}", "0")]
+    for column in range(BITS):
+        levels += [(f"d{column}", "0"), (f"xcol{column}.dl", "0"), (f"xcol{column}.dlb", "vdd"),
+                   (f"bl{column}", "vdda"), (f"blb{column}", "vdda"),
+                   (f"xcol{column}.xsa.sense", "vdda"), (f"xcol{column}.xsa.senseb", "vdda"),
+                   (f"xcol{column}.xsa.enb", "vdd"), (f"xcol{column}.xsa.en", "0"),
+                   (f"xcol{column}.out", "0"), (f"xcol{column}.outb", "0")]
+    return levels
 
 
 def storage_nodes():
@@ -225,14 +249,15 @@ def control():
               f"let high_bound = vector({BITS}) * 0 + {SEARCH_MV / 1000:g}", "let half = 0", ""]
 
     lines += ["* standby operating point",
-              "* the first stop also prints the operating point's last message, often \"Too many iterations without",
-              "* convergence\" from the direct newton attempt that gmin stepping then completed, not from the transient",
+              "* the first stop prints the operating point's last message, often \"Too many iterations without",
+              "* convergence\" from a gmin step that was then retried, and nothing from the transient",
               "save " + " ".join(probes), f"stop when time > {RELEASE_NS:g}n",
               f"tran 1n {stop:g}n", "set run = $curplot", "let supply = v(vdda)[0]", "let half = supply / 2",
               "let {$store}.half = half", ""]
 
     lines += ["* release"]
     lines += [f"alter rheld{index} = {OPEN_OHM}" for index in range(len(states))]
+    lines += [f"alter rstandby{index} = {OPEN_OHM}" for index in range(len(standby_levels()))]
     lines += ["delete all", f"stop when time > {SETTLED_NS:g}n", "resume", ""]
 
     lines += ["* storage nodes at their rails, held by the cells themselves",
@@ -256,7 +281,7 @@ def control():
                   f"let latch_gap[{2 * column}] = abs(supply - v(xcol{column}.xsa.sense)[last])",
                   f"let latch_gap[{2 * column + 1}] = abs(supply - v(xcol{column}.xsa.senseb)[last])"]
     lines += failure(f"vecmax(enable_peak) gt {ENABLE_LOW:g} * supply or vecmax(latch_gap) gt {LATCH_GAP_V:g}",
-                     "a sense amplifier is enabled, or its latch nodes are off the bitlines, before the first edge")
+                     "a sense amplifier is enabled or its latch nodes are off the bitlines before the first edge")
     lines += [*(f"let vssv_{name}_mv = 1000 * v(vssv{row})[last]" for name, row in reads.values()), ""]
 
     lines += ["* reads", "delete all", f"stop when time > {samples[2]:g}n", "resume",
@@ -368,7 +393,8 @@ def deck():
              "* supplies", "vdd vdd 0 {vdd}", "vdda vdda 0 {vdd}", "vbench vbench 0 {vdd}", "",
              "* bypass halves the transient's time. A step set by trtol=3 puts the read wordline and SAE within",
              "* 5 ps of a run at reltol=1e-4, where the default put them 50 to 60 ps late at fs, 20 mV of split.",
-             ".options noinit bypass=1 trtol=3", "",
+             "* noopiter goes straight to gmin stepping, since the direct newton attempt failed on every sample.",
+             ".options noinit bypass=1 trtol=3 noopiter", "",
              *circuit(), "", *control(), ".end"]
     return "\n".join(lines) + "\n"
 
