@@ -27,7 +27,8 @@ TILE = 4
 MODEL = "model/bittle.sv"
 SCHEDULE = "benches/model.schedule.csv"
 DECKS = "benches/model"
-NAMES = ("chain", "sense", "sense_offset", "current", "bitline", "rows", "vssv", "periphery", "macro")
+NAMES = ("chain", "sense", "sense_offset", "current", "bitline", "rows", "vssv", "split", "split_nominal", "periphery",
+         "macro")
 # the tile comes with the cells in signoff's netlist, extracted from its layout
 LEVELS = ["spice/bittle_array.spice", "spice/bittle_column.spice", "spice/bittle.spice"]
 FIXTURE = ["benches/macro_fixture.spice", "benches/model.stim.spice"]
@@ -37,6 +38,11 @@ START_WORDS = MODEL_START_WORDS
 # sense amplifier and output stage
 SPLITS_MV = (100, 150, 200, 300, 400, 600, 800)
 OFFSET_COPIES = decks.COPIES
+
+# split copies: each net's share of the chain block's load that a copy lumps
+SPLIT_COPIES = decks.SPLIT_COPIES
+LUMPED_SHARES = {"pchb": 1.0, "rden": 15 / 16, "sae": 15 / 16, f"rwl{decks.READ_ROW}": 28 / 32,
+                 f"xwl{decks.READ_ROW}": 3 / 4}
 
 # read current
 CURRENT_WINDOW_NS = (1.0, 2.0)
@@ -199,6 +205,63 @@ def parse_offsets(text, count):
     return [found[index] for index in range(count)]
 
 
+def load_ff(time, voltage, current, after_ns):
+    """C = Q / dV of a net from after_ns to its highest point after it, from the current through its load, in fF."""
+    time = check_time(time)
+    voltage = np.asarray(voltage, float)
+    later = np.flatnonzero(time * 1e9 >= after_ns)
+    if later.size < 2:
+        raise ValueError(f"no points after {after_ns:.4g} ns")
+    peak = later[np.argmax(voltage[later])]
+    swing = voltage[peak] - np.interp(after_ns * 1e-9, time, voltage)
+    if swing <= 0:
+        raise ValueError(f"the net does not rise after {after_ns:.4g} ns")
+    return step_charge_fc(time, current, after_ns, time[peak] * 1e9) / swing
+
+
+def copy_splits(data, count, after_ns, vdd):
+    """Each copy's split on its latch nodes as its latch turns on (senseb less sense, in mV) and its window from
+    the read wordline's rise to SAE's (in ps), both edges at half the supply after after_ns.
+
+    Every copy must stand at rest at after_ns: its read wordline, SAE and latch enable low and its latch nodes
+    high, each within RAIL_FRACTION * vdd of its rail."""
+    time = check_time(data["time"])
+    margin = RAIL_FRACTION * vdd
+    splits, windows = [], []
+    for copy in range(count):
+        name = f"xcopy{copy}"
+        levels = {node: float(np.interp(after_ns * 1e-9, time, data[f"v({name}.{node})"]))
+                  for node in ("rwl", "sae", "xsa.en", "xsa.sense", "xsa.senseb")}
+        if max(levels["rwl"], levels["sae"], levels["xsa.en"]) > margin or \
+                min(levels["xsa.sense"], levels["xsa.senseb"]) < vdd - margin:
+            raise BenchError(f"{name} is not at rest before the clock edge ("
+                             + ", ".join(f"{node} {value:.3f} V" for node, value in levels.items()) + ")")
+        enable = crossing_ns(time, data[f"v({name}.xsa.en)"], vdd / 2, True, after_ns, f"the enable of {name}")
+        splits.append((np.interp(enable * 1e-9, time, data[f"v({name}.xsa.senseb)"])
+                       - np.interp(enable * 1e-9, time, data[f"v({name}.xsa.sense)"])) * 1000)
+        wordline = crossing_ns(time, data[f"v({name}.rwl)"], vdd / 2, True, after_ns, f"the read wordline of {name}")
+        sense = crossing_ns(time, data[f"v({name}.sae)"], vdd / 2, True, after_ns, f"SAE of {name}")
+        windows.append((sense - wordline) * 1000)
+    return splits, windows
+
+
+def statistics(values):
+    """Mean and sample standard deviation."""
+    values = np.asarray(values, float)
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise ValueError("the statistics need at least two finite values")
+    return float(np.mean(values)), float(np.std(values, ddof=1))
+
+
+def read_margin_mv(split_mean, split_sigma, offset_mean, offset_sigma):
+    """split mean - |offset mean| - 3 * sqrt(split sigma^2 + offset sigma^2), in mV."""
+    if not all(map(math.isfinite, (split_mean, split_sigma, offset_mean, offset_sigma))):
+        raise ValueError("the margin needs finite means and sigmas")
+    if split_sigma < 0 or offset_sigma < 0:
+        raise ValueError("a sigma is negative")
+    return split_mean - abs(offset_mean) - 3 * math.hypot(split_sigma, offset_sigma)
+
+
 def offset_statistics(offsets_mv):
     """Mean, sample standard deviation and |mean| + 3 sigma, the worse direction's mean plus 3 sigma, in mV."""
     offsets = np.asarray(offsets_mv, float)
@@ -264,7 +327,15 @@ def chain(folder, header, netlist, vdd, cpu):
     splits = latch_splits_mv(data, decks.FULL_COLUMNS, lambda column: decks.chain_bit(decks.READ_ROW, column), clock, vdd)
     if min(splits) <= 0:
         raise BenchError(f"a column's split on its latch nodes is {min(splits):.4g} mV in the chain block")
-    return {"t1_ns": enable - clock, "wordline_ns": wordline - clock, "sae_rise_ns": rise, "chain_split_mv": min(splits)}
+    loads = {}
+    for net in decks.LOADS:
+        try:
+            loads[f"{net}_load_ff"] = load_ff(time, data[f"v({net})"], data[f"i(vload_{net})"], clock)
+        except ValueError as error:
+            raise BenchError(f"the load of {net.upper()} in the chain block: {error}") from None
+    vssv = np.interp((clock - 0.1) * 1e-9, time, data[f"v(vssv{decks.READ_ROW})"]) * 1000
+    return {"t1_ns": enable - clock, "wordline_ns": wordline - clock, "sae_rise_ns": rise,
+            "chain_split_mv": min(splits), "chain_vssv_mv": vssv, **loads}
 
 
 def sense(folder, header, netlist, vdd, sae_rise_ns, cpu):
@@ -298,7 +369,7 @@ def sense(folder, header, netlist, vdd, sae_rise_ns, cpu):
 def sense_offset(folder, header, netlist, cpu):
     log = simulate(folder, "sense_offset", block("sense_offset", header, netlist), cpu, "sense offset")
     mean, sigma, worst = offset_statistics(parse_offsets(log, OFFSET_COPIES))
-    return {"sense_offset_mean_mv": mean, "sense_offset_sigma_mv": sigma, "offset_mv": worst}
+    return {"offset_mean_mv": mean, "offset_sigma_mv": sigma, "offset_mv": worst}
 
 
 def read_current(folder, header, netlist, vdd, cpu):
@@ -344,6 +415,30 @@ def rows(folder, header, netlist, vdd, cpu):
             "vssv_ff": float(np.mean(capacitances)), "vssv_leak_na": float(np.mean(leaks))}
 
 
+def split(folder, header, netlist, vdd, loads, cpu):
+    conditions = {"cbitline": loads["bitline_ff"] * 1e-15, "cvssv": loads["vssv_ff"] / decks.TILE * 1e-15,
+                  "vssv_start": loads["chain_vssv_mv"] / 1000}
+    conditions |= {f"c{net.rstrip('0123456789')}": loads[f"{net}_load_ff"] * share * 1e-15
+                   for net, share in LUMPED_SHARES.items()}
+    found = {}
+    for name, count in (("split_nominal", 1), ("split", SPLIT_COPIES)):
+        data = waves(folder, name, block(name, header, netlist, conditions), cpu, "split")
+        clock = crossing_ns(data["time"], data["v(clk)"], vdd / 2, True, 0.0, "CLK")
+        found[name] = copy_splits(data, count, clock, vdd)
+    nominal = found["split_nominal"][0][0]
+    if nominal <= 0:
+        raise BenchError(f"the read path's copy without mismatch splits {nominal:.4g} mV")
+    splits, windows = found["split"]
+    mean, sigma = statistics(splits)
+
+    # a copy lumps the fan-out that it leaves out, so its split is taken relative to its own without mismatch and
+    # scaled to the chain block's, which carries every load
+    scale = loads["chain_split_mv"] / nominal
+    return {"split_mean_mv": mean * scale, "split_sigma_mv": sigma * scale, "copy_nominal_mv": nominal,
+            "copies_mean_mv": mean, "copies_sigma_mv": sigma, "copies_min_mv": min(splits),
+            "window_sigma_ps": statistics(windows)[1]}
+
+
 def periphery(folder, header, netlist, vdd, cpu):
     data = waves(folder, "periphery", block("periphery", header, netlist), cpu, "periphery")
     check_latches(folder / "periphery_start.txt", vdd)
@@ -374,6 +469,8 @@ def transistors(folder, header, netlist, vdd, reads, cpu):
 
 def model_bench(parameters, schedule):
     """The model in a bench that applies the schedule's cycles as the fixture does, and prints each change of Q."""
+    if garbled := [name for name, value in parameters.items() if not math.isfinite(value)]:
+        raise BenchError(f"the model's parameter {garbled[0]} is {parameters[garbled[0]]}")
     events = []
     for cycle in schedule:
         change = cycle.start_ns - SETUP_NS
@@ -399,7 +496,7 @@ def model_bench(parameters, schedule):
         now = moment
     lines += [f"        #{schedule[-1].end_ns - now:.4f};",
               "        $display(\"figure split_mv %.6g\", dut.split_mv);",
-              "        $display(\"figure offset_mv %.6g\", dut.OFFSET_3SIGMA_MV);",
+              "        $display(\"figure spread_mv %.6g\", dut.spread_mv);",
               "        $display(\"figure margin_mv %.6g\", dut.margin_mv);",
               "        $display(\"figure access_ns %.6g\", dut.access_ns);",
               "        $display(\"figure vssv_tau_us %.6g\", dut.vssv_tau_us());",
@@ -410,7 +507,7 @@ def model_bench(parameters, schedule):
     return "\n".join(lines) + "\n"
 
 
-MODEL_FIGURES = ("split_mv", "offset_mv", "margin_mv", "access_ns", "vssv_tau_us", "vssv_settle_us",
+MODEL_FIGURES = ("split_mv", "spread_mv", "margin_mv", "access_ns", "vssv_tau_us", "vssv_settle_us",
                  "standby_vdda_na", "standby_vdd_na")
 
 
@@ -499,6 +596,7 @@ def main():
         figures |= note(read_current(folder, header, netlist, vdd, cpu))
         figures |= note(bitline(folder, header, netlist, vdd, cpu))
         figures |= note(rows(folder, header, netlist, vdd, cpu))
+        figures |= note(split(folder, header, netlist, vdd, figures, cpu))
         figures |= note(periphery(folder, header, netlist, vdd, cpu))
         figures |= note(transistors(folder, header, netlist, vdd, reads, cpu))
 
@@ -509,12 +607,18 @@ def main():
         parameters = {"VDD_V": vdd, "T1_NS": figures["t1_ns"], "T_WORDLINE_NS": figures["wordline_ns"],
                       "I_READ_UA": figures["read_current_ua"], "C_BITLINE_FF": figures["bitline_ff"],
                       "T_SENSE0_NS": figures["sense_t0_ns"], "TAU_SENSE_NS": figures["sense_tau_ns"],
-                      "T_OUTPUT_NS": figures["output_ns"], "OFFSET_3SIGMA_MV": figures["offset_mv"],
+                      "T_OUTPUT_NS": figures["output_ns"], "SPLIT_MEAN_MV": figures["split_mean_mv"],
+                      "SPLIT_SIGMA_MV": figures["split_sigma_mv"],
+                      "OFFSET_MEAN_MV": figures["offset_mean_mv"], "OFFSET_SIGMA_MV": figures["offset_sigma_mv"],
                       "T_SETUP_NS": SETUP_NS, "I_ROW_VDDA_NA": figures["row_vdda_na"],
                       "I_COLUMNS_VDDA_NA": figures["columns_vdda_na"], "I_PERIPHERY_VDD_NA": figures["periphery_vdd_na"],
                       "V_VSSV_STANDBY_MV": figures["vssv_mv"], "C_VSSV_FF": figures["vssv_ff"],
                       "I_VSSV_LEAK_NA": figures["vssv_leak_na"]}
         changes, model = run_model(folder, parameters, schedule, cpu)
+        expected = read_margin_mv(figures["split_mean_mv"], figures["split_sigma_mv"], figures["offset_mean_mv"],
+                                  figures["offset_sigma_mv"])
+        if not math.isclose(model["margin_mv"], expected, rel_tol=1e-4, abs_tol=1e-3):
+            raise BenchError(f"the model's margin {model['margin_mv']:.6g} mV is not {expected:.6g} mV from its inputs")
         access = model_access(changes, schedule, reads[1:], vdd, model["margin_mv"])
         split_error = error_pct(model["split_mv"], figures["transistor_split_mv"])
     except (BenchError, KeyError, ValueError, OSError) as error:
@@ -527,13 +631,15 @@ def main():
     # a model that gives reads as failing where the transistors make them has no access to compare, so the
     # error is printed as 100 %, a disagreement that no access could reduce
     if access is None:
-        print(f"model: the model gives every read as unknown (split {model['split_mv']:.4g} mV below its "
-              f"offset {model['offset_mv']:.4g} mV), while the transistors read without error", file=sys.stderr)
+        print(f"model: the model gives every read as unknown (margin {model['margin_mv']:.4g} mV), while the "
+              "transistors read without error", file=sys.stderr)
         results = {"transistor_access_ns": transistor, "access_error_pct": 100.0}
     else:
         results = {"access_ns": access, "transistor_access_ns": transistor,
                    "access_error_pct": error_pct(access, transistor)}
     results |= {"split_mv": model["split_mv"], "split_error_pct": split_error, "model_margin_mv": model["margin_mv"],
+                "split_mean_mv": figures["split_mean_mv"], "split_sigma_mv": figures["split_sigma_mv"], "offset_mean_mv": figures["offset_mean_mv"],
+                "offset_sigma_mv": figures["offset_sigma_mv"],
                 "standby_vdda_na": model["standby_vdda_na"], "standby_vdd_na": model["standby_vdd_na"],
                 "vssv_tau_us": model["vssv_tau_us"], "vssv_settle_us": model["vssv_settle_us"]}
     results |= {name: value for name, value in figures.items() if name not in results}

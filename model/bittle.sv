@@ -7,24 +7,27 @@ module bittle #(
     parameter real VDD_V = 1.8,
 
     // read path
-    parameter real T1_NS = 0.918,             // CLK at 50 % to SAE at 50 %
-    parameter real T_WORDLINE_NS = 0.765,     // CLK at 50 % to row 0's RWL at 50 %
-    parameter real I_READ_UA = 79.55,         // row 0's split times C_BITLINE_FF over T1_NS - T_WORDLINE_NS
-    parameter real C_BITLINE_FF = 38.8,       // one bitline: four extracted tiles and its column
-    parameter real T_SENSE0_NS = 0.198,       // SAE at 50 % to OUT or OUTB at 50 %, at a split of VDD_V
-    parameter real TAU_SENSE_NS = 0.0431,     // that delay's slope against ln(VDD_V / split)
+    parameter real T1_NS = 1.009,             // CLK at 50 % to SAE at 50 %
+    parameter real T_WORDLINE_NS = 0.669,     // CLK at 50 % to row 0's RWL at 50 %
+    parameter real I_READ_UA = 47.03,         // row 0's split times C_BITLINE_FF over T1_NS - T_WORDLINE_NS
+    parameter real C_BITLINE_FF = 38.77,      // one bitline: four extracted tiles and its column
+    parameter real T_SENSE0_NS = 0.196,       // SAE at 50 % to OUT or OUTB at 50 %, at a split of VDD_V
+    parameter real TAU_SENSE_NS = 0.0433,     // that delay's slope against ln(VDD_V / split)
     parameter real T_OUTPUT_NS = 0.287,       // OUT or OUTB at 50 % to Q at 50 %, into an inv_2 and 10 fF
-    parameter real OFFSET_3SIGMA_MV = 25.6,   // sense amplifier offset, |mean| + 3 sigma of 40 mismatch samples
+    parameter real SPLIT_MEAN_MV = 431.1,     // the latch nodes' split over mismatch copies of the read path
+    parameter real SPLIT_SIGMA_MV = 31.2,
+    parameter real OFFSET_MEAN_MV = 0.43,     // sense amplifier offset over 40 mismatch samples
+    parameter real OFFSET_SIGMA_MV = 8.39,
 
     // not fitted by the model bench: the setup time that the testbenches apply
     parameter real T_SETUP_NS = 2.5,
 
     // standby
     parameter real I_ROW_VDDA_NA = 0.0047,      // one settled row, its bitline leakage included
-    parameter real I_COLUMNS_VDDA_NA = 0.0125,  // the 16 columns
+    parameter real I_COLUMNS_VDDA_NA = 0.0124,  // the 16 columns
     parameter real I_PERIPHERY_VDD_NA = 0.328,
     parameter real V_VSSV_STANDBY_MV = 108.0,   // one row's settled virtual ground
-    parameter real C_VSSV_FF = 224.0,           // one row's virtual ground, the storage nodes that follow it included
+    parameter real C_VSSV_FF = 224.2,           // one row's virtual ground, the storage nodes that follow it included
     parameter real I_VSSV_LEAK_NA = 0.0060      // net current into one row's virtual ground held at half its level
 ) (
     input  logic        CLK,
@@ -59,12 +62,15 @@ module bittle #(
     endfunction
 
     real split_mv;
+    real spread_mv;
     real margin_mv;
     real access_ns;
 
+    // the split and the offset vary independently, so their sigmas add as a root sum of squares
     initial begin
         split_mv = bitline_split_mv();
-        margin_mv = split_mv - OFFSET_3SIGMA_MV;
+        spread_mv = 3.0 * $sqrt(SPLIT_SIGMA_MV ** 2 + OFFSET_SIGMA_MV ** 2);
+        margin_mv = SPLIT_MEAN_MV - (OFFSET_MEAN_MV < 0.0 ? -OFFSET_MEAN_MV : OFFSET_MEAN_MV) - spread_mv;
         access_ns = T1_NS + (split_mv > 0.0 ? sense_delay_ns(split_mv) : 0.0) + T_OUTPUT_NS;
     end
 

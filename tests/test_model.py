@@ -1,6 +1,7 @@
 import importlib.util
 import math
 import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -157,6 +158,113 @@ def test_offset_statistics_refuse_too_few_or_unfinished_offsets(offsets):
         model.offset_statistics(offsets)
 
 
+# read margin
+
+def test_statistics_are_the_mean_and_sample_sigma():
+    assert model.statistics([1.0, 3.0, 5.0]) == pytest.approx((3.0, 2.0))
+    for values in ([1.0], [], [1.0, float("inf")]):
+        with pytest.raises(ValueError):
+            model.statistics(values)
+
+
+@pytest.mark.parametrize("offset_mean", [4.0, -4.0])
+@pytest.mark.parametrize("split_sigma, offset_sigma", [(30.0, 40.0), (40.0, 30.0)])
+def test_margin_takes_the_offsets_magnitude_and_the_root_sum_of_squares(offset_mean, split_sigma, offset_sigma):
+    # 300 - 4 - 3 * 50
+    assert model.read_margin_mv(300.0, split_sigma, offset_mean, offset_sigma) == pytest.approx(146.0)
+
+
+@pytest.mark.parametrize("inputs", [(float("nan"), 30.0, 0.0, 7.0), (300.0, float("inf"), 0.0, 7.0),
+                                    (300.0, 30.0, 0.0, -7.0), (300.0, -30.0, 0.0, 7.0)])
+def test_margin_refuses_garbled_inputs(inputs):
+    with pytest.raises(ValueError):
+        model.read_margin_mv(*inputs)
+
+
+def run_model_margin(tmp_path, parameters):
+    bench = "\n".join(["module margin_bench;",
+                        "    bittle #(" + ", ".join(f".{name}({value})" for name, value in parameters.items()) + ") dut (",
+                        "        .CLK(1'b0), .CEN(1'b1), .WEN(1'b1), .A(4'd0), .D(16'd0), .Q(), .VDD(1'b1), .VDDA(1'b1),",
+                        "        .VSS(1'b0));",
+                        "    initial #1 $display(\"%.6f %.6f\", dut.spread_mv, dut.margin_mv);", "endmodule", ""])
+    (tmp_path / "margin_bench.sv").write_text(bench)
+    subprocess.run(["iverilog", "-g2012", "-o", "margin_bench.vvp", str(ROOT / model.MODEL), "margin_bench.sv"],
+                   cwd=tmp_path, check=True, capture_output=True)
+    output = subprocess.run(["vvp", "-n", "margin_bench.vvp"], cwd=tmp_path, check=True, capture_output=True, text=True)
+    return [float(value) for value in output.stdout.split()]
+
+
+@pytest.mark.parametrize("offset_mean", [4.0, -4.0])
+@pytest.mark.parametrize("split_sigma, offset_sigma", [(30.0, 40.0), (40.0, 30.0)])
+def test_model_margin_is_the_split_mean_less_offset_and_3_sigma(tmp_path, offset_mean, split_sigma, offset_sigma):
+    parameters = {"SPLIT_MEAN_MV": 300.0, "SPLIT_SIGMA_MV": split_sigma, "OFFSET_MEAN_MV": offset_mean,
+                  "OFFSET_SIGMA_MV": offset_sigma}
+    assert run_model_margin(tmp_path, parameters) == pytest.approx([150.0, 146.0], abs=1e-6)
+
+
+def test_a_model_margin_below_zero_makes_a_read_unknown(tmp_path):
+    source = (ROOT / model.MODEL).read_text()
+    assert re.search(r"end else if \(margin_mv < 0\.0\) begin\s+Q <= #\(access_ns\) 'x;", source)
+    parameters = {"SPLIT_MEAN_MV": 100.0, "SPLIT_SIGMA_MV": 30.0, "OFFSET_MEAN_MV": 0.0, "OFFSET_SIGMA_MV": 40.0}
+    assert run_model_margin(tmp_path, parameters)[1] == pytest.approx(-50.0, abs=1e-6)
+
+
+def test_model_bench_refuses_a_garbled_parameter():
+    with pytest.raises(model.BenchError, match="SPLIT_SIGMA_MV"):
+        model.model_bench({"T1_NS": 1.0, "SPLIT_SIGMA_MV": float("nan")}, SCHEDULE)
+
+
+def test_load_is_the_charge_over_the_swing_up_to_the_peak():
+    # 50 fF charged to 1.8 V from 1 ns and discharged from 2 ns; the discharge does not count
+    time = np.linspace(0, 3e-9, 3001)
+    voltage = 1.8 * np.clip((time - 1e-9) / 0.2e-9, 0, 1) * (time < 2e-9) \
+        + 1.8 * np.clip(1 - (time - 2e-9) / 0.2e-9, 0, 1) * (time >= 2e-9)
+    current = 50e-15 * np.gradient(voltage, time)
+    assert model.load_ff(time, voltage, current, 0.5) == pytest.approx(50.0, rel=1e-3)
+    with pytest.raises(ValueError):
+        model.load_ff(time, np.zeros(time.size), current, 0.5)
+
+
+def copies(splits_mv, enables_ns, wordlines_ns=None, sense_ns=None):
+    """Each copy's sense node falling at 1 V/ns from 1 ns against senseb at 1.8 V, so that the split at enable
+    time t is 1000 * (t - 1) mV; the read wordline and SAE rise through half the supply at the given times."""
+    time = np.linspace(0, 3e-9, 3001)
+    data = {"time": time}
+    for copy, enable in enumerate(enables_ns):
+        data[f"v(xcopy{copy}.xsa.sense)"] = 1.8 - 1e9 * np.clip(time - 1e-9, 0, None) * (splits_mv[copy] / 1000) / (enable - 1)
+        data[f"v(xcopy{copy}.xsa.senseb)"] = np.full(time.size, 1.8)
+        data[f"v(xcopy{copy}.xsa.en)"] = 1.8 * np.clip((time * 1e9 - enable) / 0.1 + 0.5, 0, 1)
+        wordline = (wordlines_ns or [0.8] * len(enables_ns))[copy]
+        sense = (sense_ns or [1.5] * len(enables_ns))[copy]
+        data[f"v(xcopy{copy}.rwl)"] = 1.8 * np.clip((time * 1e9 - wordline) / 0.1 + 0.5, 0, 1)
+        data[f"v(xcopy{copy}.sae)"] = 1.8 * np.clip((time * 1e9 - sense) / 0.1 + 0.5, 0, 1)
+    return data
+
+
+def test_each_copy_gives_its_split_at_its_own_enable_and_its_window():
+    data = copies([300.0, 400.0, 200.0], [1.6, 1.8, 1.7], wordlines_ns=[0.8, 0.9, 0.8], sense_ns=[1.5, 1.5, 1.6])
+    splits, windows = model.copy_splits(data, 3, 0.0, 1.8)
+    assert splits == pytest.approx([300.0, 400.0, 200.0], abs=0.5)
+    assert windows == pytest.approx([700.0, 600.0, 800.0], abs=0.5)
+
+
+@pytest.mark.parametrize("node, level", [("xsa.sense", 0.9), ("xsa.senseb", 1.5), ("rwl", 0.9), ("sae", 0.3)])
+def test_a_copy_not_at_rest_before_the_edge_fails(node, level):
+    data = copies([300.0, 400.0], [1.6, 1.8])
+    data[f"v(xcopy1.{node})"] = np.where(data["time"] < 0.5e-9, level, data[f"v(xcopy1.{node})"])
+    with pytest.raises(model.BenchError, match="xcopy1 is not at rest"):
+        model.copy_splits(data, 2, 0.2, 1.8)
+
+
+def test_a_missing_copy_or_an_enable_that_never_rises_fails():
+    data = copies([300.0, 400.0], [1.6, 1.8])
+    with pytest.raises(KeyError):
+        model.copy_splits(data, 3, 0.0, 1.8)
+    data["v(xcopy1.xsa.en)"] = np.zeros(data["time"].size)
+    with pytest.raises(model.BenchError, match="xcopy1"):
+        model.copy_splits(data, 2, 0.0, 1.8)
+
+
 @pytest.mark.parametrize("first, second", [(90.0, 100.0), (110.0, 100.0)])
 def test_error_is_a_magnitude_against_the_transistors(first, second):
     assert model.error_pct(first, second) == pytest.approx(10.0)
@@ -257,7 +365,8 @@ def test_model_bench_applies_the_schedule():
 def test_generated_decks_are_those_that_their_generator_writes():
     for name, text in {"chain": decks.chain(), "current": decks.read_current(), "bitline": decks.bitline(),
                        "rows": decks.rows(held=False), "vssv": decks.rows(held=True), "periphery": decks.periphery(),
-                       "sense_offset": decks.sense_offset()}.items():
+                       "sense_offset": decks.sense_offset(), "split": decks.split(),
+                       "split_nominal": decks.split(mismatch=False)}.items():
         assert (ROOT / model.DECKS / f"{name}.sp").read_text() == text, f"{name}.sp is stale"
 
 
@@ -350,6 +459,36 @@ def test_offset_deck_draws_mismatch_in_each_copy_after_the_header():
     assert not re.search(r"(?m)\bm\s*=", deck)
     assert f"while cycle lt {decks.STEPS}" in deck
     assert decks.WINDOW_V * 2 / 2 ** decks.STEPS <= 0.001
+
+
+def test_chain_measures_the_loads_that_the_split_copies_lump():
+    deck = model.block("chain", HEADER, NETLIST)
+    for net in decks.LOADS:
+        assert re.search(rf"(?m)^vload_{net} {net}_drive {net} 0$", deck)
+        assert f"i(vload_{net})" in deck and f"v({net})" in deck
+    assert set(model.LUMPED_SHARES) == set(decks.LOADS)
+    assert re.search(rf"(?m)^xrow{decks.READ_ROW} \S+ \S+ rwl{decks.READ_ROW}_drive \S+ xwl{decks.READ_ROW}_drive ", deck)
+
+
+@pytest.mark.parametrize("mismatch", [True, False])
+def test_split_copies_draw_their_own_mismatch_after_the_header(mismatch):
+    name = "split" if mismatch else "split_nominal"
+    conditions = {"cbitline": 38e-15, "cvssv": 56e-15, "vssv_start": 0.25,
+                  **{f"c{net.rstrip('0123456789')}": 50e-15 for net in decks.LOADS}}
+    deck = model.block(name, HEADER, NETLIST, conditions)
+    lines = deck.splitlines()
+    count = model.SPLIT_COPIES if mismatch else 1
+    if mismatch:
+        assert lines.index(".param MC_MM_SWITCH=1") > lines.index(f'.include "{NETLIST}"')
+    else:
+        assert "MC_MM_SWITCH" not in deck
+    assert re.findall(r"(?m)^xcopy(\d+) clk cen_l wen_l vdd vdda split_copy$", deck) == [str(copy) for copy in range(count)]
+    assert all(f".ic v(xcopy{copy}.vssv)={{vssv_start}}" in lines for copy in range(count))
+    body = re.search(r"(?ms)^\.subckt split_copy .*?^\.ends", deck)[0]
+    for cell in ("bittle_timing", "bittle_decoder_nand3", "bittle_rowdrv", "bittle_tail", "bittle_sa"):
+        assert cell in body
+    assert not re.search(r"(?m)\bm\s*=", deck)
+    assert all(f"v(xcopy{copy}.xsa.en)" in deck for copy in range(count))
 
 
 def test_split_is_the_smallest_over_the_columns_and_reads():

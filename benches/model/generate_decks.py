@@ -23,6 +23,22 @@ CHAIN_TILES = [(0, column) for column in range(BITS // TILE)] + [(row, 0) for ro
 FULL_COLUMNS = range(TILE)
 CHAIN_STOP_NS = FIRST_EDGE_NS + 3.5
 
+# chain loads, each measured through a 0 V source between its driver and its load
+LOADS = ("pchb", "rden", "sae", f"rwl{READ_ROW}", f"xwl{READ_ROW}")
+
+# split copies
+SPLIT_COPIES = 36
+SPLIT_EDGE_NS = 0.2
+SPLIT_STOP_NS = SPLIT_EDGE_NS + 3.0
+STACK_NFET = "sky130_fd_pr__nfet_01v8 w=0.84 l=0.15"
+# each copy's nodes while CLK is low, high (1) or low (0)
+SPLIT_REST = {"xtiming.clkb": 1, "xtiming.a1": 1, "xtiming.acc": 0, "xtiming.accb": 1, "pchb": 0,
+              "xtiming.xd1.m": 1, "xtiming.d1": 0, "xtiming.m2": 1, "xtiming.t1": 0, "xtiming.m3": 1,
+              "xtiming.t2": 0, "xtiming.t2b": 1, "xtiming.wlenb": 1, "wlen": 0, "xtiming.saeb": 1, "sae": 0,
+              "xtiming.t1b": 1, "xtiming.rdenb": 1, "rden": 0, "xtiming.wr": 0, "xtiming.wdeb": 1, "wde": 0,
+              "reb": 1, "rwl": 0, "wwl": 0, "xwl": 0, "xsa.enb": 1, "xsa.en": 0, "xsa.sense": 1, "xsa.senseb": 1,
+              "out": 0, "outb": 0, "bl0": 1, "blb0": 1, "bl1": 1, "bl2": 1, "bl3": 1}
+
 # sense amplifier offset
 COPIES = 40
 WINDOW_V = 0.256
@@ -173,14 +189,22 @@ def chain():
             "vcen cen 0 0", "vwen wen 0 {vdd}", "vd d 0 0", "",
             "* input latches", *input_latches([f"a{index}" for index in range(4)]), "",
             "* timing, decoder and row drivers",
-            "xtiming clk cen_l wen_l pchb wlen rden sae wde vdd 0 bittle_timing", decoder_line(), *row_drivers(), "",
+            "xtiming clk cen_l wen_l pchb_drive wlen rden_drive sae_drive wde vdd 0 bittle_timing", decoder_line(),
+            *(line if not line.startswith(f"xrow{READ_ROW} ") else
+              f"xrow{READ_ROW} reb{READ_ROW} web{READ_ROW} rwl{READ_ROW}_drive wwl{READ_ROW} xwl{READ_ROW}_drive vdd 0 "
+              "bittle_rowdrv" for line in row_drivers()), "",
+            "* the split copies' loads, each net's charge from its driver",
+            *(f"vload_{net} {net}_drive {net} 0" for net in LOADS), "",
             "* the tile row of row 0, and the other three tiles of columns 0 to 3, whose bitlines carry a full column",
             *(tile(*position, wordline) for position in CHAIN_TILES), "",
             "* columns, Q loaded as in the fixture", *columns_with_loads("d"), "",
             *global_wires(), "",
             "* stored data", *both_nodes(CHAIN_TILES, chain_bit)]
-    probes = ["v(clk)", "v(sae)", f"v(rwl{READ_ROW})", *(f"v(xcol{column}.xsa.{node})" for column in FULL_COLUMNS
-                                                        for node in ("sense", "senseb", "en"))]
+    probes = ["v(clk)", "v(sae)", f"v(rwl{READ_ROW})", f"v(vssv{READ_ROW})",
+              *(f"v(xcol{column}.xsa.{node})" for column in FULL_COLUMNS
+                                                        for node in ("sense", "senseb", "en")),
+              *(f"v({net})" for net in LOADS if net not in ("sae", f"rwl{READ_ROW}")),
+              *(f"i(vload_{net})" for net in LOADS)]
     nodes = storage_nodes(CHAIN_TILES)
     groups = [nodes[index:index + 32] for index in range(0, len(nodes), 32)]
     lines = [title("a read of row 0 into floating bitlines, from the cells' .ic start as in the whole macro"), "",
@@ -285,6 +309,62 @@ def periphery():
                 f"tran 1n {STANDBY_STOP_NS:g}n", latches, options)
 
 
+def split(mismatch=True):
+    """The read path's split in SPLIT_COPIES copies with mismatch, or in one copy without."""
+    name = "split" if mismatch else "split_nominal"
+    copies = range(SPLIT_COPIES if mismatch else 1)
+    stacks = []
+    for column in range(TILE):
+        stacks += [f"xrw{column} bl{column} rwl r{column} 0 {STACK_NFET} ad=0.2226 as=0.1659 pd=2.21 ps=1.235",
+                   f"xrd{column} r{column} VDDA vssv 0 {STACK_NFET} ad=0.1659 as=0.4116 pd=1.235 ps=2.66"]
+    heading = (f"bitline split on the latch nodes of {SPLIT_COPIES} mismatch samples of the read path" if mismatch
+               else "bitline split on the latch nodes of the read path without mismatch")
+    lines = [title(heading), "",
+             *(["* the kit's mismatch in every copy, from signoff's seed", ".param MC_MM_SWITCH=1", ""] * mismatch),
+             "* lumped loads, from the chain and bitline blocks at the corner",
+             ".param cbitline=38f cvssv=56f cpchb=120f crden=70f csae=90f crwl=60f cxwl=30f",
+             "* row 0's virtual ground at the edge in the chain block",
+             ".param vssv_start=0.25", "",
+             "* supplies and a read's static levels", "vdd vdd 0 {vdd}", "vdda vdda 0 {vdd}",
+             "vcen_l cen_l 0 0", "vwen_l wen_l 0 {vdd}", "",
+             "* the clock at the fixture's edge rate",
+             f"vclk clk 0 pwl(0 0 {SPLIT_EDGE_NS - 0.05:g}n 0 {SPLIT_EDGE_NS + 0.05:g}n {{vdd}})", "",
+             "* a read path: the timing block, row 0's final gate and row driver, a quarter of row 0 on one tail,",
+             "* and column 0's amplifier. The fan-out that a copy leaves out is lumped on each net.",
+             ".subckt split_copy CLK CEN_L WEN_L VDD VDDA",
+             "xtiming CLK CEN_L WEN_L pchb wlen rden sae wde VDD 0 bittle_timing",
+             "cpchb pchb 0 {cpchb}", "crden rden 0 {crden}", "csae sae 0 {csae}",
+             "xfinal VDD VDD rden reb VDD 0 bittle_decoder_nand3",
+             "xrow reb VDD rwl wwl xwl VDD 0 bittle_rowdrv",
+             "crwl rwl 0 {crwl}", "cxwl xwl 0 {cxwl}", "",
+             "* four cells' read stacks, each with its stored node high, as the cell draws them",
+             *stacks,
+             "xtail vssv xwl 0 bittle_tail", "cvssv vssv 0 {cvssv}", "",
+             "* bitlines released from precharge; 1 Gohm gives the operating point their level and nothing else",
+             *(f"c{net} {net} 0 {{cbitline}}" for net in ("blb0", *(f"bl{column}" for column in range(TILE)))),
+             *(f"rkeep_{net} {net} VDDA 1e9" for net in ("blb0", *(f"bl{column}" for column in range(TILE)))),
+             "xsa bl0 blb0 sae out outb VDD VDDA 0 bittle_sa",
+             ".ends split_copy", "",
+             "* copies",
+             *(f"xcopy{copy} clk cen_l wen_l vdd vdda split_copy" for copy in copies), "",
+             "* each virtual ground starts where the chain block's row 0 stands at the edge",
+             *(f".ic v(xcopy{copy}.vssv)={{vssv_start}}" for copy in copies), "",
+             "* the operating point of the copies together fell into gmin stepping and left them near mid-supply, so",
+             "* each copy's nodes are guided to their levels while CLK is low",
+             *(".nodeset " + " ".join(f"v(xcopy{copy}.{node})={'{vdd}' if high else '0'}"
+                                      for node, high in SPLIT_REST.items()) for copy in copies), "",
+             "* a coarse step with a tight tolerance, which resolves a chain's delay to 0.3 %",
+             ".options reltol=1e-4 bypass=1", "",
+             ".control", "set num_threads=1"]
+    probes = ["v(clk)", *(f"v(xcopy{copy}.{node})" for copy in copies
+                          for node in ("rwl", "sae", "xsa.sense", "xsa.senseb", "xsa.en"))]
+    groups = [probes[index:index + 40] for index in range(0, len(probes), 40)]
+    lines += [f"save {' '.join(group)}" for group in groups]
+    lines += [f"tran 1n {SPLIT_STOP_NS:g}n", "set wr_singlescale", "set wr_vecnames",
+              f"wrdata {name}.dat {' '.join(probes)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def sense_offset():
     copies = range(COPIES)
     stops = [(step + 1) * PERIOD_NS - READ_AHEAD_NS for step in range(STEPS)]
@@ -376,4 +456,5 @@ def sense_offset():
 if __name__ == "__main__":
     sys.exit(write({HERE / "chain.sp": chain(), HERE / "current.sp": read_current(), HERE / "bitline.sp": bitline(),
                     HERE / "rows.sp": rows(held=False), HERE / "vssv.sp": rows(held=True),
-                    HERE / "periphery.sp": periphery(), HERE / "sense_offset.sp": sense_offset()}))
+                    HERE / "periphery.sp": periphery(), HERE / "sense_offset.sp": sense_offset(),
+                    HERE / "split.sp": split(), HERE / "split_nominal.sp": split(mismatch=False)}))
