@@ -223,17 +223,19 @@ def copy_splits(data, count, after_ns, vdd):
     """Each copy's split on its latch nodes as its latch turns on (senseb less sense, in mV) and its window from
     the read wordline's rise to SAE's (in ps), both edges at half the supply after after_ns.
 
-    Every copy must stand at rest at after_ns: its read wordline, SAE and latch enable low and its latch nodes
-    high, each within RAIL_FRACTION * vdd of its rail."""
+    Every copy must stand at rest at after_ns: its read wordline, SAE and latch enable low, its latch nodes and
+    its cells' qb high, each within RAIL_FRACTION * vdd of its rail, and its cells' q below half the supply."""
     time = check_time(data["time"])
     margin = RAIL_FRACTION * vdd
     splits, windows = [], []
     for copy in range(count):
         name = f"xcopy{copy}"
+        cells = [f"xcell{column}.{node}" for column in range(decks.TILE) for node in ("q", "qb")]
         levels = {node: float(np.interp(after_ns * 1e-9, time, data[f"v({name}.{node})"]))
-                  for node in ("rwl", "sae", "xsa.en", "xsa.sense", "xsa.senseb")}
-        if max(levels["rwl"], levels["sae"], levels["xsa.en"]) > margin or \
-                min(levels["xsa.sense"], levels["xsa.senseb"]) < vdd - margin:
+                  for node in ("rwl", "sae", "xsa.en", "xsa.sense", "xsa.senseb", *cells)}
+        low, high = ("rwl", "sae", "xsa.en"), ("xsa.sense", "xsa.senseb", *cells[1::2])
+        if max(levels[node] for node in low) > margin or min(levels[node] for node in high) < vdd - margin or \
+                max(levels[node] for node in cells[::2]) > vdd / 2:
             raise BenchError(f"{name} is not at rest before the clock edge ("
                              + ", ".join(f"{node} {value:.3f} V" for node, value in levels.items()) + ")")
         enable = crossing_ns(time, data[f"v({name}.xsa.en)"], vdd / 2, True, after_ns, f"the enable of {name}")
@@ -426,17 +428,11 @@ def split(folder, header, netlist, vdd, loads, cpu):
         clock = crossing_ns(data["time"], data["v(clk)"], vdd / 2, True, 0.0, "CLK")
         found[name] = copy_splits(data, count, clock, vdd)
     nominal = found["split_nominal"][0][0]
-    if nominal <= 0:
-        raise BenchError(f"the read path's copy without mismatch splits {nominal:.4g} mV")
     splits, windows = found["split"]
     mean, sigma = statistics(splits)
-
-    # a copy lumps the fan-out that it leaves out, so its split is taken relative to its own without mismatch and
-    # scaled to the chain block's, which carries every load
-    scale = loads["chain_split_mv"] / nominal
-    return {"split_mean_mv": mean * scale, "split_sigma_mv": sigma * scale, "copy_nominal_mv": nominal,
-            "copies_mean_mv": mean, "copies_sigma_mv": sigma, "copies_min_mv": min(splits),
-            "window_sigma_ps": statistics(windows)[1]}
+    return {"split_mean_mv": mean, "split_sigma_mv": sigma, "split_min_mv": min(splits),
+            "window_sigma_ps": statistics(windows)[1], "copy_nominal_mv": nominal,
+            "copy_error_pct": (nominal - loads["chain_split_mv"]) / loads["chain_split_mv"] * 100}
 
 
 def periphery(folder, header, netlist, vdd, cpu):

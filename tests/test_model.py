@@ -238,6 +238,9 @@ def copies(splits_mv, enables_ns, wordlines_ns=None, sense_ns=None):
         sense = (sense_ns or [1.5] * len(enables_ns))[copy]
         data[f"v(xcopy{copy}.rwl)"] = 1.8 * np.clip((time * 1e9 - wordline) / 0.1 + 0.5, 0, 1)
         data[f"v(xcopy{copy}.sae)"] = 1.8 * np.clip((time * 1e9 - sense) / 0.1 + 0.5, 0, 1)
+        for column in range(4):
+            data[f"v(xcopy{copy}.xcell{column}.q)"] = np.full(time.size, 0.25)
+            data[f"v(xcopy{copy}.xcell{column}.qb)"] = np.full(time.size, 1.8)
     return data
 
 
@@ -248,7 +251,8 @@ def test_each_copy_gives_its_split_at_its_own_enable_and_its_window():
     assert windows == pytest.approx([700.0, 600.0, 800.0], abs=0.5)
 
 
-@pytest.mark.parametrize("node, level", [("xsa.sense", 0.9), ("xsa.senseb", 1.5), ("rwl", 0.9), ("sae", 0.3)])
+@pytest.mark.parametrize("node, level", [("xsa.sense", 0.9), ("xsa.senseb", 1.5), ("rwl", 0.9), ("sae", 0.3),
+                                         ("xcell2.qb", 1.0), ("xcell3.q", 1.2)])
 def test_a_copy_not_at_rest_before_the_edge_fails(node, level):
     data = copies([300.0, 400.0], [1.6, 1.8])
     data[f"v(xcopy1.{node})"] = np.where(data["time"] < 0.5e-9, level, data[f"v(xcopy1.{node})"])
@@ -485,7 +489,7 @@ def test_split_copies_draw_their_own_mismatch_after_the_header(mismatch):
     assert re.findall(r"(?m)^xcopy(\d+) clk cen_l wen_l vdd vdda split_copy$", deck) == [str(copy) for copy in range(count)]
     assert all(f".ic v(xcopy{copy}.vssv)={{vssv_start}}" in lines for copy in range(count))
     body = re.search(r"(?ms)^\.subckt split_copy .*?^\.ends", deck)[0]
-    for cell in ("bittle_timing", "bittle_decoder_nand3", "bittle_rowdrv", "bittle_tail", "bittle_sa"):
+    for cell in ("bittle_timing", "bittle_decoder_nand3", "bittle_rowdrv", "bittle_bitcell", "bittle_tail", "bittle_sa"):
         assert cell in body
     assert not re.search(r"(?m)\bm\s*=", deck)
     assert all(f"v(xcopy{copy}.xsa.en)" in deck for copy in range(count))

@@ -27,17 +27,18 @@ CHAIN_STOP_NS = FIRST_EDGE_NS + 3.5
 LOADS = ("pchb", "rden", "sae", f"rwl{READ_ROW}", f"xwl{READ_ROW}")
 
 # split copies
-SPLIT_COPIES = 36
+# 28 copies take about 3.1 GB; 40 would pass the whole macro's 3.3 GB
+SPLIT_COPIES = 28
 SPLIT_EDGE_NS = 0.2
 SPLIT_STOP_NS = SPLIT_EDGE_NS + 3.0
-STACK_NFET = "sky130_fd_pr__nfet_01v8 w=0.84 l=0.15"
 # each copy's nodes while CLK is low, high (1) or low (0)
 SPLIT_REST = {"xtiming.clkb": 1, "xtiming.a1": 1, "xtiming.acc": 0, "xtiming.accb": 1, "pchb": 0,
               "xtiming.xd1.m": 1, "xtiming.d1": 0, "xtiming.m2": 1, "xtiming.t1": 0, "xtiming.m3": 1,
               "xtiming.t2": 0, "xtiming.t2b": 1, "xtiming.wlenb": 1, "wlen": 0, "xtiming.saeb": 1, "sae": 0,
               "xtiming.t1b": 1, "xtiming.rdenb": 1, "rden": 0, "xtiming.wr": 0, "xtiming.wdeb": 1, "wde": 0,
               "reb": 1, "rwl": 0, "wwl": 0, "xwl": 0, "xsa.enb": 1, "xsa.en": 0, "xsa.sense": 1, "xsa.senseb": 1,
-              "out": 0, "outb": 0, "bl0": 1, "blb0": 1, "bl1": 1, "bl2": 1, "bl3": 1}
+              "out": 0, "outb": 0, "bl0": 1, "blb0": 1, "bl1": 1, "bl2": 1, "bl3": 1,
+              **{f"xcell{column}.{node}": int(node == "qb") for column in range(TILE) for node in ("q", "qb")}}
 
 # sense amplifier offset
 COPIES = 40
@@ -313,10 +314,6 @@ def split(mismatch=True):
     """The read path's split in SPLIT_COPIES copies with mismatch, or in one copy without."""
     name = "split" if mismatch else "split_nominal"
     copies = range(SPLIT_COPIES if mismatch else 1)
-    stacks = []
-    for column in range(TILE):
-        stacks += [f"xrw{column} bl{column} rwl r{column} 0 {STACK_NFET} ad=0.2226 as=0.1659 pd=2.21 ps=1.235",
-                   f"xrd{column} r{column} VDDA vssv 0 {STACK_NFET} ad=0.1659 as=0.4116 pd=1.235 ps=2.66"]
     heading = (f"bitline split on the latch nodes of {SPLIT_COPIES} mismatch samples of the read path" if mismatch
                else "bitline split on the latch nodes of the read path without mismatch")
     lines = [title(heading), "",
@@ -337,8 +334,10 @@ def split(mismatch=True):
              "xfinal VDD VDD rden reb VDD 0 bittle_decoder_nand3",
              "xrow reb VDD rwl wwl xwl VDD 0 bittle_rowdrv",
              "crwl rwl 0 {crwl}", "cxwl xwl 0 {cxwl}", "",
-             "* four cells' read stacks, each with its stored node high, as the cell draws them",
-             *stacks,
+             "* four cells, each holding a 0 so that it reads on its BL. A read stack with its gate on the supply",
+             "* in place of the storage node read 10 % high, so the cells are whole.",
+             *(f"xcell{column} bl{column} {'blb0' if column == 0 else 'VDDA'} 0 rwl VDDA vssv 0 bittle_bitcell"
+               for column in range(TILE)),
              "xtail vssv xwl 0 bittle_tail", "cvssv vssv 0 {cvssv}", "",
              "* bitlines released from precharge; 1 Gohm gives the operating point their level and nothing else",
              *(f"c{net} {net} 0 {{cbitline}}" for net in ("blb0", *(f"bl{column}" for column in range(TILE)))),
@@ -356,8 +355,9 @@ def split(mismatch=True):
              "* a coarse step with a tight tolerance, which resolves a chain's delay to 0.3 %",
              ".options reltol=1e-4 bypass=1", "",
              ".control", "set num_threads=1"]
+    cells = [f"xcell{column}.{node}" for column in range(TILE) for node in ("q", "qb")]
     probes = ["v(clk)", *(f"v(xcopy{copy}.{node})" for copy in copies
-                          for node in ("rwl", "sae", "xsa.sense", "xsa.senseb", "xsa.en"))]
+                          for node in ("rwl", "sae", "xsa.sense", "xsa.senseb", "xsa.en", *cells))]
     groups = [probes[index:index + 40] for index in range(0, len(probes), 40)]
     lines += [f"save {' '.join(group)}" for group in groups]
     lines += [f"tran 1n {SPLIT_STOP_NS:g}n", "set wr_singlescale", "set wr_vecnames",
