@@ -14,8 +14,8 @@ module bittle #(
     parameter real T_SENSE0_NS = 0.196,       // SAE at 50 % to OUT or OUTB at 50 %, at a split of VDD_V
     parameter real TAU_SENSE_NS = 0.0433,     // that delay's slope against ln(VDD_V / split)
     parameter real T_OUTPUT_NS = 0.287,       // OUT or OUTB at 50 % to Q at 50 %, into an inv_2 and 10 fF
-    parameter real SPLIT_MEAN_MV = 431.1,     // the latch nodes' split over mismatch copies of the read path
-    parameter real SPLIT_SIGMA_MV = 31.2,
+    parameter real SPLIT_MEAN_MV = 451.4,     // the latch nodes' split over mismatch copies of the read path
+    parameter real SPLIT_SIGMA_MV = 29.7,
     parameter real OFFSET_MEAN_MV = 0.43,     // sense amplifier offset over 40 mismatch samples
     parameter real OFFSET_SIGMA_MV = 8.39,
 
