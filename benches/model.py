@@ -39,8 +39,10 @@ START_WORDS = MODEL_START_WORDS
 SPLITS_MV = (100, 150, 200, 300, 400, 600, 800)
 OFFSET_COPIES = decks.COPIES
 
-# split copies: each net's share of the chain block's load that a copy lumps
+# split copies
 SPLIT_COPIES = decks.SPLIT_COPIES
+# the share of each net's load in the chain block that a copy lumps: every precharge gate, the other 15 final gates
+# and amplifiers, 28 of the row's 32 read gates and three of its four tails
 LUMPED_SHARES = {"pchb": 1.0, "rden": 15 / 16, "sae": 15 / 16, f"rwl{decks.READ_ROW}": 28 / 32,
                  f"xwl{decks.READ_ROW}": 3 / 4}
 
@@ -227,13 +229,13 @@ def copy_splits(data, count, after_ns, vdd):
     its cells' qb high, each within RAIL_FRACTION * vdd of its rail, and its cells' q below half the supply."""
     time = check_time(data["time"])
     margin = RAIL_FRACTION * vdd
+    cells = [f"xcell{column}.{node}" for column in range(decks.TILE) for node in ("q", "qb")]
+    low, high = ("rwl", "sae", "xsa.en"), ("xsa.sense", "xsa.senseb", *cells[1::2])
     splits, windows = [], []
     for copy in range(count):
         name = f"xcopy{copy}"
-        cells = [f"xcell{column}.{node}" for column in range(decks.TILE) for node in ("q", "qb")]
         levels = {node: float(np.interp(after_ns * 1e-9, time, data[f"v({name}.{node})"]))
                   for node in ("rwl", "sae", "xsa.en", "xsa.sense", "xsa.senseb", *cells)}
-        low, high = ("rwl", "sae", "xsa.en"), ("xsa.sense", "xsa.senseb", *cells[1::2])
         if max(levels[node] for node in low) > margin or min(levels[node] for node in high) < vdd - margin or \
                 max(levels[node] for node in cells[::2]) > vdd / 2:
             raise BenchError(f"{name} is not at rest before the clock edge ("
@@ -634,8 +636,8 @@ def main():
         results = {"access_ns": access, "transistor_access_ns": transistor,
                    "access_error_pct": error_pct(access, transistor)}
     results |= {"split_mv": model["split_mv"], "split_error_pct": split_error, "model_margin_mv": model["margin_mv"],
-                "split_mean_mv": figures["split_mean_mv"], "split_sigma_mv": figures["split_sigma_mv"], "offset_mean_mv": figures["offset_mean_mv"],
-                "offset_sigma_mv": figures["offset_sigma_mv"],
+                "split_mean_mv": figures["split_mean_mv"], "split_sigma_mv": figures["split_sigma_mv"],
+                "offset_mean_mv": figures["offset_mean_mv"], "offset_sigma_mv": figures["offset_sigma_mv"],
                 "standby_vdda_na": model["standby_vdda_na"], "standby_vdd_na": model["standby_vdd_na"],
                 "vssv_tau_us": model["vssv_tau_us"], "vssv_settle_us": model["vssv_settle_us"]}
     results |= {name: value for name, value in figures.items() if name not in results}

@@ -202,8 +202,7 @@ def chain():
             *global_wires(), "",
             "* stored data", *both_nodes(CHAIN_TILES, chain_bit)]
     probes = ["v(clk)", "v(sae)", f"v(rwl{READ_ROW})", f"v(vssv{READ_ROW})",
-              *(f"v(xcol{column}.xsa.{node})" for column in FULL_COLUMNS
-                                                        for node in ("sense", "senseb", "en")),
+              *(f"v(xcol{column}.xsa.{node})" for column in FULL_COLUMNS for node in ("sense", "senseb", "en")),
               *(f"v({net})" for net in LOADS if net not in ("sae", f"rwl{READ_ROW}")),
               *(f"i(vload_{net})" for net in LOADS)]
     nodes = storage_nodes(CHAIN_TILES)
@@ -324,7 +323,7 @@ def split(mismatch=True):
              ".param vssv_start=0.25", "",
              "* supplies and a read's static levels", "vdd vdd 0 {vdd}", "vdda vdda 0 {vdd}",
              "vcen_l cen_l 0 0", "vwen_l wen_l 0 {vdd}", "",
-             "* the clock at the fixture's edge rate",
+             "* clock, a 100 ps edge",
              f"vclk clk 0 pwl(0 0 {SPLIT_EDGE_NS - 0.05:g}n 0 {SPLIT_EDGE_NS + 0.05:g}n {{vdd}})", "",
              "* a read path: the timing block, row 0's final gate and row driver, a quarter of row 0 on one tail,",
              "* and column 0's amplifier. The fan-out that a copy leaves out is lumped on each net.",
@@ -339,7 +338,8 @@ def split(mismatch=True):
              *(f"xcell{column} bl{column} {'blb0' if column == 0 else 'VDDA'} 0 rwl VDDA vssv 0 bittle_bitcell"
                for column in range(TILE)),
              "xtail vssv xwl 0 bittle_tail", "cvssv vssv 0 {cvssv}", "",
-             "* bitlines released from precharge; 1 Gohm gives the operating point their level and nothing else",
+             "* bitlines released from precharge, each with 1 Gohm that gives the operating point their level and",
+             "* nothing else",
              *(f"c{net} {net} 0 {{cbitline}}" for net in ("blb0", *(f"bl{column}" for column in range(TILE)))),
              *(f"rkeep_{net} {net} VDDA 1e9" for net in ("blb0", *(f"bl{column}" for column in range(TILE)))),
              "xsa bl0 blb0 sae out outb VDD VDDA 0 bittle_sa",
