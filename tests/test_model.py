@@ -182,10 +182,10 @@ def test_margin_refuses_garbled_inputs(inputs):
 
 
 def run_model_margin(tmp_path, parameters):
-    bench = "\n".join(["module margin_bench;",
-                        "    bittle #(" + ", ".join(f".{name}({value})" for name, value in parameters.items()) + ") dut (",
-                        "        .CLK(1'b0), .CEN(1'b1), .WEN(1'b1), .A(4'd0), .D(16'd0), .Q(), .VDD(1'b1), .VDDA(1'b1),",
-                        "        .VSS(1'b0));",
+    overrides = ", ".join(f".{name}({value})" for name, value in parameters.items())
+    bench = "\n".join(["module margin_bench;", f"    bittle #({overrides}) dut (",
+                        "        .CLK(1'b0), .CEN(1'b1), .WEN(1'b1), .A(4'd0), .D(16'd0), .Q(),",
+                        "        .VDD(1'b1), .VDDA(1'b1), .VSS(1'b0));",
                         "    initial #1 $display(\"%.6f %.6f\", dut.spread_mv, dut.margin_mv);", "endmodule", ""])
     (tmp_path / "margin_bench.sv").write_text(bench)
     subprocess.run(["iverilog", "-g2012", "-o", "margin_bench.vvp", str(ROOT / model.MODEL), "margin_bench.sv"],
@@ -226,12 +226,14 @@ def test_load_is_the_charge_over_the_swing_up_to_the_peak():
 
 
 def copies(splits_mv, enables_ns, wordlines_ns=None, sense_ns=None):
-    """Each copy's sense node falling at 1 V/ns from 1 ns against senseb at 1.8 V, so that the split at enable
-    time t is 1000 * (t - 1) mV; the read wordline and SAE rise through half the supply at the given times."""
+    """Each copy's sense node falling from 1 ns, so that it lies splits_mv[copy] below senseb (1.8 V) as the copy's
+    enable rises through half the supply at enables_ns[copy], and its read wordline and SAE rising through half the
+    supply at the given times (0.8 and 1.5 ns by default)."""
     time = np.linspace(0, 3e-9, 3001)
     data = {"time": time}
     for copy, enable in enumerate(enables_ns):
-        data[f"v(xcopy{copy}.xsa.sense)"] = 1.8 - 1e9 * np.clip(time - 1e-9, 0, None) * (splits_mv[copy] / 1000) / (enable - 1)
+        slope = splits_mv[copy] / 1000 / (enable - 1)
+        data[f"v(xcopy{copy}.xsa.sense)"] = 1.8 - slope * np.clip(time * 1e9 - 1, 0, None)
         data[f"v(xcopy{copy}.xsa.senseb)"] = np.full(time.size, 1.8)
         data[f"v(xcopy{copy}.xsa.en)"] = 1.8 * np.clip((time * 1e9 - enable) / 0.1 + 0.5, 0, 1)
         wordline = (wordlines_ns or [0.8] * len(enables_ns))[copy]
