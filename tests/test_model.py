@@ -462,6 +462,10 @@ def test_offset_deck_draws_mismatch_in_each_copy_after_the_header():
         assert re.search(rf"(?m)^vbl{copy} bl_source{copy} 0 ", deck) and re.search(rf"(?m)^vblb{copy} blb_source{copy} 0 ", deck)
     body = re.search(r"(?ms)^\.subckt offset_copy .*?^\.ends", deck)[0]
     assert "sky130_fd_sc_hd__clkinv_4" in body and "bittle_sa" in body and "bittle_dout" in body
+    timing = (ROOT / "spice/bittle_timing.spice").read_text()
+    for copy_name, name in (("xsae_p", "xseop"), ("xsae_n", "xseon")):
+        sizes = re.search(rf"(?m)^{name} SAE saeb \S+ \S+ (sky130\S+ .*)$", timing)[1]
+        assert re.search(rf"(?m)^{copy_name} sae saeb \S+ \S+ {re.escape(sizes)}$", body)
     assert not re.search(r"(?m)\bm\s*=", deck)
     assert f"while cycle lt {decks.STEPS}" in deck
     assert decks.WINDOW_V * 2 / 2 ** decks.STEPS <= 0.001

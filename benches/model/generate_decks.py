@@ -365,6 +365,18 @@ def split(mismatch=True):
     return "\n".join(lines) + "\n"
 
 
+def sae_driver():
+    """The timing block's SAE driver as two device lines on the offset copy's nets."""
+    text = (ROOT / "spice/bittle_timing.spice").read_text()
+    lines = []
+    for name, kind, ground in (("xseop", "pfet", "VDD"), ("xseon", "nfet", "0")):
+        found = re.search(rf"(?im)^{name} SAE saeb \S+ \S+ (sky130_fd_pr__{kind}_01v8 .*)$", text)
+        if not found:
+            raise SystemExit(f"spice/bittle_timing.spice has no SAE driver device {name}")
+        lines.append(f"xsae_{kind[0]} sae saeb {ground} {ground} {found[1].strip()}")
+    return lines
+
+
 def sense_offset():
     copies = range(COPIES)
     stops = [(step + 1) * PERIOD_NS - READ_AHEAD_NS for step in range(STEPS)]
@@ -382,8 +394,7 @@ def sense_offset():
              "* an amplifier and output latch with its own bitlines and its own copy of the timing block's SAE driver",
              ".subckt offset_copy SAE_IN BL_SOURCE BLB_SOURCE OUT OUTB VDD VBENCH",
              "xsae_buffer SAE_IN 0 0 VBENCH VBENCH saeb sky130_fd_sc_hd__clkinv_4",
-             "xsae_p sae saeb VDD VDD sky130_fd_pr__pfet_01v8 w=12.00 l=0.18 ad=3.2400 as=3.2400 pd=24.54 ps=24.54",
-             "xsae_n sae saeb 0 0 sky130_fd_pr__nfet_01v8 w=6.00 l=0.15 ad=1.6200 as=1.6200 pd=12.54 ps=12.54",
+             *sae_driver(),
              "csae sae 0 {csae}",
              "rbl BL_SOURCE bl {rbitline}", "cbl bl 0 {cbitline}",
              "rblb BLB_SOURCE blb {rbitline}", "cblb blb 0 {cbitline}",
