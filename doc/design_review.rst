@@ -249,9 +249,9 @@ Findings of the review of the second landing
      - The testbench reads row 0 and its inverse in row 1 and prints the
        split of every column, the window from the read wordline to SAE and
        the virtual ground's peak of every sample. The row runs its 40
-       seeds in CI at fs, its worst corner, and at every corner as ``make
-       read-margin``.
-     - ``read_margin`` (fs, 40 seeds) and the five-corner run recorded in
+       seeds in CI at the corner where the five-corner run gives the least
+       margin, and at every corner as ``make read-margin``.
+     - ``read_margin`` (40 seeds in CI) and the five-corner run recorded in
        the design notes (Read margin) and the README.
    * - E2
      - The StrongARM's offset moved with its last decision by up to 83 mV
@@ -263,8 +263,9 @@ Findings of the review of the second landing
        behind PMOS isolation, with NOR outputs that share one header, and
        the output latch a NOR latch.
      - ``sense_offset_after0``, ``sense_offset_after1`` (sigma of 40 seeds
-       at every corner) and ``sense_memory`` (every corner, no mismatch),
-       with the landed amplifier printed beside it.
+       at every corner) and ``sense_memory`` (every corner, no mismatch).
+       The StrongARM's figures beside it are recorded once in the design
+       notes (Sense amplifier).
    * - E3
      - The sense timing does not track the cell; the window from the read
        wordline to SAE is a quarter of T1, so the chain's mismatch
@@ -279,9 +280,11 @@ Findings of the review of the second landing
      - The model's read check used one hand-set offset and a split from
        row 15 into held bitlines.
      - serious
-     - The model's offset is the amplifier's mean plus 3 sigma from a block
-       run of 40 copies at the corner, and its split is row 0's into
-       floating bitlines. The split is compared with the transistors'.
+     - The model's offset mean and sigma come from a block run of 40
+       copies at the corner, its split's mean and sigma from a block run of
+       28 copies of the read path with mismatch (F3), and its split without
+       mismatch is row 0's into floating bitlines, compared with the
+       transistors'.
      - ``model_split`` (split_error_pct, every corner), ``model_margin``
        and ``model_access``.
    * - E5
@@ -355,16 +358,147 @@ Findings of the review of the plan beyond the specification
    * - P5
      - The read-margin row at two corners does not fit the CI budget.
      - serious
-     - A sample costs about 45 s; CI runs the row at its worst corner alone
-       and ``make read-margin`` runs every corner.
-     - ``read_margin`` at fs and the recorded five-corner run.
+     - CI runs the row at its worst corner alone and ``make read-margin``
+       runs every corner. A sample with every column's whole bitline (F6)
+       costs about 105 s.
+     - ``read_margin`` in CI and the recorded five-corner run.
    * - P6
      - Buffers between the amplifier and its output latch once made the
        offsets worse, and a test without mismatch would not see that.
      - moderate
      - The amplifier's block testbench runs 40 seeds at every corner after
-       either decision, beside the landed amplifier. Switches from the
+       either decision. Switches from the
        latch nodes (the same fault as those buffers) added 16 mV there and
        were replaced by gate-only stages.
      - ``sense_offset_after0``, ``sense_offset_after1`` and
        ``sense_memory``.
+
+
+Findings of the review of the third landing
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The amplifier's isolation devices and latch PMOS had their wells on
+       VDD with bitline levels on their diffusions, so VDDA fed VDD through
+       them whenever VDD was lower: 0.9 uA a bitline at VDD = 1.4 V and
+       about 0.4 mA a column at VDD = 0 V (ff, 1.98 V, 85 C).
+     - serious
+     - The isolation devices and the latch PMOS sit in a well on VDDA with
+       their sources on VDDA, so only gates cross between the domains.
+     - ``sense_domain_vdda_into_vdd`` (one column, VDD at 0 V and 1.4 V
+       against VDDA at 1.98 V, at most 1 nA). The supply-order run of the
+       whole macro belongs to the retention and interface work and is
+       open.
+   * - F2
+     - With CLK parked high after a read the amplifiers stay enabled and
+       leak 5.05 uA.
+     - serious
+     - Not built yet (standby in every state).
+     - Open.
+   * - F3
+     - The model's read check left out the split's spread.
+     - serious
+     - The model's margin is the split's mean less the offset's mean
+       magnitude less 3 times the root sum of squares of both sigmas, each
+       from a block run with mismatch at the corner.
+     - ``model_margin`` and ``model_split`` at every corner, and the
+       planted fault ``delay_unit_short``.
+   * - F4
+     - ``make test`` took 292 CPU-minutes, too many for a two-core CI
+       machine.
+     - serious
+     - The standby testbench's operating point holds its nodes by
+       resistors instead of ``.ic`` (3.3 times faster), two repeated
+       standby points are shared, and the amplifier's testbench lost the
+       StrongARM's copy and half its search.
+     - The per-bench CPU table in the design notes (CI budget), from a
+       clean-clone run.
+   * - F5
+     - Q glitched on a read that left it unchanged when the split lay
+       within a few mV of the offset (fs).
+     - moderate
+     - The output gates' pull-ups draw from the latch's own enable, and the
+       latch PMOS pair holds the winning node above their trip point.
+     - ``sense_q_excursion`` (every corner, at most 50 % of the supply).
+   * - F6
+     - The read-margin testbench gave four of the sixteen columns their
+       whole bitline.
+     - serious
+     - Every column carries all sixteen tiles.
+     - ``read_margin``.
+   * - F7
+     - The read margin was bought with a fifth of the access time.
+     - serious
+     - A wider access gate, a faster output latch and a shorter third delay
+       unit (design notes, Access).
+     - ``access`` at every corner and ``read_margin``.
+   * - F8
+     - Stale text in the pending list, the configuration, this table, the
+       README and the timing block.
+     - minor
+     - Each brought up to date with the change that makes it true.
+     - This table, kept with each change.
+   * - F9
+     - A read-margin sample at sf printed a stale margin from a measure
+       that had failed.
+     - serious
+     - Every measure is windowed after its own clock edge and checked
+       against its window, the amplifiers are checked at rest before the
+       first edge, every failure stops the sample with an error, and the
+       periphery is held at its standby levels through the operating
+       point.
+     - ``read_margin``.
+
+Findings of the review of the sleep plan
+----------------------------------------
+
+The sleep mode is not built yet, so each finding below is open and is
+taken up with the sleep mode.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - An isolation gate on VDD that drives the CEN latch's input powers
+       the gated rail back up.
+     - serious
+     - The chip enable is forced off after its latch, at the timing
+       block's access gate, through gates only.
+     - Open.
+   * - G2
+     - The sleep budget counted only the headers.
+     - serious
+     - Every always-on device is budgeted on its own line, at L of
+       0.25 um or more and fingers of 2 um or more.
+     - Open.
+   * - G3
+     - SLP acting asynchronously cuts an access or makes a clock edge.
+     - serious
+     - SLP is sampled while CLK is low, as in a clock gate.
+     - Open.
+   * - G4
+     - The clamps let go before VDDP is back.
+     - serious
+     - One always-on signal, held until VDDP is back, drives the isolation
+       and every clamp.
+     - Open.
+   * - G5
+     - Q is not low after the wake-up.
+     - moderate
+     - The always-on signal resets the output latch's internal node.
+     - Open.
