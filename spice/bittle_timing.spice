@@ -50,8 +50,8 @@ xwlop WLEN wlenb VDD VDD sky130_fd_pr__pfet_01v8 w=4.00 l=0.18 ad=1.0800 as=1.08
 xwlon WLEN wlenb VSS VSS sky130_fd_pr__nfet_01v8 w=1.50 l=0.15 ad=0.4050 as=0.4050 pd=3.54 ps=3.54
 
 * sense enable, read only, from t2 until CLK falls
-* t1 ends the read wordline and t2 fires SAE a unit later, so that the bitlines have stopped and the
-* amplifiers' latch nodes, which follow them through the isolation devices with a lag, have caught up
+* t1 ends the read wordline and t2 fires SAE a short unit later, so that the bitlines have stopped and the
+* amplifiers' latch nodes, which follow them through the isolation devices with a lag, have nearly caught up
 xsp1 saeb acc VDD VDD sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.5400 as=0.5400 pd=4.54 ps=4.54
 xsp2 saeb t2 VDD VDD sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.5400 as=0.5400 pd=4.54 ps=4.54
 xsp3 saeb WEN_L VDD VDD sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.5400 as=0.5400 pd=4.54 ps=4.54
@@ -64,8 +64,8 @@ xseop SAE saeb VDD VDD sky130_fd_pr__pfet_01v8 w=9.00 l=0.18 ad=2.4300 as=2.4300
 xseon SAE saeb VSS VSS sky130_fd_pr__nfet_01v8 w=4.50 l=0.15 ad=1.2150 as=1.2150 pd=9.54 ps=9.54
 
 * read wordline enable, read only, from acc until t1
-* it ends at the same tap as SAE and through few stages, so that the read wordline falls just after SAE at
-* every corner and the bitlines stop near the split the amplifiers need
+* it ends at t1, through five stages, so that the read wordline falls before SAE at every corner and the
+* bitlines stop near the split the amplifiers need
 * t1's complement: its fall ends the read, so the pull-down is the wide side; the pull-up is off in standby,
 * l=0.20 for leakage
 xr1p t1b t1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.20 ad=0.1728 as=0.1728 pd=1.82 ps=1.82
