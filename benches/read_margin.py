@@ -38,6 +38,9 @@ SEARCH_HIGH_NS = 3.5
 # a window of 2 x 64 mV, over 8 sigma of the amplifier's offset, in 6 steps leaves a bracket of 2 mV. The
 # amplifier keeps no memory of its last decision (benches/sense_offset.sp), so each column runs one search.
 SEARCH_MV = 64.0
+
+# SAE at this share of the supply has turned the isolation devices off
+ISOLATED_FRACTION = 0.9
 SEARCH_STEPS = 6
 SEARCH_CYCLES = SEARCH_STEPS
 
@@ -253,6 +256,7 @@ def control():
               "* convergence\" from a gmin step that was then retried, and nothing from the transient",
               "save " + " ".join(probes), f"stop when time > {RELEASE_NS:g}n",
               f"tran 1n {stop:g}n", "set run = $curplot", "let supply = v(vdda)[0]", "let half = supply / 2",
+              f"let isolated = {ISOLATED_FRACTION:g} * supply", f"let resting = {ENABLE_LOW:g} * supply",
               "let {$store}.half = half", ""]
 
     lines += ["* release"]
@@ -296,14 +300,19 @@ def control():
         lines += measured(f"tclk{read}", f"when v(clk)=$&half rise=1 from={start:g} to={end:g}", f"{start:g}", f"{end:g}")
     lines.append("")
 
-    lines += ["* split on each amplifier's latch nodes as its latch turns on, which is what the latch resolves: the",
-              "* nodes follow the bitlines through the isolation devices with a lag, and hold the split from the moment",
-              "* those turn off. The split on the bitlines at SAE, the window from the read wordline to SAE and the",
-              "* virtual ground's peak are printed beside it."]
+    lines += ["* split that each amplifier's latch nodes hold between the isolation devices turning off and the tail",
+              "* turning on, which is what the latch resolves: the nodes follow the bitlines through the isolation",
+              "* devices with a lag and hold the split once SAE is high. It is taken as SAE reaches 90 % of the supply,",
+              "* where the step control still follows SAE's edge and the nodes are flat; at the enable's own crossing",
+              "* they were already regenerating, and the figure moved by 40 to 45 mV rms with the time step. Every",
+              "* enable must still be at rest then. The split on the bitlines at SAE, the window from the read wordline",
+              "* to SAE and the virtual ground's peak are printed beside it."]
     for read, (name, row) in reads.items():
         end = f"{falls[read] * 1e-9:g}"
         window = f"from=$&tclk{read} to={end}"
         lines += [*measured(f"tsae{read}", f"when v(sae)=$&half rise=1 {window}", f"tclk{read}", end),
+                  *measured(f"theld{read}", f"when v(sae)=$&isolated rise=1 from=$&tsae{read} to={end}",
+                            f"tsae{read}", end),
                   *measured(f"trwl{read}", f"when v(rwl{row})=$&half rise=1 {window}", f"tclk{read}", end),
                   *measured(f"vssv_peak{read}", f"max v(vssv{row}) {window}", *volts),
                   f"let window_{name}_ps = 1e12 * (tsae{read} - trwl{read})",
@@ -316,10 +325,11 @@ def control():
             where = f" in column {column}, {name} read"
             lines += [*measured("bl_sae", f"find v(bl{column}) at=$&tsae{read}", *volts, where),
                       *measured("blb_sae", f"find v(blb{column}) at=$&tsae{read}", *volts, where),
-                      *measured("enable", f"when v(xcol{column}.xsa.en)=$&half rise=1 from=$&tsae{read} to={end}",
+                      *measured("enable", f"when v(xcol{column}.xsa.en)=$&resting rise=1 from=$&tsae{read} to={end}",
                                 f"tsae{read}", end, where),
-                      *measured("sense_en", f"find v(xcol{column}.xsa.sense) at=$&enable", *volts, where),
-                      *measured("senseb_en", f"find v(xcol{column}.xsa.senseb) at=$&enable", *volts, where),
+                      *failure(f"enable le theld{read}", f"the latch of column {column} turns on before SAE isolates it, {name} read"),
+                      *measured("sense_en", f"find v(xcol{column}.xsa.sense) at=$&theld{read}", *volts, where),
+                      *measured("senseb_en", f"find v(xcol{column}.xsa.senseb) at=$&theld{read}", *volts, where),
                       *measured("sense_out", f"find v(xcol{column}.out) at={sample}", *volts, where),
                       *measured("sense_outb", f"find v(xcol{column}.outb) at={sample}", *volts, where),
                       f"let {{$store}}.diff[{index}] = sense_en - senseb_en",

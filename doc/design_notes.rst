@@ -439,11 +439,12 @@ The first two landings used a StrongARM latch with its input pair on the
 bitlines and a NAND set-reset latch behind it. The block testbench
 ``benches/sense_offset.sp`` searches an amplifier's offset, the split at
 which its decision turns from 0 to 1, once after a decision of 0 and once
-after a decision of 1, and keeps that amplifier and its output latch
-beside the present ones. Over 40 seeds at each corner the StrongARM gave
+after a decision of 1. Over 40 seeds at each corner the StrongARM gave
 an offset sigma of 18.6 to 26.4 mV, and its offsets after a 0 and after a
 1 lay 48 mV (ss) to 118 mV (ff) apart on average and 152 mV at most
-(``signoff sim`` of ``sense_offset``, schematic).
+(``signoff sim`` of ``sense_offset`` on 1dbaf32, which kept the StrongARM
+beside the present amplifier, schematic). That comparison is recorded here
+once, and the testbench now holds the present amplifier alone.
 
 Two causes were found with scratch decks of 40 copies of the amplifier
 (``.param MC_MM_SWITCH=1`` after the models, so that each copy draws its
@@ -487,11 +488,66 @@ PMOS pair add nothing measurable. On the way:
    starts every decision at the same level on both sides, the memory is
    at most 1 mV, and the read drew 5.781 pJ at tt.
 
-The outputs now rise on a decision, so the output latch is a NOR
-set-reset latch, with each sense output's PMOS at the top of its stack.
-A latch node swings fully in a read and is recharged from its bitline,
-which the precharge pays for: about 12 fF a node, 0.6 pJ a read for the
-16 columns.
+The outputs rise on a decision. A latch node swings fully in a read and
+is recharged from its bitline, which the precharge pays for: about 12 fF a
+node, 0.6 pJ a read for the 16 columns.
+
+The isolation devices and the latch PMOS first sat in the VDD well, with
+bitline levels on their diffusions. Whenever VDD was below VDDA they fed
+it through forward-biased junctions and channels run in reverse. The
+testbench ``benches/sense_domains.sp`` (one column with its precharge,
+write driver, amplifier, output latch and data latch, each bitline loaded
+with 60 fF, standby inputs, ff, 85 C, VDDA at 1.98 V) gave 417 uA from
+VDDA into VDD with VDD at 0 V and 0.91 uA a bitline with VDD at 1.4 V
+(the latter with VDD's own leakage at equal supplies taken off), and
+15.7 uA from VDD into VDDA with VDDA at 0 V (a scratch copy with the old
+subcircuit behind a VDDA port). Those devices now sit in a well on VDDA
+with their sources on VDDA, so only gates cross between the domains, and
+the same testbench gives 0.0055 nA and 0.8 pA (``signoff sim`` of
+``sense_domains`` at ff, schematic).
+
+Q glitched on a read that left it unchanged when the split lay within a
+few mV of the offset. At fs, a decision 3 mV from the offset held both
+latch nodes at 0.73 to 0.76 V for about 500 ps, because the 0.50/0.30
+latch PMOS pair was weak, and the NOR outputs, enabled by enb before the
+tail turned on, both rose (OUT to 1.57 V, OUTB to 1.24 V), so the output
+latch reset and set again and Q fell to 67.6 % of the supply and
+recovered. The amplifier's testbench now makes two such decisions after
+its searches, one each way, and prints Q's largest excursion towards the
+other side (row sense_q_excursion). Enabling the outputs one inverter
+after en alone still glitched 2 mV from the offset. The NOR outputs' pull-
+ups now draw from en, which acts as the header that both sides share, so
+the outputs cannot rise before the tail is on, and the latch PMOS pair is
+0.42/0.18, which holds the winning node above the NOR gates' trip point.
+en's pull-up is 1.68/0.25 since it feeds the outputs too. Q then moves by
+less than 0.01 % of the supply at every corner, and the offset sigma is
+7.7 to 7.9 mV after either decision with a memory of at most 1 mV (40
+seeds a corner, ``signoff sim`` of ``sense_offset``, schematic). Within
+about 0.5 mV of the offset the fs decision still hangs for more than
+1 ns and Q can glitch, which is true metastability.
+
+The tracking of the latch nodes was measured with a scratch deck (a
+bitline step of 200 mV, tau to 63 %, ss). The isolation devices' on
+resistance sets it: 38.5 ps at 0.84 um, 27.0 ps at 1.26 um and 21.7 ps at
+1.68 um, with the offset unchanged, while latch NMOS of 1.0/0.5 um cut it
+by 15 % for about 3 mV more offset sigma. Isolation devices of 1.68 um
+raised the split at ss by 25 mV in the read-margin testbench without
+mismatch, but doubled SAE's load and made the access 48 ps slower there,
+so they stay at 0.84 um.
+
+The amplifier's testbench searches over +-64 mV in 7 steps, once after
+each decision, and costs about 1.2 s of CPU a run, against 2.2 s with the
+StrongARM's copy and a 9-step search.
+
+Output latch
+------------
+
+The output latch was a NOR set-reset latch with stacked pull-ups and two
+inverters to Q, so Q rose four stages after OUT: 296 ps at tt and 470 ps
+at ss in the read-margin testbench without mismatch. OUT and OUTB now
+pull the two nodes of a cross-coupled pair low through single NMOS, and Q
+is driven from one of them, so Q rises two stages after OUT and falls
+three stages after OUTB (136 ps and 186 ps at tt).
 
 Read margin
 -----------
