@@ -556,9 +556,10 @@ The read-margin testbench (``benches/read_margin.py`` writes
 ``benches/read_margin.sp``) reads row 0, the weakest in the whole macro,
 and then row 1, which holds its inverse, from settled standby through the
 real latches, timing, decoder and row drivers, with mismatch in every
-device. The array is seven extracted tiles: the tile row of the two words
-and the other three tiles of columns 0 to 3, whose cells leak against the
-reads and load the bitlines. After the reads, resistors on every bitline
+device. The array is all sixteen extracted tiles, so every column carries
+its whole bitline, and the other fourteen rows hold data that leaks
+against the reads (columns 0 and 1 of each tile against the word, 2 and 3
+against its inverse). After the reads, resistors on every bitline
 close to sources that hold the higher bitline at its level at SAE and the
 lower one below it, and a bisection of 6 steps over +-64 mV finds each
 sense amplifier's offset, one search per amplifier, since the amplifier
@@ -566,8 +567,12 @@ keeps no memory of its last decision. Each sample prints the split at SAE
 of every column and read, each amplifier's offset, the window from the
 read wordline's rise to SAE for each read and the virtual ground's peak.
 
-A sample costs about 45 s of CPU and 2.1 GB, against 110 to 171 s before.
-Three changes made it faster. The single search takes 6 cycles of 4.5 ns
+With seven tiles, which gave four of the sixteen columns their whole
+bitline, a sample cost 56 to 61 s and 2.15 GB at ss. With sixteen it costs
+97 to 110 s and 3.3 GB (``signoff sim``, extracted tile), the memory being
+the kit's device instances, about 0.78 MB a transistor. The seven-tile
+sample had cost about 45 s, against 110 to 171 s before that.
+Three changes had made it faster. The single search takes 6 cycles of 4.5 ns
 in place of 22 cycles of 8 ns. A nodeset of 0.1 V on every virtual ground
 spares the operating point its gmin stepping (93 iterations against 419
 without bypass). Bypass is now set in the netlist: the control section's
@@ -580,6 +585,44 @@ wordline's rise 62 ps and SAE 47 ps late at fs against a run at
 by an amount that varied from seed to seed. With ``trtol=3`` both edges
 lie within 5 ps of that run and the split within 1 mV (``ngspice`` on
 the run folders of ``signoff sim`` at fs, not kept).
+
+Every measure of the testbench is windowed after the clock edge it belongs
+to, each clock edge being searched from the start of its own input edge,
+and each is checked against its window after a sentinel value, so a
+measure that failed and kept an old value stops the sample with an error
+and exit status 1. In the run of 1dbaf32 at sf, seed 23 had taken column
+7's enable as the first crossing of its en node over the whole run, at
+-5 ps from the start-up, and printed a stale margin of -610 mV, which
+signoff refused. Before the first edge the testbench now also checks that
+every amplifier's enable has stayed low and its latch nodes sit at VDDA.
+
+That check then stopped seeds 2 and 3 of 4 at sf. Their operating points
+had needed true gmin stepping after dynamic gmin stepping failed, and
+ngspice reported it as completed with CLK at 0.79 V behind a buffer whose
+input was at 0 V, SAE at 0.42 V and every enable at 0.77 V, the state that
+the address testbench once met at the same corner. Without bypass dynamic
+gmin stepping found the right state, so bypass probably lets the stepping
+accept a state that is not a solution. A ``.nodeset`` on 250 periphery
+nets, ``itl1=500`` and source stepping did not help. The periphery's
+top-level nets are now held at their standby levels through 1 kohm during
+the operating point, as the cells are, and released with them at 0.4 ns.
+Dynamic gmin stepping then converged on every sample tried, and
+``noopiter`` skips the direct attempt, which never converged. The message
+"Too many iterations without convergence" that the stop at 0.4 ns printed
+belongs to the operating point: ngspice stores it when a Newton loop of
+the operating point reaches its limit and prints it at the next
+interruption of the run.
+
+The split was taken on the latch nodes as each amplifier's enable crossed
+half the supply. There the nodes already regenerate by about 1 mV/ps, and
+with ngspice's default charge tolerance the step control took 80 ps
+across the enable's rise, so the figure depended on where the points fell:
+45 mV rms a column against a run with a 5 ps step cap at sf, and 40 mV
+rms against ``chgtol=1e-16`` at ss, which costs 265 s a sample instead of
+105 s. The split is now taken where the latch nodes hold it, as the
+enable leaves rest (10 % of the supply, below the tail's threshold), and
+the sample stops with an error unless SAE has by then passed 75 % of the
+supply, where the isolation devices are off.
 
 The split's spread comes from the timing block. On 8 seeds at fs the split
 followed the window from the read wordline to SAE, and the window's sigma
