@@ -896,6 +896,43 @@ the sense amplifier's logarithmic delay, agreed within 0.02 to 0.54 % at
 the five corners (``signoff sim`` of the model testbench, before the
 clean-clone run).
 
+The model's read check first compared that split, taken without
+mismatch, with the amplifier's offset at its mean plus 3 sigma, while the
+split's own sigma over mismatch is several times the offset's. The model
+now takes the split's mean and sigma from a block deck of 28 copies of the
+read path in one run, each drawing its own mismatch
+(``benches/model/split.sp``): the timing block, row 0's final gate and
+row driver, four whole cells holding 0 on one tail, and an amplifier, with
+the loads that a copy leaves out lumped at the values that the chain block
+measures at the corner through 0 V probes. Its margin is the split's mean
+less the offset's mean magnitude less 3 times the root sum of squares of
+the two sigmas, and a read is unknown where that is below zero. 28 copies
+take 3.0 GB (40 would take about 4.3 GB), which leaves the sigma a standard
+error of 13.6 % against 11.3 % for 40. On the way:
+
+1. Copies that drew each cell as its read stack alone split 463 mV at tt
+   without mismatch against the chain block's 413 mV. Four whole cells in
+   their place split 408 mV.
+2. The chain block starts from ``.ic`` with ``uic``, and row 0's floating
+   VSSV stands at 217 to 298 mV at the clock edge against a settled
+   standby level of 108 mV at tt, so the copies start where the chain
+   block's row 0 stands. The model testbench's transistor read is
+   therefore not a read from settled standby.
+3. The first copies' operating point failed its direct and dynamic gmin
+   steps, and true gmin stepping left every timing node near 0.9 V, which
+   gave a split of 889 mV with a sigma of 6.8 mV. Every copy's nodes now
+   get a ``.nodeset`` at their levels with CLK low, and the testbench
+   stops unless every copy is at rest before the edge.
+4. With mismatch the copies' mean lies 6 to 13 % above the same copy
+   without it (451.4 against 408.3 mV at tt). Freeing one group of devices
+   at a time from mismatch moved the mean by less than 10 mV each, so no
+   single group carries the shift, and the model takes the mean as it is.
+
+A copy without mismatch agrees with the chain block within -5.4 to +6.0 %
+over the corners (a capacitor charged on RDEN's rise stands for 15 final
+gates whose load differs on the fall), so the testbench prints that
+difference beside the split instead of stopping on it.
+
 The time constant of a row's VSSV is its capacitance times half its
 standby level over the net current into it held at that half. The model
 gives 2.0 ms at tt and 149 us at fs, 85 C. A 15 ms transient of one row of
