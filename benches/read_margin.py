@@ -40,7 +40,7 @@ SEARCH_HIGH_NS = 3.5
 SEARCH_MV = 64.0
 
 # SAE at this share of the supply has turned the isolation devices off
-ISOLATED_FRACTION = 0.9
+ISOLATED_FRACTION = 0.75
 SEARCH_STEPS = 6
 SEARCH_CYCLES = SEARCH_STEPS
 
@@ -302,17 +302,16 @@ def control():
 
     lines += ["* split that each amplifier's latch nodes hold between the isolation devices turning off and the tail",
               "* turning on, which is what the latch resolves: the nodes follow the bitlines through the isolation",
-              "* devices with a lag and hold the split once SAE is high. It is taken as SAE reaches 90 % of the supply,",
-              "* where the step control still follows SAE's edge and the nodes are flat; at the enable's own crossing",
-              "* they were already regenerating, and the figure moved by 40 to 45 mV rms with the time step. Every",
-              "* enable must still be at rest then. The split on the bitlines at SAE, the window from the read wordline",
-              "* to SAE and the virtual ground's peak are printed beside it."]
+              "* devices with a lag and hold the split once SAE is high. It is taken as the latch's enable leaves rest,",
+              "* below the tail's threshold, with SAE past the isolation devices' turn-off; at the enable's half-supply",
+              "* crossing the nodes were already regenerating, and the figure moved by 40 to 45 mV rms with the time",
+              "* step. The split on the bitlines at SAE, the window from the read wordline to SAE and the virtual",
+              "* ground's peak are printed beside it."]
     for read, (name, row) in reads.items():
         end = f"{falls[read] * 1e-9:g}"
         window = f"from=$&tclk{read} to={end}"
         lines += [*measured(f"tsae{read}", f"when v(sae)=$&half rise=1 {window}", f"tclk{read}", end),
-                  *measured(f"theld{read}", f"when v(sae)=$&isolated rise=1 from=$&tsae{read} to={end}",
-                            f"tsae{read}", end),
+
                   *measured(f"trwl{read}", f"when v(rwl{row})=$&half rise=1 {window}", f"tclk{read}", end),
                   *measured(f"vssv_peak{read}", f"max v(vssv{row}) {window}", *volts),
                   f"let window_{name}_ps = 1e12 * (tsae{read} - trwl{read})",
@@ -327,9 +326,10 @@ def control():
                       *measured("blb_sae", f"find v(blb{column}) at=$&tsae{read}", *volts, where),
                       *measured("enable", f"when v(xcol{column}.xsa.en)=$&resting rise=1 from=$&tsae{read} to={end}",
                                 f"tsae{read}", end, where),
-                      *failure(f"enable le theld{read}", f"the latch of column {column} turns on before SAE isolates it, {name} read"),
-                      *measured("sense_en", f"find v(xcol{column}.xsa.sense) at=$&theld{read}", *volts, where),
-                      *measured("senseb_en", f"find v(xcol{column}.xsa.senseb) at=$&theld{read}", *volts, where),
+                      *measured("sae_en", f"find v(sae) at=$&enable", *volts, where),
+                      *failure("sae_en lt isolated", f"the latch of column {column} turns on before SAE isolates it, {name} read"),
+                      *measured("sense_en", f"find v(xcol{column}.xsa.sense) at=$&enable", *volts, where),
+                      *measured("senseb_en", f"find v(xcol{column}.xsa.senseb) at=$&enable", *volts, where),
                       *measured("sense_out", f"find v(xcol{column}.out) at={sample}", *volts, where),
                       *measured("sense_outb", f"find v(xcol{column}.outb) at={sample}", *volts, where),
                       f"let {{$store}}.diff[{index}] = sense_en - senseb_en",

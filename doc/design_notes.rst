@@ -960,3 +960,10 @@ read at every corner, and at fs, 85 C the model gives every read as unknown
 (split 33 mV against the transistors' 18 mV), so model_access fails there
 at 100 % and holds at the other four corners (0.54 to 0.78 %, ``signoff
 sim`` of the model testbench on a patched copy at each corner).
+
+With the split's spread in the model's check, the same fault gives at ss a
+split of 32.2 mV in the chain block and 31.7 mV in the whole macro, which
+still reads without error, and the copies a mean of 75.3 mV with a sigma
+of 29.1 mV, so the model's margin is -16.2 mV, the model gives every read
+as unknown, and model_margin and model_access both fail there
+(``signoff sim`` of the model testbench on a patched copy at ss).
