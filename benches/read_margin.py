@@ -39,9 +39,8 @@ SEARCH_HIGH_NS = 3.5
 # amplifier keeps no memory of its last decision (benches/sense_offset.sp), so each column runs one search.
 SEARCH_MV = 64.0
 
-# charge tolerance of the step control through the reads, and through the offset search
+# charge tolerance of the step control
 READ_CHGTOL = "1e-15"
-SEARCH_CHGTOL = "1e-14"
 
 # SAE at this share of the supply has turned the isolation devices off
 ISOLATED_FRACTION = 0.75
@@ -349,7 +348,6 @@ def control():
               "* after the reads each column's bitlines are forced, the higher one at the mean level of the higher",
               "* bitline at SAE in its two reads, and every cycle takes one step of the search. The transient stops",
               "* before each falling clock edge, where the amplifiers have decided, and the sources move.",
-              f"option chgtol={SEARCH_CHGTOL}",
               "setplot $store"]
     for column in range(BITS):
         lines.append(f"let forced[{column}] = (high[{column}] + high[{column + BITS}]) / 2")
@@ -410,8 +408,8 @@ def deck():
              "* 5 ps of a run at reltol=1e-4, where the default put them 50 to 60 ps late at fs, 20 mV of split.",
              "* noopiter goes straight to gmin stepping, since the direct newton attempt failed on every sample.",
              f"* chgtol={READ_CHGTOL} holds the latch nodes' split within 5 mV rms of a run at 1e-16, where the default of",
-             "* 1e-14, about a latch node's whole charge, let it wander by 17 mV rms with the step control; the offset",
-             "* search, whose decisions are far from any tolerance, goes back to the default.",
+             "* 1e-14, about a latch node's whole charge, let it wander by 17 mV rms with the step control. It costs",
+             "* about 1.6 times the sample's time, and an option set before the search leaves the running transient as it is.",
              f".options noinit bypass=1 trtol=3 chgtol={READ_CHGTOL} noopiter", "",
              *circuit(), "", *control(), ".end"]
     return "\n".join(lines) + "\n"
