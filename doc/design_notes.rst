@@ -682,6 +682,43 @@ fires after the latch nodes have caught up:
    1.637 ns at tt, and 8-seed margins of 172 (ss), 208 (fs), 294 (tt),
    355 (sf) and 412 mV (ff). This is the landed sizing.
 
+Access won back
+---------------
+
+At 1dbaf32 the read wordline ended at t1 and SAE fired a whole slow delay
+unit (L = 0.40 um) later, so that the amplifiers' latch nodes caught up
+with the bitlines. That bought a read margin of several times the 20 mV
+row and cost access: 1.637 ns at tt and 2.576 ns at ss in the clean-clone
+CI run, against 1.374 and 2.043 ns at ed755d7. In the read-margin
+testbench without mismatch (seven tiles, tt) the read went CLK to acc in
+226 ps, RDEN 427, RWL 685, t1 606, the read wordline's end 925, t2 848, SAE
+1026, the latch's enable 1156, OUTB 1293 and Q 1473 (falling) and 1589 ps
+(rising). Attempts, each with that testbench at tt and ss:
+
+1. The access gate as a NAND of CLK and the latched chip enable's
+   complement, then an inverter, in place of the NOR of CLK's complement:
+   acc came 118 ps later at tt, because the macro's CLK pin rises over
+   about 450 ps under its 22 latches and its wire, and a stacked NMOS
+   reaches its threshold late on such an edge. Withdrawn.
+2. The NOR's pull-ups widened (6.0/0.18 and 4.0/0.15 um) with the clock
+   inverter (2.0/1.0 um), and the read enable's stack with acc at the top,
+   where the node below is already low: acc at 143 ps and Q at 1481 ps at
+   tt, the split 447 mV against 417 mV, because the read wordline now
+   rises 22 ps earlier against t1.
+3. The output latch set and reset by single NMOS on a cross-coupled pair,
+   with Q driven from it (Output latch, above): Q at 1304 and 1354 ps at
+   tt, 2050 and 2115 ps at ss.
+4. The third delay unit at L = 0.30 um, so that SAE fires about 50 ps after
+   the read wordline ends at ss: 1.262 ns at tt and 1.962 ns at ss, the
+   split at ss 229 mV against 313 mV without mismatch. In the pattern
+   testbench 1.336 ns at tt with 5.783 pJ, and 2.068 ns at ss.
+5. With the amplifier's outputs fed from its enable (Sense amplifier,
+   above) and the output latch's pull-up of holdb at 1.68 um, the pattern
+   testbench gave 1.293 ns and 5.907 pJ at tt, 2.036 ns at ss, 0.989 ns at
+   ff, 1.805 ns at sf and 1.633 ns at fs, with no bit error (``signoff
+   sim`` of ``pattern``, extracted tile). Every corner is at or below the
+   figures of ed755d7. This is the landed timing.
+
 Read margin of the first two landings
 -------------------------------------
 
