@@ -22,7 +22,7 @@ section 2.4. None of that paper's figures is used here.
           +------v-----v------+              +------v------------------+
   CLK --->| input latches     |    CLK ----->| data latches (16)       |
           | timing: T1, T2    |--PCHB,WDE--->| precharge, write driver |
-          +--+---------+------+--SAE-------->| sense latch, SR latch   |---> Q[15:0]
+          +--+---------+------+--SAE-------->| sense latch, out latch  |---> Q[15:0]
              | RDEN    | WLEN                +----------^--------------+
           +--v---------v------+   RWL, WWL   +----------+--------------+
           | 4-to-16 decoder   |------------->| 16 x 16 10T cells       |
@@ -208,13 +208,16 @@ At a rising edge with CEN low, precharge is released. On a read the timing
 block raises the read enable RDEN and the decoder raises RWL of the
 addressed row; on a write it raises the write enable WLEN and the decoder
 raises WWL. The row's XOR raises XWL to turn its four tails on. A chain of
-long-channel inverters started by the clock fires the sense enable SAE at
-its tap T1 on a read. The same tap ends RDEN, so the read wordline falls
-just after SAE and the bitlines stop well above ground. A write's WLEN ends
-at tap T2. Each column's sense amplifier is a latch whose nodes follow the
+long-channel inverters started by the clock ends RDEN at its tap T1, so
+the read wordline falls and the bitlines stop well above ground, and fires
+the sense enable SAE at tap T2, a short unit later. A write's WLEN ends at
+T2 too. Each column's sense amplifier is a latch whose nodes follow the
 bitlines through PMOS isolation devices until SAE rises. SAE turns them
-off, the latch resolves the split that they hold, and a gate on each latch
-node sets an SR latch that holds Q until the next read. A write pulls BL or BLB
+off, two inverters later the latch resolves the split that they hold, and
+a NOR gate on each latch node, fed from the latch's own enable, pulls one
+side of a cross-coupled output latch low, which drives Q and holds it until
+the next read. The isolation devices and the latch's PMOS sit in a well on
+VDDA, so that only gates cross from the bitlines into the VDD domain. A write pulls BL or BLB
 of every column low through a stacked pull-down for the WLEN pulse while
 cross-coupled PMOS keepers hold the other bitline at VDDA. CLK low or CEN high is standby, with every tail off. The
 standby figures below are taken with CLK low and CEN high. With CLK stopped

@@ -40,7 +40,7 @@ decks of the CI run include the extracted tile all the same (the
           +------v-----v------+              +------v------------------+
   CLK --->| input latches     |    CLK ----->| data latches (16)       |
           | timing: T1, T2    |--PCHB,WDE--->| precharge, write driver |
-          +--+---------+------+--SAE-------->| sense latch, SR latch   |---> Q[15:0]
+          +--+---------+------+--SAE-------->| sense latch, out latch  |---> Q[15:0]
              | RDEN    | WLEN                +----------^--------------+
           +--v---------v------+   RWL, WWL   +----------+--------------+
           | 4-to-16 decoder   |------------->| 16 x 16 10T cells       |
@@ -167,15 +167,18 @@ At a rising edge with CEN low, precharge is released.
 On a read the timing block raises the read enable RDEN and the decoder raises
 RWL of the addressed row, whose AOI22 raises XWL at the same time to turn the
 row's tails on. The read stacks of the row discharge BL or BLB of every
-column. A chain of long-channel inverters started by the clock fires the
-sense enable SAE at its tap T1. The same tap ends RDEN, so the read wordline
-falls just after SAE and the falling bitline stops well above ground. Each
-column's sense amplifier is a latch whose nodes follow the bitlines through
-PMOS isolation devices while SAE is low. SAE turns the isolation off, two
-inverters later the latch resolves the split that its nodes hold, and a NOR
-gate on each latch node sets an SR latch, which drives Q and holds it until
-the next read. The gates stay low while SAE is low, so a write leaves Q
-unchanged.
+column. A chain of long-channel inverters started by the clock ends RDEN at
+its tap T1, so the read wordline falls and the falling bitline stops well
+above ground, and fires the sense enable SAE at tap T2, a short unit later.
+Each column's sense amplifier is a latch whose nodes follow the bitlines
+through PMOS isolation devices while SAE is low. SAE turns the isolation
+off, two inverters later the latch resolves the split that its nodes hold,
+and a NOR gate on each latch node, whose pull-up is fed from the latch's
+own enable, pulls one side of a cross-coupled output latch low through a
+single NMOS. The output latch drives Q and holds it until the next read.
+The gates stay low while SAE is low, so a write leaves Q unchanged. The
+isolation devices and the latch's PMOS sit in a well on VDDA with their
+sources on VDDA.
 
 On a write the timing block raises the write enable WLEN and the decoder
 raises WWL of the addressed row, with XWL as on a read. Every column's write
