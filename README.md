@@ -257,8 +257,11 @@ model/bittle.sv is a real-number SystemVerilog model of the macro, module
 (`mem`), so that a testbench can reach every bit. A read's access is T1
 from CLK, plus the sense amplifier's delay at the split it is given, plus
 the output stage. The split is the read current times the time from the
-read wordline's arrival to T1, over the bitline capacitance, and Q goes
-unknown where it falls below the amplifier's offset at mean plus 3 sigma.
+read wordline's arrival to T1, over the bitline capacitance. The read
+check takes the split's mean and sigma from 28 copies of the read path
+with mismatch, and the amplifier's offset mean and sigma from 40 copies,
+and Q goes unknown where the split's mean less the offset's mean magnitude
+less 3 times the root sum of squares of the two sigmas falls below zero.
 The standby current is the rows' and columns' leakage on VDDA plus the
 periphery's on VDD, and each row's VSSV relaxes to its standby level after
 an access with the time constant of its capacitance against its leakage.
@@ -267,9 +270,10 @@ moves inside the tested setup or hold makes Q unknown, and the memory too on
 a write.
 
 The model testbench (benches/model.py) takes every parameter from block
-runs at the corner (the timing chain with its real loads, the sense
-amplifier and output stage against split, a cell's read current, the
-bitline's capacitance with the extracted tile, and the standby currents),
+runs at the corner (the timing chain with its real loads, the read
+path's split with mismatch, the sense amplifier's offset with mismatch and
+its delay against split, a cell's read current, the bitline's capacitance
+with the extracted tile, and the standby currents),
 simulates a short whole-macro read at that corner, runs the model in Icarus
 with those parameters and prints the model's access against the
 transistors'.
