@@ -404,13 +404,12 @@ def deck():
     lines = ["BITTLE read margin: bitline split at SAE less the sense amplifier offset, from settled standby",
              BANNER.rstrip(), ".include spice/bittle_tile.spice", ".include spice/bittle_column.spice", "",
              "* supplies", "vdd vdd 0 {vdd}", "vdda vdda 0 {vdd}", "vbench vbench 0 {vdd}", "",
-             "* bypass halves the transient's time. A step set by trtol=3 puts the read wordline and SAE within",
-             "* 5 ps of a run at reltol=1e-4, where the default put them 50 to 60 ps late at fs, 20 mV of split.",
-             "* noopiter goes straight to gmin stepping, since the direct newton attempt failed on every sample.",
-             f"* chgtol={READ_CHGTOL} holds the latch nodes' split within 5 mV rms of a run at 1e-16, where the default of",
-             "* 1e-14, about a latch node's whole charge, let it wander by 17 mV rms with the step control. It costs",
-             "* about 1.6 times the sample's time, and an option set before the search leaves the running transient as it is.",
-             f".options noinit bypass=1 trtol=3 chgtol={READ_CHGTOL} noopiter", "",
+             "* bypass halves the transient's time. noopiter goes straight to gmin stepping, since the direct newton",
+             "* attempt failed on every sample.",
+             f"* chgtol={READ_CHGTOL} holds the latch nodes' split within 6 mV rms of a run at 1e-16 and trtol=3, where the",
+             "* default of 1e-14, about a latch node's whole charge, let it wander by 17 mV rms with the step control. With",
+             "* it the default trtol is as close as trtol=3, which had been needed for the read wordline's and SAE's edges.",
+             f".options noinit bypass=1 chgtol={READ_CHGTOL} noopiter", "",
              *circuit(), "", *control(), ".end"]
     return "\n".join(lines) + "\n"
 
