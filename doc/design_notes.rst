@@ -95,6 +95,84 @@ with ``taskset``, then passed with SIGNOFF OPEN in 42 minutes. Each pattern
 run took 514 to 674 s, the address run 264 s, a standby run 110 to 210 s
 of CPU, and the planted fault 118 s.
 
+CI budget
+---------
+
+The clean-clone CI run of 1dbaf32 took 69.2 minutes on eight cores and
+292 CPU-minutes, which a two-core CI machine could not finish within its
+120 minutes. The clean-clone run of 3984cf8 (``.ci/run`` with an empty
+HOME, eight cores, five workers) took 50.4 minutes, both configurations
+signed off. Each bench's time below is the span from the first to the last
+file of each of its run folders, one thread a run, so close to its CPU
+time. In the last 11 minutes of that run, during the planted faults, four
+samples of ``make read-margin`` shared the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - 1dbaf32 (min)
+     - 3984cf8 (min)
+   * - read_margin (ss)
+     - 40
+     - 45
+     - 74.8
+   * - pattern
+     - 5
+     - 65
+     - 53.0
+   * - model and its planted fault
+     - 5 + 5
+     - 27
+     - 28.3
+   * - standby
+     - 12, now 10
+     - 118
+     - 12.9
+   * - cell_snm and write_margin
+     - 440
+     - 10.5
+     - 7.9
+   * - address
+     - 1
+     - 6.4
+     - 5.0
+   * - sense_offset (with the StrongARM's copy at 1dbaf32)
+     - 200, now 205
+     - 10.5
+     - 4.0
+   * - tile_pattern (bittle_tile)
+     - 5
+     -
+     - 3.5
+   * - bist_flow and the row_xnor fault
+     -
+     - 4.4
+     - 3.3
+   * - sense_domains, bist and their faults
+     -
+     -
+     - below 0.1
+   * - total
+     -
+     - 292
+     - 192.7
+
+Per corner, a pattern run took 9.4 (fs) to 11.8 minutes (sf), a model run
+2.5 to 3.1 minutes, a standby point 1.2 to 1.3 minutes and a read-margin
+sample at ss 112 s. The standby testbench lost most (design notes,
+Standby testbench's run time), and the amplifier's testbench lost the
+StrongARM's copy and half its search. The read-margin sample costs more
+than twice its 45 s of 1dbaf32, because every column now carries all
+sixteen tiles (3.3 GB, about 0.78 MB a transistor), and the step control
+that holds its split to a few mV (Read margin) costs about as much as the
+``trtol=3`` that it replaced (97 to 110 s a sample before it). The total is about 13 CPU-minutes over the
+180 that a two-core machine allows, and the run 5 minutes over 45 on eight
+cores, of which the planted model fault's five corners took 14 minutes
+after the rows. Not yet tried: the read margin's offset search as a second
+transient after a ``reset``, which is about half a sample.
+
 Butterfly sweeps
 ----------------
 
@@ -503,7 +581,7 @@ VDDA into VDD with VDD at 0 V and 0.91 uA a bitline with VDD at 1.4 V
 15.7 uA from VDD into VDDA with VDDA at 0 V (a scratch copy with the old
 subcircuit behind a VDDA port). Those devices now sit in a well on VDDA
 with their sources on VDDA, so only gates cross between the domains, and
-the same testbench gives 0.0055 nA and 0.8 pA (``signoff sim`` of
+the same testbench gives 0.0055 nA and less than 1e-9 nA (``signoff sim`` of
 ``sense_domains`` at ff, schematic).
 
 Q glitched on a read that left it unchanged when the split lay within a
@@ -680,7 +758,71 @@ fires after the latch nodes have caught up:
    the first unit at L = 0.30 um with the third unit kept at L = 0.40 um,
    so that SAE still waits for the latch nodes: 5.703 pJ and an access of
    1.637 ns at tt, and 8-seed margins of 172 (ss), 208 (fs), 294 (tt),
-   355 (sf) and 412 mV (ff). This is the landed sizing.
+   355 (sf) and 412 mV (ff). That was the sizing of 1dbaf32, before the
+   access was won back (below).
+
+Five-corner run
+---------------
+
+``make read-margin`` on commit 3984cf8 (``signoff sim`` of
+``benches/read_margin.toml`` with 40 seeds a corner, extracted tile, whole
+bitlines, the split held on the latch nodes, ``chgtol=1e-15``) gave the
+figures below, smallest over the 16 columns of both reads in each sample.
+No read returned a wrong bit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Split, mean and sigma (mV)
+     - Offset sigma (mV)
+     - Margin, mean and sigma (mV)
+     - Mean minus 3 sigma (mV)
+     - VSSV peak (mV)
+     - CPU a sample (s)
+   * - tt
+     - 356.8, 18.1
+     - 7.62
+     - 353.4, 15.1
+     - 308.0
+     - 203
+     - 107
+   * - ss
+     - 222.7, 20.3
+     - 7.36
+     - 218.8, 18.1
+     - 164.4
+     - 215
+     - 114
+   * - ff
+     - 487.8, 17.1
+     - 7.87
+     - 485.1, 14.7
+     - 441.1
+     - 250
+     - 105
+   * - sf
+     - 341.2, 21.4
+     - 7.42
+     - 339.2, 20.7
+     - 277.0
+     - 215
+     - 125
+   * - fs
+     - 247.1, 16.0
+     - 7.73
+     - 243.5, 13.4
+     - 203.3
+     - 162
+     - 99
+
+The least margin is at ss, where CI runs the row. The split's sigma is 16
+to 20 mV, about half the 31 to 41 mV of 1dbaf32's runs, of which the step
+control's error on the split at the enable's half crossing (40 to 45 mV
+rms a column, above) had taken a share. The offset sigma pools every
+column's search. The CPU is the time from each sample's deck to its log,
+with two samples at a time a corner on eight cores (ff and sf partly beside
+the planted faults of the CI run).
 
 Access won back
 ---------------
@@ -970,6 +1112,43 @@ over the corners (a capacitor charged on RDEN's rise stands for 15 final
 gates whose load differs on the fall), so the testbench prints that
 difference beside the split instead of stopping on it.
 
+In the clean-clone CI run of 3984cf8 the model's margin against the
+transistors' read margin (mean minus 3 sigma of 40 seeds, five-corner run
+of the same commit) was:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model's split with mismatch, mean and sigma (mV)
+     - Model's margin (mV)
+     - Transistors' read margin (mV)
+   * - tt
+     - 361.7, 20.8
+     - 293.0
+     - 308.0
+   * - ss
+     - 260.9, 22.5
+     - 187.6
+     - 164.4
+   * - ff
+     - 461.8, 21.0
+     - 391.2
+     - 441.1
+   * - sf
+     - 369.0, 21.4
+     - 298.8
+     - 277.0
+   * - fs
+     - 252.1, 20.9
+     - 182.6
+     - 203.3
+
+The model's margin lies within 50 mV of the transistors' at every corner,
+above it at the cold corners (ss, sf) and below it at the others. The model
+treats one column, while the transistors' figure is the smallest of 16
+columns and two reads.
+
 The time constant of a row's VSSV is its capacitance times half its
 standby level over the net current into it held at that half. The model
 gives 2.0 ms at tt and 149 us at fs, 85 C. A 15 ms transient of one row of
@@ -998,9 +1177,14 @@ read at every corner, and at fs, 85 C the model gives every read as unknown
 at 100 % and holds at the other four corners (0.54 to 0.78 %, ``signoff
 sim`` of the model testbench on a patched copy at each corner).
 
-With the split's spread in the model's check, the same fault gives at ss a
-split of 32.2 mV in the chain block and 31.7 mV in the whole macro, which
-still reads without error, and the copies a mean of 75.3 mV with a sigma
-of 29.1 mV, so the model's margin is -16.2 mV, the model gives every read
-as unknown, and model_margin and model_access both fail there
-(``signoff sim`` of the model testbench on a patched copy at ss).
+With the split's spread in the model's check and the timing of 1dbaf32,
+the same fault gave at ss a split of 32.2 mV in the chain block and
+31.7 mV in the whole macro, which still read without error, and the copies
+a mean of 75.3 mV with a sigma of 29.1 mV, so the model's margin was
+-16.2 mV and the model gave every read as unknown (``signoff sim`` of the
+model testbench on a patched copy at ss). With the present timing, in the
+clean-clone CI run of 3984cf8, the fault takes the model's margin to
+9.8 mV at ss and 17.0 mV at fs, below the row's 20 mV, and to 52.9 to
+160.3 mV at the other corners, while the transistors still read and the
+model's access stays within 1.7 % of theirs, so the fault is caught by
+model_margin.

@@ -35,7 +35,7 @@ section 2.4. None of that paper's figures is used here.
 
 The figures below come from `signoff run` of signoff/bittle.toml and
 signoff/bittle_tile.toml under `.ci/run` on a clean clone with an empty
-HOME (2026-12-25, eight cores, five workers, commit 3cca04e), except where
+HOME (2026-12-26, eight cores, five workers, commit 3984cf8), except where
 a row says otherwise. The whole-macro testbenches simulate the extracted tile
 in all 16 positions of the array, so the far rows of the critical column
 are extracted too, with the periphery on its schematic. The cell
@@ -46,15 +46,15 @@ whose junction areas come from the drawing. Mismatch rows give mean minus
 | Row | Limit | Worst | Corner | View |
 |---|---|---|---|---|
 | Pattern written, held 1 us with tails off, read back | 0 bit errors | 0 | every corner | extracted tile |
-| Clock-to-Q read access | at most 4.0 ns | 2.043 ns | ss, 1.62 V, -40 C | extracted tile |
-| Read access, stretch | at most 3.0 ns | 2.043 ns | ss, 1.62 V, -40 C | extracted tile |
+| Clock-to-Q read access | at most 4.0 ns | 2.036 ns | ss, 1.62 V, -40 C | extracted tile |
+| Read access, stretch | at most 3.0 ns | 2.036 ns | ss, 1.62 V, -40 C | extracted tile |
 | Hold SNM, tail off, 1.62 V, 85 C | at least 150 mV | 491.7 mV | sf | schematic cell, 40 seeds |
 | Write margin, wordline sweep, 1.62 V | at least 120 mV | 640.4 mV | fs, 85 C | schematic cell, 40 seeds |
-| Hold leakage per bit (VDDA), ff, 1.98 V, 85 C | at most 3.0 nA | 0.0220 nA | ff | extracted tile |
-| Hold leakage per bit, stretch | at most 1.5 nA | 0.0220 nA | ff | extracted tile |
-| Leakage below tails held on, tt, 85 C | at least 25 % | 54.9 % | tt | extracted tile |
-| Energy per 16-bit read, tt, 1.8 V | at most 6.0 pJ | 5.675 pJ | tt | extracted tile |
-| Model's read access against the transistors | at most 10 % | 0.537 % | fs | model against the extracted tile |
+| Hold leakage per bit (VDDA), ff, 1.98 V, 85 C | at most 3.0 nA | 0.0222 nA | ff | extracted tile |
+| Hold leakage per bit, stretch | at most 1.5 nA | 0.0222 nA | ff | extracted tile |
+| Leakage below tails held on, tt, 85 C | at least 25 % | 54.2 % | tt | extracted tile |
+| Energy per 16-bit read, tt, 1.8 V | at most 6.0 pJ | 5.907 pJ | tt | extracted tile |
+| Model's read access against the transistors | at most 10 % | 0.984 % | ss | model against the extracted tile |
 | March C- controller against the model: wrong verdicts | 0 | 0 | logic, no corner | RTL against the model |
 | Controller reset test: unknown outputs | 0 | 0 | logic, no corner | RTL in Icarus |
 | Controller, worst setup slack over slow and fast, 5 % derate | at least 0 ns | 0.086 ns | ss, -40 C, 1.60 V library | routed, stock flow |
@@ -63,32 +63,38 @@ whose junction areas come from the drawing. Mismatch rows give mean minus
 
 Read energy counts the charge drawn from VDD and VDDA and the charge that
 the CLK pin draws from its buffer, over the worst read cycle. The address,
-data and control pins draw another 0.262 pJ a read at tt from their
-drivers, printed apart. The read wordline ends just after SAE, so a
-falling bitline stops between 0.66 and 0.93 V at tt instead of ground (design notes,
-Read energy).
+data and control pins draw another 0.281 pJ a read at tt from their
+drivers, printed apart. The read wordline ends just before SAE, so bit 0's
+falling bitline stops between 1.17 and 1.26 V over the reads at tt
+(design notes, Read energy and Access won back).
 
 The project holds these rows of its own.
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
-| Whole macro's standby current, VDD and VDDA, per bit | at most 3.0 nA | 0.498 nA | ff, 1.98 V, 85 C |
+| Whole macro's standby current, VDD and VDDA, per bit | at most 3.0 nA | 0.295 nA | ff, 1.98 V, 85 C |
 | One-hot word at every address, read back | 0 bit errors | 0 | tt |
 | Write margin, fs, 1.62 V, -40 C | at least 120 mV | 615.1 mV | fs, -40 C |
 | Read, write and read back from settled standby | 0 bit errors | 0 | tt and ff, 85 C |
 | Settled standby VSSV, fs, 1.62 V, 85 C | at most 450 mV | 33.4 mV | fs |
 | Extracted tile written, held 1 us, read back (tile_pattern) | 0 bit errors | 0 | every corner |
-| Read margin, split at SAE less the amplifier's offset | at least 20 mV | 42.1 mV at ss, 4 seeds (8 at fs) | outside CI |
+| Read margin, split on the latch nodes less the amplifier's offset, 40 seeds | at least 20 mV | 164.4 mV | ss |
+| Sense amplifier offset sigma after either decision, 40 seeds | at most 15 mV | 7.92 mV | ff |
+| Sense amplifier memory, without mismatch | at most 5 mV | 1 mV | ff, fs |
+| Q's excursion on a decision 3 mV from the offset that leaves it unchanged | at most 50 % of the supply | 0.178 % | sf |
+| Current from VDDA into VDD, one column, VDD at 0 V and 1.4 V | at most 1 nA | 0.0055 nA | ff, 1.98 V, 85 C |
+| Model's split against the transistors' smallest | at most 15 % | 9.55 % | sf |
+| Model's read margin, split less offset with both spreads | at least 20 mV | 182.6 mV | fs |
 
 Per corner, from the same run:
 
 | Corner | Access (ns) | Read energy (pJ) | Lowest bitline (mV) | Hold SNM (mV) | Write margin (mV) |
 |---|---|---|---|---|---|
-| tt, 1.80 V, 25 C | 1.374 | 5.675 | -49.0 | 558.0 | 718.8 |
-| ss, 1.62 V, -40 C | 2.043 | 4.642 | -63.6 | 570.4 | 668.4 |
-| ff, 1.98 V, 85 C | 1.019 | 7.417 | -61.5 | 544.5 | 751.0 |
-| sf, 1.62 V, -40 C | 1.940 | 4.897 | -91.9 | 491.7 | 787.9 |
-| fs, 1.62 V, 85 C | 1.728 | 4.669 | -41.2 | 614.5 | 640.4 |
+| tt, 1.80 V, 25 C | 1.293 | 5.907 | -42.4 | 558.0 | 718.8 |
+| ss, 1.62 V, -40 C | 2.036 | 4.537 | -36.2 | 570.4 | 668.4 |
+| ff, 1.98 V, 85 C | 0.989 | 8.137 | -46.6 | 544.5 | 751.0 |
+| sf, 1.62 V, -40 C | 1.805 | 4.554 | -49.0 | 491.7 | 787.9 |
+| fs, 1.62 V, 85 C | 1.633 | 4.910 | -25.1 | 614.5 | 640.4 |
 
 Hold SNM is taken at 1.62 V and 85 C at each corner's process, and write
 margin at 1.62 V and the corner's temperature. Access runs from CLK at
@@ -105,48 +111,53 @@ every reverse-biased junction.
 
 | Corner | Temperature | VDDA (nA) | VDD (nA) | Total per bit (nA) | VSSV (mV) |
 |---|---|---|---|---|---|
-| tt, 1.80 V | 25 C | 0.0874 | 0.332 | 0.00164 | 108.0 |
-| tt, 1.80 V | 85 C | 2.566 | 16.65 | 0.0751 | 66.4 |
-| ss, 1.62 V | 25 C | 0.0323 | 0.0717 | 0.000406 | 95.1 |
-| ss, 1.62 V | 85 C | 1.542 | 3.097 | 0.0181 | 40.6 |
-| ff, 1.98 V | 25 C | 0.256 | 3.794 | 0.0158 | 115.1 |
-| ff, 1.98 V | 85 C | 5.627 | 121.8 | 0.498 | 93.6 |
-| sf, 1.62 V | 25 C | 0.200 | 0.167 | 0.00143 | 81.2 |
-| sf, 1.62 V | 85 C | 5.669 | 5.245 | 0.0426 | 84.2 |
-| fs, 1.62 V | 25 C | 0.0232 | 1.552 | 0.00615 | 102.2 |
-| fs, 1.62 V | 85 C | 1.418 | 77.61 | 0.309 | 33.4 |
+| tt, 1.80 V | 25 C | 0.0882 | 0.271 | 0.00140 | 108.0 |
+| tt, 1.80 V | 85 C | 2.607 | 10.35 | 0.0506 | 66.4 |
+| ss, 1.62 V | 25 C | 0.0359 | 0.0679 | 0.000405 | 95.1 |
+| ss, 1.62 V | 85 C | 1.578 | 2.153 | 0.0146 | 40.6 |
+| ff, 1.98 V | 25 C | 0.257 | 1.759 | 0.00788 | 115.1 |
+| ff, 1.98 V | 85 C | 5.679 | 69.84 | 0.295 | 93.6 |
+| sf, 1.62 V | 25 C | 0.203 | 0.176 | 0.00148 | 81.2 |
+| sf, 1.62 V | 85 C | 5.736 | 4.845 | 0.0413 | 84.2 |
+| fs, 1.62 V | 25 C | 0.0265 | 0.557 | 0.00228 | 102.2 |
+| fs, 1.62 V | 85 C | 1.454 | 43.23 | 0.175 | 33.4 |
 
 The same array with its tails held on draws 5.69 nA from VDDA at tt, 85 C,
-so the tails save 54.9 %. The worst total, 0.498 nA a bit at ff, 1.98 V,
+so the tails save 54.2 %. The worst total, 0.295 nA a bit at ff, 1.98 V,
 85 C, holds the project's 3.0 nA row (macro_leak_ff), and the rows
-macro_leak_25 and macro_leak_85 hold it at every corner. Each row's VSSV
+macro_leak_25 and macro_leak_85 hold it at every corner. The amplifiers'
+output gates now draw from the latch's own enable, which is low in
+standby, so VDD at ff, 85 C fell from 121.8 nA to 69.8 nA. Each row's VSSV
 starts at or below ground after an access and relaxes to its standby level
 with a time constant that the model gives (below): 27 us at ff, 149 us at
 fs, 2.0 ms at tt and tens of milliseconds cold, so the hold figures apply
-once that time has passed (design notes, Model).
+once that time has passed (design notes, Model). These figures hold with
+CLK parked low, from the power-up state of the inputs; the standby current
+after real accesses and with CLK parked high is larger and not yet
+characterized (design review, E5).
 
 ### Read margin
 
 The read-margin testbench reads a word and its inverse from settled
-standby through the real timing, decoder and row drivers, with the
-extracted tile, and finds each sense amplifier's offset in the same sample.
-Its margin is the split at SAE less the offset, smallest over the 16
-columns and both reads. A sample costs 110 to 171 s of CPU, so the row's 40
-seeds at five corners (about eight CPU-hours) run outside CI as
-`make read-margin`. The figures below come from fewer seeds (`signoff sim`
-of benches/read_margin.toml on commit 45ae3ee, extracted tile), so the row
-stays in `signoff/pending`.
+standby through the real timing, decoder and row drivers, with every
+column's whole bitline of extracted tiles, and finds each sense
+amplifier's offset in the same sample. Its margin is the split that the
+amplifier's latch nodes hold as its latch turns on, less the offset,
+smallest over the 16 columns and both reads. CI runs the row's 40 seeds at
+ss, the corner of the least margin, and `make read-margin` runs them at
+every corner. The figures below come from `make read-margin` on commit
+3984cf8 (extracted tile), with the same seeds as CI's row.
 
-| Corner | Seeds | Split at SAE, mean and sigma (mV) | Offset sigma (mV) | Margin, mean and sigma (mV) | Mean minus 3 sigma (mV) |
-|---|---|---|---|---|---|
-| tt, 1.80 V, 25 C | 4 | 483, 81 | 29.1 | 445.8, 80.2 | 205.2 |
-| ss, 1.62 V, -40 C | 4 | 559, 124 | 18.4 | 532.1, 163.3 | 42.1 |
-| ff, 1.98 V, 85 C | 4 | 528, 64 | 39.0 | 479.5, 89.1 | 212.1 |
-| sf, 1.62 V, -40 C | 4 | 882, 226 | 11.7 | 880.1, 220.9 | 217.5 |
-| fs, 1.62 V, 85 C | 8 | 267, 39 | 31.8 | 220.9, 38.9 | 104.2 |
+| Corner | Split, mean and sigma (mV) | Offset sigma (mV) | Margin, mean and sigma (mV) | Mean minus 3 sigma (mV) |
+|---|---|---|---|---|
+| tt, 1.80 V, 25 C | 356.8, 18.1 | 7.62 | 353.4, 15.1 | 308.0 |
+| ss, 1.62 V, -40 C | 222.7, 20.3 | 7.36 | 218.8, 18.1 | 164.4 |
+| ff, 1.98 V, 85 C | 487.8, 17.1 | 7.87 | 485.1, 14.7 | 441.1 |
+| sf, 1.62 V, -40 C | 341.2, 21.4 | 7.42 | 339.2, 20.7 | 277.0 |
+| fs, 1.62 V, 85 C | 247.1, 16.0 | 7.73 | 243.5, 13.4 | 203.3 |
 
-The offset sigma pools every column's two searches. The limit is 20 mV.
-No read failed, and the read lifts VSSV by up to 218 mV (ff).
+The limit is 20 mV. No read failed, and the read lifts VSSV by up to
+215 mV (ss). A sample costs about 100 to 115 s of CPU and 3.3 GB.
 
 ### Tile
 
@@ -243,7 +254,7 @@ been characterized, so a user must keep to this table.
 | CLK high | 5 ns |
 | Setup of CEN, WEN, A and D before CLK rises | 2.5 ns |
 | Hold of CEN, WEN, A and D after CLK rises | until CLK falls |
-| Access, CLK rising to Q | 2.043 ns at most over the corners (results) |
+| Access, CLK rising to Q | 2.036 ns at most over the corners (results) |
 | Q held | until the access of the next read |
 
 The model (model/bittle.sv) holds a user to the same setup and hold: an
@@ -278,20 +289,23 @@ simulates a short whole-macro read at that corner, runs the model in Icarus
 with those parameters and prints the model's access against the
 transistors'.
 
-| Corner | Model (ns) | Transistors (ns) | Error (%) | Split, model and transistors (mV) | VSSV time constant |
-|---|---|---|---|---|---|
-| tt, 1.80 V, 25 C | 1.292 | 1.288 | 0.34 | 588, 489 | 2.0 ms |
-| ss, 1.62 V, -40 C | 2.003 | 1.995 | 0.41 | 584, 509 | 25 ms |
-| ff, 1.98 V, 85 C | 0.975 | 0.975 | 0.02 | 648, 507 | 27 us |
-| sf, 1.62 V, -40 C | 1.812 | 1.822 | 0.53 | 1059, 853 | 15 ms |
-| fs, 1.62 V, 85 C | 1.616 | 1.607 | 0.54 | 338, 279 | 149 us |
+| Corner | Model (ns) | Transistors (ns) | Error (%) | Split, model and transistors (mV) | Split with mismatch, mean and sigma (mV) | Model's margin (mV) | VSSV time constant |
+|---|---|---|---|---|---|---|---|
+| tt, 1.80 V, 25 C | 1.228 | 1.220 | 0.66 | 367, 336 | 361.7, 20.8 | 293.0 | 2.0 ms |
+| ss, 1.62 V, -40 C | 1.892 | 1.874 | 0.98 | 243, 239 | 260.9, 22.5 | 187.6 | 25 ms |
+| ff, 1.98 V, 85 C | 0.937 | 0.932 | 0.55 | 446, 441 | 461.8, 21.0 | 391.2 | 27 us |
+| sf, 1.62 V, -40 C | 1.710 | 1.694 | 0.93 | 356, 325 | 369.0, 21.4 | 298.8 | 15 ms |
+| fs, 1.62 V, 85 C | 1.547 | 1.539 | 0.52 | 250, 237 | 252.1, 20.9 | 182.6 | 149 us |
 
 The transistors' access here is that of the model testbench's own short
 read (a write and three reads, `reltol=1e-4`), not the pattern testbench's
-worst read. The model's split runs 15 to 28 % above the transistors'
-smallest, so its check of the split against the offset is optimistic by
-that much (design notes, Model). The settling time to the hold figure is
-three time constants.
+worst read. The model's split without mismatch runs 1 to 10 % above the
+transistors' smallest (row model_split). The model's margin is the split's
+mean with mismatch less the offset's mean magnitude (1.8 to 1.9 mV) less 3
+times the root sum of squares of the split's sigma and the offset's (7.7
+to 9.2 mV over 40 copies), against 164.4 to 308.0 mV for the transistors'
+read margin over the same corners (design notes, Model). The settling time
+to the hold figure is three time constants.
 
 ## Self-test controller
 
@@ -357,14 +371,13 @@ runs the measurements, and pytest their tests.
 
 `make test` gives signoff one worker a core, at most five, because a
 whole-macro run takes about 3.3 GB and one core (`make test JOBS=N`
-overrides it). A whole `make test` took 39 minutes on eight cores and about
-150 CPU-minutes on a clean clone (the machine's busy time over the run, so
-an upper bound), an estimated 80 minutes on two cores, not timed there. It
-exceeds 30 minutes on eight cores because the standby testbench runs at ten
-points (every corner at 25 and 85 C, for the standby table), about
-35 CPU-minutes, the model testbench at five corners, about 10, and the
-model's planted fault reruns it at five corners, about 9. `make read-margin`
-takes about eight CPU-hours.
+overrides it). A whole `make test` took 50 minutes on eight cores and
+about 193 CPU-minutes on a clean clone of commit 3984cf8 (the sum of its
+runs' spans), an estimated 100 minutes on two cores, not timed there. The
+read-margin row's 40 samples take 75 CPU-minutes of it, the pattern
+testbench at five corners 53, and the model testbench with its planted
+fault 28 (design notes, CI budget). `make read-margin` takes about six
+CPU-hours.
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed stands in

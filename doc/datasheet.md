@@ -16,8 +16,8 @@ drives XWL and turns the row's four tails on for any access. The macro
 operates from 1.62 to 1.98 V and from -40 to 85 C.
 
 The figures below name their run. Most come from the clean-clone CI run of
-commit 3cca04e (`signoff run` of signoff/bittle.toml and
-signoff/bittle_tile.toml under `.ci/run`, 2026-12-25, eight cores, 39
+commit 3984cf8 (`signoff run` of signoff/bittle.toml and
+signoff/bittle_tile.toml under `.ci/run`, 2026-12-26, eight cores, 50
 minutes), called the CI run below. Each figure also names its view, which is
 one of the following.
 
@@ -125,7 +125,7 @@ Q         == old =========X============= word a ========================
 | CLK high | 5 ns |
 | Setup of CEN, WEN, A and D before CLK rises | 2.5 ns |
 | Hold of CEN, WEN, A and D after CLK rises | until CLK falls |
-| Access, CLK rising to Q (acc) | 2.043 ns at most over the corners |
+| Access, CLK rising to Q (acc) | 2.036 ns at most over the corners |
 | Q held | until the access of the next read |
 
 Access is taken from CLK at 50 % to each toggling Q at 50 %, worst over
@@ -134,11 +134,11 @@ every read of the pattern testbench, with each Q loaded by a kit inv_2 and
 
 | Corner | Access, transistors (ns) | Access, model (ns) |
 |---|---|---|
-| tt, 1.80 V, 25 C | 1.374 | 1.292 (1.288) |
-| ss, 1.62 V, -40 C | 2.043 | 2.003 (1.995) |
-| ff, 1.98 V, 85 C | 1.019 | 0.975 (0.975) |
-| sf, 1.62 V, -40 C | 1.940 | 1.812 (1.822) |
-| fs, 1.62 V, 85 C | 1.728 | 1.616 (1.607) |
+| tt, 1.80 V, 25 C | 1.293 | 1.228 (1.220) |
+| ss, 1.62 V, -40 C | 2.036 | 1.892 (1.874) |
+| ff, 1.98 V, 85 C | 0.989 | 0.937 (0.932) |
+| sf, 1.62 V, -40 C | 1.805 | 1.710 (1.694) |
+| fs, 1.62 V, 85 C | 1.633 | 1.547 (1.539) |
 
 The transistor figures are from the pattern testbench of the CI run
 (extracted tile). The model's figures come from the model testbench of the
@@ -195,7 +195,7 @@ Both waveforms come from the pattern testbench at tt, 1.80 V, 25 C
 for them. The read is the first read of word 0 after the 1 us hold. VSSV0 is still about 50 mV below ground from the write of word 0
 before the hold, rises to 0.20 V as the read starts and returns to ground
 through the tails. Over every read of that run, bit 0's falling bitline
-stops between 0.66 and 0.93 V. The write is that of word 0 in the second
+stops between 1.17 and 1.26 V. The write is that of word 0 in the second
 pass, which flips bit 0.
 
 ### Standby
@@ -229,15 +229,15 @@ nothing. The run is the CI run unless the Run column says otherwise.
 |---|---|---|---|---|---|---|---|---|
 | pattern_tt: checkerboard and inverse written, held 1 us with tails off, read back (bit errors) | 0 | 0 | | | | | extracted tile | CI |
 | pattern: the same at every corner (bit errors) | 0 | 0 | 0 | 0 | 0 | 0 | extracted tile | CI |
-| access: clock-to-Q read access (ns) | at most 4.0 | 1.374 | 2.043 | 1.019 | 1.940 | 1.728 | extracted tile | CI |
-| access_stretch (ns), stretch | at most 3.0 | 1.374 | 2.043 | 1.019 | 1.940 | 1.728 | extracted tile | CI |
+| access: clock-to-Q read access (ns) | at most 4.0 | 1.293 | 2.036 | 0.989 | 1.805 | 1.633 | extracted tile | CI |
+| access_stretch (ns), stretch | at most 3.0 | 1.293 | 2.036 | 0.989 | 1.805 | 1.633 | extracted tile | CI |
 | hold_snm: hold SNM, tail off, 1.62 V, 85 C (mV) | at least 150 | 558.0 | 570.4 | 544.5 | 491.7 | 614.5 | schematic | CI |
 | write_margin: wordline-sweep write margin, 1.62 V (mV) | at least 120 | 718.8 | 668.4 | 751.0 | 787.9 | 640.4 | schematic | CI |
-| leak_ff: hold leakage per bit from VDDA, read stacks included (nA) | at most 3.0 | | | 0.0220 | | | extracted tile | CI |
-| leak_ff_stretch (nA), stretch | at most 1.5 | | | 0.0220 | | | extracted tile | CI |
-| leak_reduction: hold leakage below the array with its tails held on, 85 C (%) | at least 25 | 54.9 | | | | | extracted tile | CI |
-| read_energy: energy per 16-bit read (pJ) | at most 6.0 | 5.675 | | | | | extracted tile | CI |
-| model_access: model's read access against the transistors (%) | at most 10 | 0.34 | 0.41 | 0.02 | 0.53 | 0.54 | model against the extracted tile | CI |
+| leak_ff: hold leakage per bit from VDDA, read stacks included (nA) | at most 3.0 | | | 0.0222 | | | extracted tile | CI |
+| leak_ff_stretch (nA), stretch | at most 1.5 | | | 0.0222 | | | extracted tile | CI |
+| leak_reduction: hold leakage below the array with its tails held on, 85 C (%) | at least 25 | 54.2 | | | | | extracted tile | CI |
+| read_energy: energy per 16-bit read (pJ) | at most 6.0 | 5.907 | | | | | extracted tile | CI |
+| model_access: model's read access against the transistors (%) | at most 10 | 0.66 | 0.98 | 0.55 | 0.93 | 0.52 | model against the extracted tile | CI |
 | bist: March C- controller against the model (failures) | 0 | 0 | | | | | RTL against the model | CI |
 | bist_reset: unknown outputs after reset in Icarus | 0 | 0 | | | | | RTL | CI |
 | bist_setup_slack: worst setup slack, slow and fast corners, 5 % derate (ns) | at least 0 | 0.086 | | | | | routed controller | CI |
@@ -248,26 +248,35 @@ nothing. The run is the CI run unless the Run column says otherwise.
 | standby_wake: read, write and read back from settled standby, 85 C (bit errors) | 0 | 0 | | | | | extracted tile | CI |
 | standby_wake_ff: the same at 1.98 V, 85 C (bit errors) | 0 | | | 0 | | | extracted tile | CI |
 | standby_vssv_fs: settled standby VSSV (mV) | at most 450 | | | | | 33.4 | extracted tile | CI |
-| macro_leak_ff: whole macro's standby current from VDD and VDDA, per bit, 1.98 V, 85 C (nA) | at most 3.0 | | | 0.498 | | | extracted tile | CI |
-| macro_leak_25: the same at 25 C (nA) | at most 3.0 | 0.00164 | 0.000406 | 0.0158 | 0.00143 | 0.00615 | extracted tile | CI |
-| macro_leak_85: the same at 85 C (nA) | at most 3.0 | 0.0751 | 0.0181 | 0.498 | 0.0426 | 0.309 | extracted tile | CI |
+| macro_leak_ff: whole macro's standby current from VDD and VDDA, per bit, 1.98 V, 85 C (nA) | at most 3.0 | | | 0.295 | | | extracted tile | CI |
+| macro_leak_25: the same at 25 C (nA) | at most 3.0 | 0.00140 | 0.000405 | 0.00788 | 0.00148 | 0.00228 | extracted tile | CI |
+| macro_leak_85: the same at 85 C; at ff the run of macro_leak_ff (nA) | at most 3.0 | 0.0506 | 0.0146 | 0.295 | 0.0413 | 0.175 | extracted tile | CI |
 | tile_pattern: the drawn tile with its row drivers and column periphery, written, held 1 us, read back (bit errors) | 0 | 0 | 0 | 0 | 0 | 0 | extracted tile (signoff/bittle_tile.toml) | CI |
-| read_margin: split at SAE less the sense amplifier's offset, 40 seeds at every corner (mV) | at least 20 | 205.2 | 42.1 | 212.1 | 217.5 | 104.2 | extracted tile | `signoff sim` outside CI on commit 45ae3ee, 4 seeds a corner and 8 at fs; pending until its 40 seeds have run |
+| read_margin: split on the latch nodes less the amplifier's offset, 40 seeds (mV) | at least 20 | | 164.4 | | | | extracted tile | CI |
+| read_margin at the other corners, 40 seeds (mV) | at least 20 | 308.0 | | 441.1 | 277.0 | 203.3 | extracted tile | `make read-margin` on commit 3984cf8 |
+| sense_offset_after0: amplifier's offset sigma after a 0, 40 seeds (mV) | at most 15 | 7.81 | 7.71 | 7.92 | 7.61 | 7.92 | schematic | CI |
+| sense_offset_after1: the same after a 1 (mV) | at most 15 | 7.78 | 7.71 | 7.92 | 7.63 | 7.92 | schematic | CI |
+| sense_memory: offset after a 1 less after a 0, without mismatch (mV) | at most 5 | 0 | 0 | 1 | 0 | 1 | schematic | CI |
+| sense_q_excursion: Q's excursion on a decision 3 mV from the offset that leaves it unchanged (% of the supply) | at most 50 | 0.141 | 0.124 | 0.136 | 0.178 | 0.124 | schematic | CI |
+| sense_domain_vdda_into_vdd: current from VDDA into VDD, one column, VDD at 0 V and 1.4 V (nA) | at most 1 | | | 0.0055 | | | schematic | CI |
+| model_split: model's split against the transistors' smallest (%) | at most 15 | 9.49 | 1.69 | 1.14 | 9.55 | 5.72 | model against the extracted tile | CI |
+| model_margin: model's split less the offset, both spreads at 3 sigma (mV) | at least 20 | 293.0 | 187.6 | 391.2 | 298.8 | 182.6 | model | CI |
 
-Every row of the CI run holds its limit. The read margin runs outside CI
-(`make read-margin`), because a sample costs 110 to 171 s of CPU with the
-extracted tile. Its figures come from 4 seeds a corner and 8 at fs
-(`signoff sim` of benches/read_margin.toml on the circuits of the CI run),
-and hold the row on those seeds. The row stands in the pending list until
-its 40 seeds have run at every corner.
+Every row of the CI run holds its limit. CI runs the read margin's 40
+seeds at ss, the corner of the least margin in the five-corner run, which
+`make read-margin` makes on the same seeds.
 
-| Corner | Seeds | Split at SAE, mean and sigma (mV) | Offset sigma (mV) | Margin, mean and sigma (mV) | Mean minus 3 sigma (mV) |
+| Corner | Split on the latch nodes, mean and sigma (mV) | Offset sigma (mV) | Margin, mean and sigma (mV) | Mean minus 3 sigma (mV) | Run |
 |---|---|---|---|---|---|
-| tt, 1.80 V, 25 C | 4 | 483, 81 | 29.1 | 445.8, 80.2 | 205.2 |
-| ss, 1.62 V, -40 C | 4 | 559, 124 | 18.4 | 532.1, 163.3 | 42.1 |
-| ff, 1.98 V, 85 C | 4 | 528, 64 | 39.0 | 479.5, 89.1 | 212.1 |
-| sf, 1.62 V, -40 C | 4 | 882, 226 | 11.7 | 880.1, 220.9 | 217.5 |
-| fs, 1.62 V, 85 C | 8 | 267, 39 | 31.8 | 220.9, 38.9 | 104.2 |
+| tt, 1.80 V, 25 C | 356.8, 18.1 | 7.62 | 353.4, 15.1 | 308.0 | make read-margin, 3984cf8 |
+| ss, 1.62 V, -40 C | 222.7, 20.3 | 7.36 | 218.8, 18.1 | 164.4 | CI |
+| ff, 1.98 V, 85 C | 487.8, 17.1 | 7.87 | 485.1, 14.7 | 441.1 | make read-margin, 3984cf8 |
+| sf, 1.62 V, -40 C | 341.2, 21.4 | 7.42 | 339.2, 20.7 | 277.0 | make read-margin, 3984cf8 |
+| fs, 1.62 V, 85 C | 247.1, 16.0 | 7.73 | 243.5, 13.4 | 203.3 | make read-margin, 3984cf8 |
+
+The split is the one that each amplifier's latch nodes hold as its latch
+turns on, smallest over the 16 columns of a word and its inverse, and the
+offset pools every column's search.
 
 ![hold and read butterflies](butterfly.png)
 
@@ -286,21 +295,22 @@ over 256 bits.
 
 | Corner | Temperature | VDD (nA) | VDDA (nA) | Total per bit (nA) | VSSV (mV) |
 |---|---|---|---|---|---|
-| tt, 1.80 V | 25 C | 0.332 | 0.0874 | 0.00164 | 108.0 |
-| tt, 1.80 V | 85 C | 16.65 | 2.566 | 0.0751 | 66.4 |
-| ss, 1.62 V | 25 C | 0.0717 | 0.0323 | 0.000406 | 95.1 |
-| ss, 1.62 V | 85 C | 3.097 | 1.542 | 0.0181 | 40.6 |
-| ff, 1.98 V | 25 C | 3.794 | 0.256 | 0.0158 | 115.1 |
-| ff, 1.98 V | 85 C | 121.8 | 5.627 | 0.498 | 93.6 |
-| sf, 1.62 V | 25 C | 0.167 | 0.200 | 0.00143 | 81.2 |
-| sf, 1.62 V | 85 C | 5.245 | 5.669 | 0.0426 | 84.2 |
-| fs, 1.62 V | 25 C | 1.552 | 0.0232 | 0.00615 | 102.2 |
-| fs, 1.62 V | 85 C | 77.61 | 1.418 | 0.309 | 33.4 |
+| tt, 1.80 V | 25 C | 0.271 | 0.0882 | 0.00140 | 108.0 |
+| tt, 1.80 V | 85 C | 10.35 | 2.607 | 0.0506 | 66.4 |
+| ss, 1.62 V | 25 C | 0.0679 | 0.0359 | 0.000405 | 95.1 |
+| ss, 1.62 V | 85 C | 2.153 | 1.578 | 0.0146 | 40.6 |
+| ff, 1.98 V | 25 C | 1.759 | 0.257 | 0.00788 | 115.1 |
+| ff, 1.98 V | 85 C | 69.84 | 5.679 | 0.295 | 93.6 |
+| sf, 1.62 V | 25 C | 0.176 | 0.203 | 0.00148 | 81.2 |
+| sf, 1.62 V | 85 C | 4.845 | 5.736 | 0.0413 | 84.2 |
+| fs, 1.62 V | 25 C | 0.557 | 0.0265 | 0.00228 | 102.2 |
+| fs, 1.62 V | 85 C | 43.23 | 1.454 | 0.175 | 33.4 |
 
 Every figure comes from the standby testbench of the CI run. The periphery
 on VDD draws most of the standby current where it is hot. The same array
 with its tails held on draws 5.69 nA from VDDA at tt, 85 C, so the tails
-save 54.9 % there.
+save 54.2 % there. These figures hold with CLK parked low, from the
+power-up state of the inputs.
 
 The hold figures apply once each row's VSSV has relaxed from its level
 after an access (at or below ground) to its standby level. The model gives
@@ -337,20 +347,20 @@ cycle of its kind in the pattern testbench (extracted tile).
 
 | Corner | Read (pJ) | Other pins on a read (pJ) | Run |
 |---|---|---|---|
-| tt, 1.80 V, 25 C | 5.675 | 0.262 | CI |
-| ss, 1.62 V, -40 C | 4.642 | 0.217 | CI |
-| ff, 1.98 V, 85 C | 7.417 | 0.373 | CI |
-| sf, 1.62 V, -40 C | 4.897 | 0.198 | CI |
-| fs, 1.62 V, 85 C | 4.669 | 0.179 | CI |
+| tt, 1.80 V, 25 C | 5.907 | 0.281 | CI |
+| ss, 1.62 V, -40 C | 4.537 | 0.128 | CI |
+| ff, 1.98 V, 85 C | 8.137 | 0.361 | CI |
+| sf, 1.62 V, -40 C | 4.554 | 0.222 | CI |
+| fs, 1.62 V, 85 C | 4.910 | 0.156 | CI |
 
 | Corner | Write (pJ) | Mean of the 32 writes (pJ) | Other pins on a write (pJ) | Run |
 |---|---|---|---|---|
-| tt, 1.80 V, 25 C | 5.952 | 5.619 | 0.580 | computed from the CI run's tt pattern.dat |
+| tt, 1.80 V, 25 C | 6.162 | 5.809 | 0.612 | computed from the CI run's tt pattern.dat |
 
 The write figures were computed from the tt pattern folder of the CI run
 with `read_energy_pj` and `pin_energy_pj` of measure.pattern, given the 32
 write cycles of benches/pattern.schedule.csv in place of its reads. The same
-call over the reads gives 5.675 pJ, the figure that the run printed. The
+call over the reads gives 5.907 pJ, the figure that the run printed. The
 worst write is that of word 7 in the second pass (cycle 41), which flips all
 16 bits of the word. The writes of the first pass flip only the bits that
 differ from the cells' start at zero.
