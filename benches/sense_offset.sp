@@ -34,7 +34,7 @@ rblb blb_source blb {rbitline}
 cblb blb 0 {cbitline}
 
 * amplifier and output latch, Q loaded by a kit inverter and 10 fF of wire
-xsa bl blb sae out outb vdd vdd 0 bittle_sa
+xsa bl blb sae out outb vdd 0 bittle_sa
 xdout out outb q vdd 0 bittle_dout
 xload q 0 0 vbench vbench qn sky130_fd_sc_hd__inv_2
 cwire q 0 10f

@@ -1,42 +1,36 @@
-* bittle_sa: latch sense amplifier coupled to the bitlines through pmos isolation, OUT rises when BL is above BLB
-.subckt bittle_sa BL BLB SAE OUT OUTB VDD VDDA VSS
+* bittle_sa: strongarm latch on the bitlines, OUT rises when BL is above BLB
+.subckt bittle_sa BL BLB SAE OUT OUTB VDD VSS
 
-* isolation, open while SAE is low, so that the latch nodes follow the bitlines until SAE rises
-* mismatch here hardly moves the offset, since they are off before the latch draws current
-* the isolation devices and the latch pmos share a well on vdda, so that only gates cross from the bitlines
-* into the vdd domain, whichever supply is up
-xisl sense SAE BL VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
-xisr senseb SAE BLB VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
+* clocked tail
+* narrow and long, so that the input pair runs at a small overdrive with the bitlines at the supply; a
+* 1.0/0.15 switch put the pair deeper in triode and gave 15.4 mV of offset at tt against 12.5 mV
+xtail tail SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.50 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 
-* latch
-* the nmos pair's threshold mismatch is the offset: 1.5 x 0.5 for a threshold sigma of 4.7 mV, where l=0.15 gives 16 mV
-xnl sense senseb tail VSS sky130_fd_pr__nfet_01v8 w=1.50 l=0.50 ad=0.4050 as=0.2100 pd=3.54 ps=0.28
-xnr senseb sense tail VSS sky130_fd_pr__nfet_01v8 w=1.50 l=0.50 ad=0.4050 as=0.2100 pd=3.54 ps=0.28
-* the pmos pair holds the winning node above the output gates' trip point on a slow decision near the offset,
-* where 0.50 x 0.30 let it dip to 0.75 V at fs and both outputs rose
-* off in standby: l=0.18 for leakage
-xpl sense senseb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-xpr senseb sense VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+* input pair, gates alone on the bitlines
+* its threshold mismatch reaches the offset at a gain of about 1.3: 1.0 x 1.0 for 4.0 mV a device
+xinl di BL tail VSS sky130_fd_pr__nfet_01v8 w=1.00 l=1.00 ad=0.1400 as=0.1400 pd=0.28 ps=0.28
+xinr dib BLB tail VSS sky130_fd_pr__nfet_01v8 w=1.00 l=1.00 ad=0.1400 as=0.1400 pd=0.28 ps=0.28
 
-* latch enable, two inverters after SAE, so that the isolation devices are off before the latch draws current
-xe1p enb SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
-xe1n enb SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-* off in standby: l=0.25 for leakage, 1.68 wide since it also feeds the output gates' pull-ups
-xe2p en enb VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4536 as=0.4536 pd=3.90 ps=3.90
-xe2n en enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-* off in standby: l=0.18 for leakage
-xtail tail en VSS VSS sky130_fd_pr__nfet_01v8 w=1.00 l=0.18 ad=0.2700 as=0.2700 pd=2.54 ps=2.54
+* regenerative pair
+* the input pair is in triode once its drains fall below the supply less a threshold, so this pair's mismatch
+* reaches the offset at a gain of about 1.6: 2.5 x 0.5 for 3.4 mV a device, where 1.0 x 0.15 gave 20 mV
+xnl senseb sense di VSS sky130_fd_pr__nfet_01v8 w=2.50 l=0.50 ad=0.6750 as=0.3500 pd=5.54 ps=0.28
+xnr sense senseb dib VSS sky130_fd_pr__nfet_01v8 w=2.50 l=0.50 ad=0.6750 as=0.3500 pd=5.54 ps=0.28
+* the pmos pair turns on while the split is still small at ff, where 0.42 x 0.18 added 7.2 mV of the 15.0 mV
+xpl senseb sense VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+xpr sense senseb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 
-* outputs, OUT = nor(senseb, enb) and OUTB = nor(sense, enb), low while the latch is disabled, so that a write's
-* bitlines never reach the output latch
-* gate-only loads on the latch nodes: a switch from a latch node to a load swayed the decision by its mismatch.
-* both pull-ups are fed from en, which acts as their shared header, so the outputs are enabled with the tail and
-* every decision starts at the same level on both sides; a header for each side kept a memory of the last
-* decision, and a header on enb let both outputs rise before the tail was on
-xoutp OUT senseb en VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1728 as=0.1728 pd=1.82 ps=1.82
+* reset while SAE is low, on all four nodes, so that every decision starts from the same levels
+xrl senseb SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+xrr sense SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+xrdl di SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+xrdr dib SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+
+* outputs, low while the latch is reset, so that a write's bitlines never reach the output latch
+* inverters are gate-only loads that do not follow the output latch's state
+* off in standby: l=0.25 for leakage
+xoutp OUT senseb VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.25 ad=0.1728 as=0.1728 pd=1.82 ps=1.82
 xoutn OUT senseb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-xoutc OUT enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-xoutbp OUTB sense en VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1728 as=0.1728 pd=1.82 ps=1.82
+xoutbp OUTB sense VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.25 ad=0.1728 as=0.1728 pd=1.82 ps=1.82
 xoutbn OUTB sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-xoutbc OUTB enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 .ends bittle_sa

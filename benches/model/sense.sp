@@ -15,7 +15,7 @@ vsae sae 0 pwl(0 0 {1e-9 - ramp / 2} 0 {1e-9 + ramp / 2} {vdd})
 .subckt sense_copy SAE OUT OUTB Q VDD VBENCH bl=1.8 blb=1.8
 vbl bl_level 0 {bl}
 vblb blb_level 0 {blb}
-xsa bl_level blb_level SAE OUT OUTB VDD VDD 0 bittle_sa
+xsa bl_level blb_level SAE OUT OUTB VDD 0 bittle_sa
 xdo OUT OUTB Q VDD 0 bittle_dout
 xload Q 0 0 VBENCH VBENCH qn sky130_fd_sc_hd__inv_2
 cwire Q 0 10f
