@@ -10,8 +10,8 @@ BITTLE sense amplifier: offset after either decision
 * each bitline without its amplifier, and the source impedance that sets its level
 .param cbitline=30f
 .param rbitline=2k
-* the other 15 amplifiers' sense enable gates (3.5 fF each) and 31.8 fF of wire
-.param csae=84f
+* the other 15 amplifiers' sense enable gates (3.7 fF each) and 31.8 fF of wire
+.param csae=87f
 
 * supplies
 vdd vdd 0 {vdd}

@@ -13,12 +13,15 @@ xinr dib BLB tail VSS sky130_fd_pr__nfet_01v8 w=1.00 l=1.00 ad=0.1400 as=0.1400 
 
 * regenerative pair
 * the input pair is in triode once its drains fall below the supply less a threshold, so this pair's mismatch
-* reaches the offset at a gain of about 1.6: 2.5 x 0.5 for 3.4 mV a device, where 1.0 x 0.15 gave 20 mV
-xnl senseb sense di VSS sky130_fd_pr__nfet_01v8 w=2.50 l=0.50 ad=0.6750 as=0.3500 pd=5.54 ps=0.28
-xnr sense senseb dib VSS sky130_fd_pr__nfet_01v8 w=2.50 l=0.50 ad=0.6750 as=0.3500 pd=5.54 ps=0.28
-* the pmos pair turns on while the split is still small at ff, where 0.42 x 0.18 added 7.2 mV of the 15.0 mV
-xpl senseb sense VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-xpr sense senseb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+* reaches the offset at a gain of about 1.6: 2.0 x 0.5 for 3.9 mV a device, where 1.0 x 0.15 gave 20 mV.
+* 2.5 um wide cut the offset at ff by 0.4 mV and cost 0.22 pJ a read
+xnl senseb sense di VSS sky130_fd_pr__nfet_01v8 w=2.00 l=0.50 ad=0.5400 as=0.2800 pd=4.54 ps=0.28
+xnr sense senseb dib VSS sky130_fd_pr__nfet_01v8 w=2.00 l=0.50 ad=0.5400 as=0.2800 pd=4.54 ps=0.28
+* the pmos pair turns on while the split is still small at ff, where 0.42 x 0.18 added 7.2 mV of 15.0 mV.
+* 0.84 x 0.30 halves that, and stays strong enough to resolve a split of 3 mV within 1.7 ns at ss, which
+* 0.42 x 0.50 with a 0.65 um tail did not
+xpl senseb sense VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.30 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
+xpr sense senseb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.30 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
 
 * reset while SAE is low, on all four nodes, so that every decision starts from the same levels
 xrl senseb SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
@@ -28,9 +31,9 @@ xrdr dib SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 p
 
 * outputs, low while the latch is reset, so that a write's bitlines never reach the output latch
 * inverters are gate-only loads that do not follow the output latch's state
-* off in standby: l=0.25 for leakage
-xoutp OUT senseb VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.25 ad=0.1728 as=0.1728 pd=1.82 ps=1.82
+* off in standby: l=0.25 for leakage. at 0.64 wide the read drew 0.3 pJ more at tt
+xoutp OUT senseb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
 xoutn OUT senseb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-xoutbp OUTB sense VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.25 ad=0.1728 as=0.1728 pd=1.82 ps=1.82
+xoutbp OUTB sense VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
 xoutbn OUTB sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 .ends bittle_sa

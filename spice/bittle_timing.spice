@@ -28,8 +28,7 @@ xd2p1 m2 d1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4536 as=0.4536 pd
 xd2n1 m2 d1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
 xd2p2 t1 m2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4536 as=0.4536 pd=3.90 ps=3.90
 xd2n2 t1 m2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
-* the third unit fires SAE just after the read wordline has fallen, once the amplifiers' latch nodes have
-* nearly caught up with the bitlines, and ends WLEN. At l=0.40 it waited a whole slow unit for the last few mV.
+* the third unit fires SAE just after the read wordline has fallen and ends WLEN
 xd3p1 m3 t1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.30 ad=0.4536 as=0.4536 pd=3.90 ps=3.90
 xd3n1 m3 t1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.30 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
 xd3p2 t2 m3 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.30 ad=0.4536 as=0.4536 pd=3.90 ps=3.90
@@ -50,8 +49,7 @@ xwlop WLEN wlenb VDD VDD sky130_fd_pr__pfet_01v8 w=4.00 l=0.18 ad=1.0800 as=1.08
 xwlon WLEN wlenb VSS VSS sky130_fd_pr__nfet_01v8 w=1.50 l=0.15 ad=0.4050 as=0.4050 pd=3.54 ps=3.54
 
 * sense enable, read only, from t2 until CLK falls
-* t1 ends the read wordline and t2 fires SAE a short unit later, so that the bitlines have stopped and the
-* amplifiers' latch nodes, which follow them through the isolation devices with a lag, have nearly caught up
+* t1 ends the read wordline and t2 fires SAE a short unit later, once the bitlines have stopped
 xsp1 saeb acc VDD VDD sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.5400 as=0.5400 pd=4.54 ps=4.54
 xsp2 saeb t2 VDD VDD sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.5400 as=0.5400 pd=4.54 ps=4.54
 xsp3 saeb WEN_L VDD VDD sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 ad=0.5400 as=0.5400 pd=4.54 ps=4.54
