@@ -42,14 +42,12 @@ SEARCH_MV = 64.0
 # charge tolerance of the step control
 READ_CHGTOL = "1e-15"
 
-# SAE at this share of the supply has turned the isolation devices off
-ISOLATED_FRACTION = 0.75
 SEARCH_STEPS = 6
 SEARCH_CYCLES = SEARCH_STEPS
 
-# start-up checks, before the first edge
-ENABLE_LOW = 0.1
+# start-up check, before the first edge
 LATCH_GAP_V = 0.01
+LATCH_NODES = ("sense", "senseb", "di", "dib")
 
 # bench resistors
 HELD_OHM = "1k"
@@ -191,8 +189,7 @@ def standby_levels():
     for column in range(BITS):
         levels += [(f"d{column}", "0"), (f"xcol{column}.dl", "0"), (f"xcol{column}.dlb", "vdd"),
                    (f"bl{column}", "vdda"), (f"blb{column}", "vdda"),
-                   (f"xcol{column}.xsa.sense", "vdda"), (f"xcol{column}.xsa.senseb", "vdda"),
-                   (f"xcol{column}.xsa.enb", "vdd"), (f"xcol{column}.xsa.en", "0"),
+                   *((f"xcol{column}.xsa.{node}", "vdd") for node in LATCH_NODES),
                    (f"xcol{column}.out", "0"), (f"xcol{column}.outb", "0")]
     return levels
 
@@ -237,7 +234,7 @@ def control():
     samples = {read: falls[read] - EDGE_NS for read in reads}
     probes = ["v(clk)", "v(sae)", "v(vdda)", *(f"v(rwl{row}) v(vssv{row})" for _, row in reads.values()),
               *(f"v(bl{c}) v(blb{c})" for c in range(BITS)), *(f"v(xcol{c}.out) v(xcol{c}.outb)" for c in range(BITS)),
-              *(f"v(xcol{c}.xsa.sense) v(xcol{c}.xsa.senseb) v(xcol{c}.xsa.en)" for c in range(BITS))]
+              *(f"v(xcol{c}.xsa.{node})" for c in range(BITS) for node in LATCH_NODES)]
     probes += sorted({f"v({node})" for high, low, ground in states for node in (high, low, ground) if node})
     stop = search_sample_ns(SEARCH_CYCLES - 1) + EDGE_NS
     volts = ("-0.5", "supply + 0.5")
@@ -245,7 +242,7 @@ def control():
     lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "",
              "* results, kept in a plot of their own across the stops",
              "setplot new", "set store = $curplot"]
-    for name, size in (("diff", 2 * BITS), ("bitline", 2 * BITS), ("high", 2 * BITS), ("direction", 2 * BITS),
+    for name, size in (("bitline", 2 * BITS), ("high", 2 * BITS), ("direction", 2 * BITS),
                        ("decided", 2 * BITS), ("forced", BITS), ("turned", BITS)):
         lines.append(f"let {name} = vector({size}) * 0")
     for read in reads:
@@ -259,7 +256,6 @@ def control():
               "* convergence\" from a gmin step that was then retried, and nothing from the transient",
               "save " + " ".join(probes), f"stop when time > {RELEASE_NS:g}n",
               f"tran 1n {stop:g}n", "set run = $curplot", "let supply = v(vdda)[0]", "let half = supply / 2",
-              f"let isolated = {ISOLATED_FRACTION:g} * supply", f"let resting = {ENABLE_LOW:g} * supply",
               "let {$store}.half = half", ""]
 
     lines += ["* release"]
@@ -281,14 +277,14 @@ def control():
     lines += failure("vecmin(level) lt 0.9 or vecmax(gap) gt 0.005",
                      "a storage node is not at its rail after the standby operating point")
 
-    lines += ["", "* amplifiers disabled since the operating point, latch nodes at the precharged bitlines",
-              f"let enable_peak = vector({BITS}) * 0", f"let latch_gap = vector({2 * BITS}) * 0"]
+    lines += ["", "* amplifiers reset since the operating point, every latch node at the supply",
+              f"let latch_gap = vector({len(LATCH_NODES) * BITS}) * 0"]
     for column in range(BITS):
-        lines += [f"let enable_peak[{column}] = vecmax(v(xcol{column}.xsa.en))",
-                  f"let latch_gap[{2 * column}] = abs(supply - v(xcol{column}.xsa.sense)[last])",
-                  f"let latch_gap[{2 * column + 1}] = abs(supply - v(xcol{column}.xsa.senseb)[last])"]
-    lines += failure(f"vecmax(enable_peak) gt {ENABLE_LOW:g} * supply or vecmax(latch_gap) gt {LATCH_GAP_V:g}",
-                     "a sense amplifier is enabled or its latch nodes are off the bitlines before the first edge")
+        for index, node in enumerate(LATCH_NODES):
+            lines.append(f"let latch_gap[{len(LATCH_NODES) * column + index}] = "
+                         f"vecmax(abs(supply - v(xcol{column}.xsa.{node})))")
+    lines += failure(f"vecmax(latch_gap) gt {LATCH_GAP_V:g}",
+                     "a sense amplifier's latch nodes are off the supply before the first edge")
     lines += [*(f"let vssv_{name}_mv = 1000 * v(vssv{row})[last]" for name, row in reads.values()), ""]
 
     lines += ["* reads", "delete all", f"stop when time > {samples[2]:g}n", "resume",
@@ -303,13 +299,8 @@ def control():
         lines += measured(f"tclk{read}", f"when v(clk)=$&half rise=1 from={start:g} to={end:g}", f"{start:g}", f"{end:g}")
     lines.append("")
 
-    lines += ["* split that each amplifier's latch nodes hold between the isolation devices turning off and the tail",
-              "* turning on, which is what the latch resolves: the nodes follow the bitlines through the isolation",
-              "* devices with a lag and hold the split once SAE is high. It is taken as the latch's enable leaves rest,",
-              "* below the tail's threshold, with SAE past the isolation devices' turn-off; at the enable's half-supply",
-              "* crossing the nodes were already regenerating, and the figure moved by 40 to 45 mV rms with the time",
-              "* step. The split on the bitlines at SAE, the window from the read wordline to SAE and the virtual",
-              "* ground's peak are printed beside it."]
+    lines += ["* split on the bitlines at SAE's half-supply rise, where each amplifier's decision starts. The window",
+              "* from the read wordline to SAE and the virtual ground's peak are printed beside it."]
     for read, (name, row) in reads.items():
         end = f"{falls[read] * 1e-9:g}"
         window = f"from=$&tclk{read} to={end}"
@@ -320,22 +311,14 @@ def control():
                   f"let window_{name}_ps = 1e12 * (tsae{read} - trwl{read})",
                   f"let vssv_peak_{name}_mv = 1000 * vssv_peak{read}"]
     for read, (name, row) in reads.items():
-        end = f"{falls[read] * 1e-9:g}"
         sample = f"{samples[read]:g}n"
         for column in range(BITS):
             index = (read - 1) * BITS + column
             where = f" in column {column}, {name} read"
             lines += [*measured("bl_sae", f"find v(bl{column}) at=$&tsae{read}", *volts, where),
                       *measured("blb_sae", f"find v(blb{column}) at=$&tsae{read}", *volts, where),
-                      *measured("enable", f"when v(xcol{column}.xsa.en)=$&resting rise=1 from=$&tsae{read} to={end}",
-                                f"tsae{read}", end, where),
-                      *measured("sae_en", f"find v(sae) at=$&enable", *volts, where),
-                      *failure("sae_en lt isolated", f"the latch of column {column} turns on before SAE isolates it, {name} read"),
-                      *measured("sense_en", f"find v(xcol{column}.xsa.sense) at=$&enable", *volts, where),
-                      *measured("senseb_en", f"find v(xcol{column}.xsa.senseb) at=$&enable", *volts, where),
                       *measured("sense_out", f"find v(xcol{column}.out) at={sample}", *volts, where),
                       *measured("sense_outb", f"find v(xcol{column}.outb) at={sample}", *volts, where),
-                      f"let {{$store}}.diff[{index}] = sense_en - senseb_en",
                       f"let {{$store}}.bitline[{index}] = bl_sae - blb_sae",
                       f"let {{$store}}.high[{index}] = max(bl_sae, blb_sae)",
                       f"let {{$store}}.decided[{index}] = "
@@ -378,9 +361,8 @@ def control():
     for read in reads:
         for column in range(BITS):
             lines.append(f"let offsets[{(read - 1) * BITS + column}] = offset[{column}]")
-    lines += ["let split = direction * diff", "let margin = direction * (diff - offsets)",
+    lines += ["let split = direction * bitline", "let margin = direction * (bitline - offsets)",
               "let split_mv = 1000 * vecmin(split)",
-              "let bitline_split_mv = 1000 * vecmin(direction * bitline)",
               "let offset_max_mv = 1000 * vecmax(abs(offset))",
               "let read_margin_mv = 1000 * vecmin(margin)",
               f"let read_errors = {2 * BITS} * (1 - mean(decided))",
@@ -391,7 +373,7 @@ def control():
             lines.append(f"let split{column}_{name}_mv = 1000 * split[{(read - 1) * BITS + column}]")
             names.append(f"split{column}_{name}_mv")
         lines += [f"let offset{column}_mv = 1000 * offset[{column}]", f"print {' '.join(names)} offset{column}_mv"]
-    lines += ["print split_mv bitline_split_mv offset_max_mv read_margin_mv", ".endc"]
+    lines += ["print split_mv offset_max_mv read_margin_mv", ".endc"]
     return lines
 
 
@@ -406,9 +388,9 @@ def deck():
              "* supplies", "vdd vdd 0 {vdd}", "vdda vdda 0 {vdd}", "vbench vbench 0 {vdd}", "",
              "* bypass halves the transient's time. noopiter goes straight to gmin stepping, since the direct newton",
              "* attempt failed on every sample.",
-             f"* chgtol={READ_CHGTOL} holds the latch nodes' split within 6 mV rms of a run at 1e-16 and trtol=3, where the",
-             "* default of 1e-14, about a latch node's whole charge, let it wander by 17 mV rms with the step control. With",
-             "* it the default trtol is as close as trtol=3, which had been needed for the read wordline's and SAE's edges.",
+             f"* with chgtol={READ_CHGTOL} and the default trtol the bitline split at SAE reads 12 mV high on average, and up",
+             "* to 27 mV, against a run at 1e-16 and trtol=3 at ss. trtol=3 alone halves that error for 65 % more time. The",
+             "* offsets agree within the search's 2 mV step.",
              f".options noinit bypass=1 chgtol={READ_CHGTOL} noopiter", "",
              *circuit(), "", *control(), ".end"]
     return "\n".join(lines) + "\n"
