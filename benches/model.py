@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -161,21 +162,20 @@ def effective_current_ua(charge_fc, t1_ns, wordline_ns):
     return charge_fc / (t1_ns - wordline_ns)
 
 
-def latch_splits_mv(data, columns, stored, after_ns, vdd, prefix=""):
-    """Each column's split on its amplifier's latch nodes as that latch turns on (its enable's 50 % rise after
-    after_ns), the idle side less the reading one, in mV.
+def bitline_splits_mv(data, columns, stored, after_ns, vdd, prefix=""):
+    """Each column's bitline split at SAE's first 50 % rise after after_ns, the idle bitline less the reading one,
+    in mV.
 
-    The latch nodes follow the bitlines through the isolation devices with a lag, so this is the split that the
-    latch resolves. A stored 0 reads on BL, whose latch node is sense; stored(column) is the bit that the column
-    reads. A negative split reads the wrong way."""
+    The amplifier's input pair resolves the split on the bitlines themselves from SAE's rise. A stored 0 reads on
+    BL; stored(column) is the bit that the column reads. A negative split reads the wrong way."""
     time = check_time(data["time"])
+    name = f"SAE of {prefix.rstrip('.')}" if prefix else "SAE"
+    sae_ns = crossing_ns(time, data[f"v({prefix}sae)"], vdd / 2, True, after_ns, name)
     splits = []
     for column in columns:
-        amplifier = f"{prefix}xcol{column}.xsa"
-        enable = crossing_ns(time, data[f"v({amplifier}.en)"], vdd / 2, True, after_ns, f"the enable of {amplifier}")
-        reading, idle = ("senseb", "sense") if stored(column) else ("sense", "senseb")
-        splits.append((np.interp(enable * 1e-9, time, data[f"v({amplifier}.{idle})"])
-                       - np.interp(enable * 1e-9, time, data[f"v({amplifier}.{reading})"])) * 1000)
+        reading, idle = ("blb", "bl") if stored(column) else ("bl", "blb")
+        splits.append((np.interp(sae_ns * 1e-9, time, data[f"v({prefix}{idle}{column})"])
+                       - np.interp(sae_ns * 1e-9, time, data[f"v({prefix}{reading}{column})"])) * 1000)
     return splits
 
 
@@ -222,29 +222,29 @@ def load_ff(time, voltage, current, after_ns):
 
 
 def copy_splits(data, count, after_ns, vdd):
-    """Each copy's split on its latch nodes as its latch turns on (senseb less sense, in mV) and its window from
-    the read wordline's rise to SAE's (in ps), both edges at half the supply after after_ns.
+    """Each copy's bitline split at SAE's rise (BLB0 less BL0, in mV) and its window from the read wordline's rise
+    to SAE's (in ps), both edges at half the supply after after_ns.
 
-    Every copy must stand at rest at after_ns: its read wordline, SAE and latch enable low, its latch nodes and
-    its cells' qb high, each within RAIL_FRACTION * vdd of its rail, and its cells' q below half the supply."""
+    Every copy must stand at rest at after_ns: its read wordline and SAE low, its amplifier's sense, senseb, di and
+    dib and its cells' qb high, each within RAIL_FRACTION * vdd of its rail, and its cells' q below half the
+    supply."""
     time = check_time(data["time"])
     margin = RAIL_FRACTION * vdd
     cells = [f"xcell{column}.{node}" for column in range(decks.TILE) for node in ("q", "qb")]
-    low, high = ("rwl", "sae", "xsa.en"), ("xsa.sense", "xsa.senseb", *cells[1::2])
+    low, high = ("rwl", "sae"), ("xsa.sense", "xsa.senseb", "xsa.di", "xsa.dib", *cells[1::2])
     splits, windows = [], []
     for copy in range(count):
         name = f"xcopy{copy}"
         levels = {node: float(np.interp(after_ns * 1e-9, time, data[f"v({name}.{node})"]))
-                  for node in ("rwl", "sae", "xsa.en", "xsa.sense", "xsa.senseb", *cells)}
+                  for node in (*low, *high, *cells[::2])}
         if max(levels[node] for node in low) > margin or min(levels[node] for node in high) < vdd - margin or \
                 max(levels[node] for node in cells[::2]) > vdd / 2:
             raise BenchError(f"{name} is not at rest before the clock edge ("
                              + ", ".join(f"{node} {value:.3f} V" for node, value in levels.items()) + ")")
-        enable = crossing_ns(time, data[f"v({name}.xsa.en)"], vdd / 2, True, after_ns, f"the enable of {name}")
-        splits.append((np.interp(enable * 1e-9, time, data[f"v({name}.xsa.senseb)"])
-                       - np.interp(enable * 1e-9, time, data[f"v({name}.xsa.sense)"])) * 1000)
         wordline = crossing_ns(time, data[f"v({name}.rwl)"], vdd / 2, True, after_ns, f"the read wordline of {name}")
         sense = crossing_ns(time, data[f"v({name}.sae)"], vdd / 2, True, after_ns, f"SAE of {name}")
+        splits.append((np.interp(sense * 1e-9, time, data[f"v({name}.blb0)"])
+                       - np.interp(sense * 1e-9, time, data[f"v({name}.bl0)"])) * 1000)
         windows.append((sense - wordline) * 1000)
     return splits, windows
 
@@ -302,12 +302,13 @@ def model_waves(changes, clock_edges, stop_ns, vdd):
     return time * 1e-9, clk, q
 
 
-def latch_split_mv(data, reads, vdd):
-    """Smallest split over the columns and reads on the amplifiers' latch nodes as each latch turns on, in mV."""
+def macro_split_mv(data, reads, vdd):
+    """Smallest bitline split at SAE over the columns and reads of the whole macro, each signed the way its read
+    must go, in mV."""
     splits = []
     for cycle in reads:
-        splits += [abs(split) for split in latch_splits_mv(data, range(BITS), lambda column: 0, cycle.start_ns - 0.5,
-                                                           vdd, "xdut.")]
+        splits += bitline_splits_mv(data, range(BITS), lambda column: (cycle.expected >> column) & 1,
+                                    cycle.start_ns - 0.5, vdd, "xdut.")
     return min(splits)
 
 
@@ -326,11 +327,11 @@ def chain(folder, header, netlist, vdd, cpu):
     time, sae = data["time"], data["v(sae)"]
     clock = crossing_ns(time, data["v(clk)"], vdd / 2, True, 0.0, "CLK")
     wordline = crossing_ns(time, data[f"v(rwl{decks.READ_ROW})"], vdd / 2, True, clock, f"RWL{decks.READ_ROW}")
-    enable = crossing_ns(time, sae, vdd / 2, True, clock, "SAE")
+    sae_ns = crossing_ns(time, sae, vdd / 2, True, clock, "SAE")
     rise = crossing_ns(time, sae, 0.9 * vdd, True, clock, "SAE") - crossing_ns(time, sae, 0.1 * vdd, True, clock, "SAE")
-    splits = latch_splits_mv(data, decks.FULL_COLUMNS, lambda column: decks.chain_bit(decks.READ_ROW, column), clock, vdd)
+    splits = bitline_splits_mv(data, decks.FULL_COLUMNS, partial(decks.chain_bit, decks.READ_ROW), clock, vdd)
     if min(splits) <= 0:
-        raise BenchError(f"a column's split on its latch nodes is {min(splits):.4g} mV in the chain block")
+        raise BenchError(f"a column's bitline split at SAE is {min(splits):.4g} mV in the chain block")
     loads = {}
     for net in decks.LOADS:
         try:
@@ -338,7 +339,7 @@ def chain(folder, header, netlist, vdd, cpu):
         except ValueError as error:
             raise BenchError(f"the load of {net.upper()} in the chain block: {error}") from None
     vssv = np.interp((clock - 0.1) * 1e-9, time, data[f"v(vssv{decks.READ_ROW})"]) * 1000
-    return {"t1_ns": enable - clock, "wordline_ns": wordline - clock, "sae_rise_ns": rise,
+    return {"t1_ns": sae_ns - clock, "wordline_ns": wordline - clock, "sae_rise_ns": rise,
             "chain_split_mv": min(splits), "chain_vssv_mv": vssv, **loads}
 
 
@@ -348,15 +349,15 @@ def sense(folder, header, netlist, vdd, sae_rise_ns, cpu):
     conditions["ramp"] = sae_rise_ns / 0.8 * 1e-9
     data = waves(folder, "sense", block("sense", header, netlist, conditions), cpu, "sense")
     time = data["time"]
-    enable = crossing_ns(time, data["v(sae)"], vdd / 2, True, 0.0, "SAE")
+    sae_ns = crossing_ns(time, data["v(sae)"], vdd / 2, True, 0.0, "SAE")
     delays = {True: ([], []), False: ([], [])}
     for index in range(1, len(SPLITS_MV) + 1):
         for rising in (True, False):
             copy = f"{'r' if rising else 'f'}{index}"
             side = "out" if rising else "outb"
-            decided = crossing_ns(time, data[f"v({side}_{copy})"], vdd / 2, True, enable, f"{side.upper()} of copy {copy}")
+            decided = crossing_ns(time, data[f"v({side}_{copy})"], vdd / 2, True, sae_ns, f"{side.upper()} of copy {copy}")
             settled = crossing_ns(time, data[f"v(q_{copy})"], vdd / 2, rising, decided, f"Q of copy {copy}")
-            delays[rising][0].append(decided - enable)
+            delays[rising][0].append(decided - sae_ns)
             delays[rising][1].append(settled - decided)
 
     # the model has one output delay, so it takes the direction in which Q is the slower
@@ -453,7 +454,7 @@ def transistors(folder, header, netlist, vdd, reads, cpu):
     words, invalid = pattern.sample_words(time, q, [pattern.sample_ns(cycle) * 1e-9 for cycle in reads], vdd)
     pattern.print_misses(reads, words, invalid, "model: transistors, ")
     errors = pattern.bit_errors(words, [cycle.expected for cycle in reads], invalid)
-    split = latch_split_mv(data, reads, vdd)
+    split = macro_split_mv(data, reads, vdd)
     if errors:
         raise BenchError(f"the transistors' reads have {errors} bit errors, with a split at SAE of {split:.4g} mV")
     # Q is unknown in the model until its first read, so access is taken over the later reads in both

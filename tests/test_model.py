@@ -73,49 +73,50 @@ def test_effective_current_spreads_the_charge_from_wordline_to_sae():
         model.effective_current_ua(20.0, 0.78, 0.78)
 
 
-def latches(falling, enables=(1.6, 1.6, 1.6, 1.6)):
-    """Latch nodes of columns 0 to 3 from 1.8 V, each falling side at 0.5 V/ns from 1 ns, and each amplifier's
-    enable rising through half the supply at enables[column] ns; falling[column] is the falling node."""
+def bitlines(falling, pulses=((1.55, 1.65),)):
+    """Bitlines of columns 0 to 3 from 1.8 V, each falling side at 0.5 V/ns from 1 ns, and SAE high between the
+    half-supply crossings of each pulse (in ns); falling[column] is the falling bitline."""
     time = np.linspace(0, 2e-9, 2001)
     ramp = 1.8 - 0.5e9 * np.clip(time - 1e-9, 0, None)
-    data = {"time": time}
-    for column, node in enumerate(falling):
-        data[f"v(xcol{column}.xsa.sense)"] = ramp if node == "sense" else np.full(time.size, 1.8)
-        data[f"v(xcol{column}.xsa.senseb)"] = ramp if node == "senseb" else np.full(time.size, 1.8)
-        data[f"v(xcol{column}.xsa.en)"] = 1.8 * np.clip((time * 1e9 - enables[column]) / 0.1 + 0.5, 0, 1)
+    data = {"time": time, "v(sae)": sum(1.8 * np.clip((time * 1e9 - rise) / 0.02 + 0.5, 0, 1)
+                                        * np.clip((fall - time * 1e9) / 0.02 + 0.5, 0, 1) for rise, fall in pulses)}
+    for column, side in enumerate(falling):
+        data[f"v(bl{column})"] = ramp if side == "bl" else np.full(time.size, 1.8)
+        data[f"v(blb{column})"] = ramp if side == "blb" else np.full(time.size, 1.8)
     return data
 
 
-def test_split_is_taken_from_the_idle_latch_node_to_the_reading_one_as_the_latch_turns_on():
-    data = latches(["sense", "senseb", "senseb", "sense"])
-    splits = model.latch_splits_mv(data, range(4), lambda column: decks.WORD[column], 0.0, 1.8)
-    assert splits == pytest.approx([300.0] * 4, abs=0.5)
+def test_split_is_taken_from_the_idle_bitline_to_the_reading_one_as_sae_rises():
+    data = bitlines(["bl", "blb", "blb", "bl"])
+    splits = model.bitline_splits_mv(data, range(4), lambda column: decks.WORD[column], 0.0, 1.8)
+    assert splits == pytest.approx([275.0] * 4, abs=0.5)
 
 
-def test_each_column_takes_its_own_enable():
-    data = latches(["sense", "senseb", "senseb", "sense"], enables=(1.6, 1.6, 1.4, 1.8))
-    splits = model.latch_splits_mv(data, range(4), lambda column: decks.WORD[column], 0.0, 1.8)
-    assert splits == pytest.approx([300.0, 300.0, 200.0, 400.0], abs=0.5)
+def test_split_is_taken_at_the_first_rise_of_sae_after_the_given_time():
+    data = bitlines(["bl", "blb", "blb", "bl"], pulses=((1.4, 1.5), (1.8, 1.9)))
+    for after_ns, split in ((0.0, 200.0), (1.45, 400.0)):
+        splits = model.bitline_splits_mv(data, range(4), lambda column: decks.WORD[column], after_ns, 1.8)
+        assert splits == pytest.approx([split] * 4, abs=0.5)
 
 
 def test_a_column_that_reads_the_wrong_way_gives_a_negative_split():
-    data = latches(["sense", "sense", "senseb", "sense"])
-    splits = model.latch_splits_mv(data, range(4), lambda column: decks.WORD[column], 0.0, 1.8)
-    assert splits[1] == pytest.approx(-300.0, abs=0.5) and min(splits) < 0
+    data = bitlines(["bl", "bl", "blb", "bl"])
+    splits = model.bitline_splits_mv(data, range(4), lambda column: decks.WORD[column], 0.0, 1.8)
+    assert splits[1] == pytest.approx(-275.0, abs=0.5) and min(splits) < 0
 
 
-def test_a_missing_latch_node_fails():
-    data = latches(["sense", "senseb", "senseb", "sense"])
-    del data["v(xcol2.xsa.senseb)"]
+def test_a_missing_bitline_fails():
+    data = bitlines(["bl", "blb", "blb", "bl"])
+    del data["v(bl2)"]
     with pytest.raises(KeyError):
-        model.latch_splits_mv(data, range(4), lambda column: decks.WORD[column], 0.0, 1.8)
+        model.bitline_splits_mv(data, range(4), lambda column: decks.WORD[column], 0.0, 1.8)
 
 
-def test_an_enable_that_never_rises_fails():
-    data = latches(["sense", "senseb", "senseb", "sense"])
-    data["v(xcol3.xsa.en)"] = np.zeros(data["time"].size)
-    with pytest.raises(model.BenchError, match="xcol3"):
-        model.latch_splits_mv(data, range(4), lambda column: decks.WORD[column], 0.0, 1.8)
+def test_sae_that_never_rises_fails():
+    data = bitlines(["bl", "blb", "blb", "bl"])
+    data["v(sae)"] = np.zeros(data["time"].size)
+    with pytest.raises(model.BenchError, match="SAE does not rise"):
+        model.bitline_splits_mv(data, range(4), lambda column: decks.WORD[column], 0.0, 1.8)
 
 
 def test_crossing_is_the_first_after_the_given_time():
@@ -225,19 +226,19 @@ def test_load_is_the_charge_over_the_swing_up_to_the_peak():
         model.load_ff(time, np.zeros(time.size), current, 0.5)
 
 
-def copies(splits_mv, enables_ns, wordlines_ns=None, sense_ns=None):
-    """Each copy's sense node falling from 1 ns, so that it lies splits_mv[copy] below senseb (1.8 V) as the copy's
-    enable rises through half the supply at enables_ns[copy], and its read wordline and SAE rising through half the
-    supply at the given times (0.8 and 1.5 ns by default)."""
+def copies(splits_mv, sense_ns, wordlines_ns=None):
+    """Each copy's BL0 falling from 1 ns, so that it lies splits_mv[copy] below BLB0 (1.8 V) as the copy's SAE rises
+    through half the supply at sense_ns[copy], and its read wordline rising through half the supply at the given
+    time (0.8 ns by default). The amplifier's nodes and the cells stand at rest."""
     time = np.linspace(0, 3e-9, 3001)
     data = {"time": time}
-    for copy, enable in enumerate(enables_ns):
-        slope = splits_mv[copy] / 1000 / (enable - 1)
-        data[f"v(xcopy{copy}.xsa.sense)"] = 1.8 - slope * np.clip(time * 1e9 - 1, 0, None)
-        data[f"v(xcopy{copy}.xsa.senseb)"] = np.full(time.size, 1.8)
-        data[f"v(xcopy{copy}.xsa.en)"] = 1.8 * np.clip((time * 1e9 - enable) / 0.1 + 0.5, 0, 1)
-        wordline = (wordlines_ns or [0.8] * len(enables_ns))[copy]
-        sense = (sense_ns or [1.5] * len(enables_ns))[copy]
+    for copy, sense in enumerate(sense_ns):
+        slope = splits_mv[copy] / 1000 / (sense - 1)
+        data[f"v(xcopy{copy}.bl0)"] = 1.8 - slope * np.clip(time * 1e9 - 1, 0, None)
+        data[f"v(xcopy{copy}.blb0)"] = np.full(time.size, 1.8)
+        for node in ("sense", "senseb", "di", "dib"):
+            data[f"v(xcopy{copy}.xsa.{node})"] = np.full(time.size, 1.8)
+        wordline = (wordlines_ns or [0.8] * len(sense_ns))[copy]
         data[f"v(xcopy{copy}.rwl)"] = 1.8 * np.clip((time * 1e9 - wordline) / 0.1 + 0.5, 0, 1)
         data[f"v(xcopy{copy}.sae)"] = 1.8 * np.clip((time * 1e9 - sense) / 0.1 + 0.5, 0, 1)
         for column in range(4):
@@ -246,15 +247,15 @@ def copies(splits_mv, enables_ns, wordlines_ns=None, sense_ns=None):
     return data
 
 
-def test_each_copy_gives_its_split_at_its_own_enable_and_its_window():
-    data = copies([300.0, 400.0, 200.0], [1.6, 1.8, 1.7], wordlines_ns=[0.8, 0.9, 0.8], sense_ns=[1.5, 1.5, 1.6])
+def test_each_copy_gives_its_split_at_its_own_sae_and_its_window():
+    data = copies([300.0, 400.0, 200.0], [1.5, 1.5, 1.6], wordlines_ns=[0.8, 0.9, 0.8])
     splits, windows = model.copy_splits(data, 3, 0.0, 1.8)
     assert splits == pytest.approx([300.0, 400.0, 200.0], abs=0.5)
     assert windows == pytest.approx([700.0, 600.0, 800.0], abs=0.5)
 
 
-@pytest.mark.parametrize("node, level", [("xsa.sense", 0.9), ("xsa.senseb", 1.5), ("rwl", 0.9), ("sae", 0.3),
-                                         ("xcell2.qb", 1.0), ("xcell3.q", 1.2)])
+@pytest.mark.parametrize("node, level", [("xsa.sense", 0.9), ("xsa.senseb", 1.5), ("xsa.di", 1.2), ("xsa.dib", 0.6),
+                                         ("rwl", 0.9), ("sae", 0.3), ("xcell2.qb", 1.0), ("xcell3.q", 1.2)])
 def test_a_copy_not_at_rest_before_the_edge_fails(node, level):
     data = copies([300.0, 400.0], [1.6, 1.8])
     data[f"v(xcopy1.{node})"] = np.where(data["time"] < 0.5e-9, level, data[f"v(xcopy1.{node})"])
@@ -262,12 +263,12 @@ def test_a_copy_not_at_rest_before_the_edge_fails(node, level):
         model.copy_splits(data, 2, 0.2, 1.8)
 
 
-def test_a_missing_copy_or_an_enable_that_never_rises_fails():
+def test_a_missing_copy_or_sae_that_never_rises_fails():
     data = copies([300.0, 400.0], [1.6, 1.8])
     with pytest.raises(KeyError):
         model.copy_splits(data, 3, 0.0, 1.8)
-    data["v(xcopy1.xsa.en)"] = np.zeros(data["time"].size)
-    with pytest.raises(model.BenchError, match="xcopy1"):
+    data["v(xcopy1.sae)"] = np.zeros(data["time"].size)
+    with pytest.raises(model.BenchError, match="SAE of xcopy1"):
         model.copy_splits(data, 2, 0.0, 1.8)
 
 
@@ -385,6 +386,7 @@ def test_decks_take_corner_and_cells_from_signoff(name):
     assert not re.search(r"(?im)^\s*(\.temp|\.lib|\.option\w*\s+.*seed|set\s+rndseed)\b", deck)
     assert "set num_threads=1" in deck
     assert "bittle_tile.spice" not in deck
+    assert not re.search(r"(?i)xsa\.enb?\b", deck)
     # only stored 1s and latch holds are held through an operating point
     if not re.search(r"(?im)^\s*\.?tran\b.*\buic\b", deck):
         assert not re.search(r"(?im)^\.ic\b.*=\s*0\b", deck)
@@ -498,20 +500,32 @@ def test_split_copies_draw_their_own_mismatch_after_the_header(mismatch):
     for cell in ("bittle_timing", "bittle_decoder_nand3", "bittle_rowdrv", "bittle_bitcell", "bittle_tail", "bittle_sa"):
         assert cell in body
     assert not re.search(r"(?m)\bm\s*=", deck)
-    assert all(f"v(xcopy{copy}.xsa.en)" in deck for copy in range(count))
+    probes = re.search(r"(?m)^wrdata .*$", deck)[0].split()
+    for copy in range(count):
+        assert {f"v(xcopy{copy}.{node})" for node in ("sae", "bl0", "blb0", "xsa.sense", "xsa.senseb", "xsa.di",
+                                                       "xsa.dib")} <= set(probes)
 
 
-def test_split_is_the_smallest_over_the_columns_and_reads():
-    # each latch turns on 1 ns after its read's edge, when every sense node has fallen 100 mV, and column 5's
-    # senseb 50 mV in one read
+def macro_bitlines(idle_mv_per_ns):
+    """The whole macro's bitlines through the reads: SAE rises 1 ns after each read's edge, each reading bitline
+    falls 100 mV a ns from the edge, and column 5's idle one falls idle_mv_per_ns in the second read."""
     time = np.linspace(0, SCHEDULE[-1].end_ns * 1e-9, 50001)
     since = {cycle.number: np.clip(time * 1e9 - cycle.start_ns, 0, None) * (time * 1e9 < cycle.end_ns) for cycle in READS}
-    enable = sum(1.8 * np.clip((elapsed - 1.0) / 0.1 + 0.5, 0, 1) * (elapsed > 0) for elapsed in since.values())
-    data = {"time": time}
+    sae = sum(1.8 * np.clip((elapsed - 1.0) / 0.1 + 0.5, 0, 1) * (elapsed > 0) for elapsed in since.values())
+    data = {"time": time, "v(xdut.sae)": sae}
     for column in range(model.BITS):
-        data[f"v(xdut.xcol{column}.xsa.en)"] = enable
-        data[f"v(xdut.xcol{column}.xsa.sense)"] = 1.8 - sum(0.1 * elapsed for elapsed in since.values())
-        data[f"v(xdut.xcol{column}.xsa.senseb)"] = 1.8 - (0.05 * since[READS[1].number] if column == 5 else 0 * time)
-    assert model.latch_split_mv(data, READS, 1.8) == pytest.approx(50.0, abs=0.5)
+        levels = {"bl": np.full(time.size, 1.8), "blb": np.full(time.size, 1.8)}
+        for cycle in READS:
+            reading, idle = ("blb", "bl") if (cycle.expected >> column) & 1 else ("bl", "blb")
+            levels[reading] = levels[reading] - 0.1 * since[cycle.number]
+            if column == 5 and cycle is READS[1]:
+                levels[idle] = levels[idle] - idle_mv_per_ns / 1000 * since[cycle.number]
+        data |= {f"v(xdut.{side}{column})": wave for side, wave in levels.items()}
+    return data
+
+
+@pytest.mark.parametrize("idle_mv_per_ns, split", [(50.0, 50.0), (150.0, -50.0)])
+def test_split_is_the_smallest_over_the_columns_and_reads_signed_by_the_word_read(idle_mv_per_ns, split):
+    assert model.macro_split_mv(macro_bitlines(idle_mv_per_ns), READS, 1.8) == pytest.approx(split, abs=0.5)
 
 

@@ -36,7 +36,7 @@ SPLIT_REST = {"xtiming.clkb": 1, "xtiming.a1": 1, "xtiming.acc": 0, "xtiming.acc
               "xtiming.xd1.m": 1, "xtiming.d1": 0, "xtiming.m2": 1, "xtiming.t1": 0, "xtiming.m3": 1,
               "xtiming.t2": 0, "xtiming.t2b": 1, "xtiming.wlenb": 1, "wlen": 0, "xtiming.saeb": 1, "sae": 0,
               "xtiming.t1b": 1, "xtiming.rdenb": 1, "rden": 0, "xtiming.wr": 0, "xtiming.wdeb": 1, "wde": 0,
-              "reb": 1, "rwl": 0, "wwl": 0, "xwl": 0, "xsa.enb": 1, "xsa.en": 0, "xsa.sense": 1, "xsa.senseb": 1,
+              "reb": 1, "rwl": 0, "wwl": 0, "xwl": 0, "xsa.sense": 1, "xsa.senseb": 1, "xsa.di": 1, "xsa.dib": 1,
               "out": 0, "outb": 0, "bl0": 1, "blb0": 1, "bl1": 1, "bl2": 1, "bl3": 1,
               **{f"xcell{column}.{node}": int(node == "qb") for column in range(TILE) for node in ("q", "qb")}}
 
@@ -44,8 +44,10 @@ SPLIT_REST = {"xtiming.clkb": 1, "xtiming.a1": 1, "xtiming.acc": 0, "xtiming.acc
 COPIES = 40
 WINDOW_V = 0.256
 STEPS = 9
-PERIOD_NS = 4.0
-HIGH_NS = 2.0
+# SAE high about as long as in a read, from T1 until CLK falls. Within a few millivolts of its offset the
+# amplifier was still deciding after 2 ns in most cycles at ss, sf and fs.
+PERIOD_NS = 6.0
+HIGH_NS = 4.0
 EDGE_NS = 0.1
 # the decision is read this long before SAE falls, and the sources move then
 READ_AHEAD_NS = 0.25
@@ -202,7 +204,7 @@ def chain():
             *global_wires(), "",
             "* stored data", *both_nodes(CHAIN_TILES, chain_bit)]
     probes = ["v(clk)", "v(sae)", f"v(rwl{READ_ROW})", f"v(vssv{READ_ROW})",
-              *(f"v(xcol{column}.xsa.{node})" for column in FULL_COLUMNS for node in ("sense", "senseb", "en")),
+              *(f"v({side}{column})" for column in FULL_COLUMNS for side in ("bl", "blb")),
               *(f"v({net})" for net in LOADS if net not in ("sae", f"rwl{READ_ROW}")),
               *(f"i(vload_{net})" for net in LOADS)]
     nodes = storage_nodes(CHAIN_TILES)
@@ -313,8 +315,8 @@ def split(mismatch=True):
     """The read path's split in SPLIT_COPIES copies with mismatch, or in one copy without."""
     name = "split" if mismatch else "split_nominal"
     copies = range(SPLIT_COPIES if mismatch else 1)
-    heading = (f"bitline split on the latch nodes of {SPLIT_COPIES} mismatch samples of the read path" if mismatch
-               else "bitline split on the latch nodes of the read path without mismatch")
+    heading = (f"bitline split at SAE of {SPLIT_COPIES} mismatch samples of the read path" if mismatch
+               else "bitline split at SAE of the read path without mismatch")
     lines = [title(heading), "",
              *(["* the kit's mismatch in every copy, from signoff's seed", ".param MC_MM_SWITCH=1", ""] * mismatch),
              "* lumped loads, from the chain and bitline blocks at the corner",
@@ -357,7 +359,8 @@ def split(mismatch=True):
              ".control", "set num_threads=1"]
     cells = [f"xcell{column}.{node}" for column in range(TILE) for node in ("q", "qb")]
     probes = ["v(clk)", *(f"v(xcopy{copy}.{node})" for copy in copies
-                          for node in ("rwl", "sae", "xsa.sense", "xsa.senseb", "xsa.en", *cells))]
+                          for node in ("rwl", "sae", "bl0", "blb0", "xsa.sense", "xsa.senseb", "xsa.di", "xsa.dib",
+                                       *cells))]
     groups = [probes[index:index + 40] for index in range(0, len(probes), 40)]
     lines += [f"save {' '.join(group)}" for group in groups]
     lines += [f"tran 1n {SPLIT_STOP_NS:g}n", "set wr_singlescale", "set wr_vecnames",

@@ -18,14 +18,12 @@ vbench vbench 0 {vdd}
 .control
 set num_threads=1
 save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.sae)
-save v(xdut.xcol0.xsa.sense) v(xdut.xcol0.xsa.senseb) v(xdut.xcol0.xsa.en) v(xdut.xcol1.xsa.sense) v(xdut.xcol1.xsa.senseb) v(xdut.xcol1.xsa.en) v(xdut.xcol2.xsa.sense) v(xdut.xcol2.xsa.senseb) v(xdut.xcol2.xsa.en) v(xdut.xcol3.xsa.sense) v(xdut.xcol3.xsa.senseb) v(xdut.xcol3.xsa.en)
-save v(xdut.xcol4.xsa.sense) v(xdut.xcol4.xsa.senseb) v(xdut.xcol4.xsa.en) v(xdut.xcol5.xsa.sense) v(xdut.xcol5.xsa.senseb) v(xdut.xcol5.xsa.en) v(xdut.xcol6.xsa.sense) v(xdut.xcol6.xsa.senseb) v(xdut.xcol6.xsa.en) v(xdut.xcol7.xsa.sense) v(xdut.xcol7.xsa.senseb) v(xdut.xcol7.xsa.en)
-save v(xdut.xcol8.xsa.sense) v(xdut.xcol8.xsa.senseb) v(xdut.xcol8.xsa.en) v(xdut.xcol9.xsa.sense) v(xdut.xcol9.xsa.senseb) v(xdut.xcol9.xsa.en) v(xdut.xcol10.xsa.sense) v(xdut.xcol10.xsa.senseb) v(xdut.xcol10.xsa.en) v(xdut.xcol11.xsa.sense) v(xdut.xcol11.xsa.senseb) v(xdut.xcol11.xsa.en)
-save v(xdut.xcol12.xsa.sense) v(xdut.xcol12.xsa.senseb) v(xdut.xcol12.xsa.en) v(xdut.xcol13.xsa.sense) v(xdut.xcol13.xsa.senseb) v(xdut.xcol13.xsa.en) v(xdut.xcol14.xsa.sense) v(xdut.xcol14.xsa.senseb) v(xdut.xcol14.xsa.en) v(xdut.xcol15.xsa.sense) v(xdut.xcol15.xsa.senseb) v(xdut.xcol15.xsa.en)
+save v(xdut.bl0) v(xdut.blb0) v(xdut.bl1) v(xdut.blb1) v(xdut.bl2) v(xdut.blb2) v(xdut.bl3) v(xdut.blb3) v(xdut.bl4) v(xdut.blb4) v(xdut.bl5) v(xdut.blb5) v(xdut.bl6) v(xdut.blb6) v(xdut.bl7) v(xdut.blb7)
+save v(xdut.bl8) v(xdut.blb8) v(xdut.bl9) v(xdut.blb9) v(xdut.bl10) v(xdut.blb10) v(xdut.bl11) v(xdut.blb11) v(xdut.bl12) v(xdut.blb12) v(xdut.bl13) v(xdut.blb13) v(xdut.bl14) v(xdut.blb14) v(xdut.bl15) v(xdut.blb15)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata macro.dat v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.sae) v(xdut.xcol0.xsa.sense) v(xdut.xcol0.xsa.senseb) v(xdut.xcol0.xsa.en) v(xdut.xcol1.xsa.sense) v(xdut.xcol1.xsa.senseb) v(xdut.xcol1.xsa.en) v(xdut.xcol2.xsa.sense) v(xdut.xcol2.xsa.senseb) v(xdut.xcol2.xsa.en) v(xdut.xcol3.xsa.sense) v(xdut.xcol3.xsa.senseb) v(xdut.xcol3.xsa.en) v(xdut.xcol4.xsa.sense) v(xdut.xcol4.xsa.senseb) v(xdut.xcol4.xsa.en) v(xdut.xcol5.xsa.sense) v(xdut.xcol5.xsa.senseb) v(xdut.xcol5.xsa.en) v(xdut.xcol6.xsa.sense) v(xdut.xcol6.xsa.senseb) v(xdut.xcol6.xsa.en) v(xdut.xcol7.xsa.sense) v(xdut.xcol7.xsa.senseb) v(xdut.xcol7.xsa.en) v(xdut.xcol8.xsa.sense) v(xdut.xcol8.xsa.senseb) v(xdut.xcol8.xsa.en) v(xdut.xcol9.xsa.sense) v(xdut.xcol9.xsa.senseb) v(xdut.xcol9.xsa.en) v(xdut.xcol10.xsa.sense) v(xdut.xcol10.xsa.senseb) v(xdut.xcol10.xsa.en) v(xdut.xcol11.xsa.sense) v(xdut.xcol11.xsa.senseb) v(xdut.xcol11.xsa.en) v(xdut.xcol12.xsa.sense) v(xdut.xcol12.xsa.senseb) v(xdut.xcol12.xsa.en) v(xdut.xcol13.xsa.sense) v(xdut.xcol13.xsa.senseb) v(xdut.xcol13.xsa.en) v(xdut.xcol14.xsa.sense) v(xdut.xcol14.xsa.senseb) v(xdut.xcol14.xsa.en) v(xdut.xcol15.xsa.sense) v(xdut.xcol15.xsa.senseb) v(xdut.xcol15.xsa.en)
+wrdata macro.dat v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.sae) v(xdut.bl0) v(xdut.blb0) v(xdut.bl1) v(xdut.blb1) v(xdut.bl2) v(xdut.blb2) v(xdut.bl3) v(xdut.blb3) v(xdut.bl4) v(xdut.blb4) v(xdut.bl5) v(xdut.blb5) v(xdut.bl6) v(xdut.blb6) v(xdut.bl7) v(xdut.blb7) v(xdut.bl8) v(xdut.blb8) v(xdut.bl9) v(xdut.blb9) v(xdut.bl10) v(xdut.blb10) v(xdut.bl11) v(xdut.blb11) v(xdut.bl12) v(xdut.blb12) v(xdut.bl13) v(xdut.blb13) v(xdut.bl14) v(xdut.blb14) v(xdut.bl15) v(xdut.blb15)
 .endc
 
 * every storage node 1 ns before the first edge, printed after the run

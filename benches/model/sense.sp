@@ -8,7 +8,7 @@ BITTLE model: sense amplifier and output stage against the bitline split
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 
-* sense enable
+* SAE
 vsae sae 0 pwl(0 0 {1e-9 - ramp / 2} 0 {1e-9 + ramp / 2} {vdd})
 
 * an amplifier and output stage on bitlines held at bl and blb, Q loaded as in the fixture
