@@ -606,15 +606,14 @@ def main():
         parameters = {"VDD_V": vdd, "T1_NS": figures["t1_ns"], "T_WORDLINE_NS": figures["wordline_ns"],
                       "I_READ_UA": figures["read_current_ua"], "C_BITLINE_FF": figures["bitline_ff"],
                       "T_SENSE0_NS": figures["sense_t0_ns"], "TAU_SENSE_NS": figures["sense_tau_ns"],
-                      "T_OUTPUT_NS": figures["output_ns"], "SPLIT_MEAN_MV": figures["split_mean_mv"],
-                      "SPLIT_SIGMA_MV": figures["split_sigma_mv"],
+                      "T_OUTPUT_NS": figures["output_ns"], "SPLIT_SIGMA_MV": figures["split_sigma_mv"],
                       "OFFSET_MEAN_MV": figures["offset_mean_mv"], "OFFSET_SIGMA_MV": figures["offset_sigma_mv"],
                       "T_SETUP_NS": SETUP_NS, "I_ROW_VDDA_NA": figures["row_vdda_na"],
                       "I_COLUMNS_VDDA_NA": figures["columns_vdda_na"], "I_PERIPHERY_VDD_NA": figures["periphery_vdd_na"],
                       "V_VSSV_STANDBY_MV": figures["vssv_mv"], "C_VSSV_FF": figures["vssv_ff"],
                       "I_VSSV_LEAK_NA": figures["vssv_leak_na"]}
         changes, model = run_model(folder, parameters, schedule, cpu)
-        expected = read_margin_mv(figures["split_mean_mv"], figures["split_sigma_mv"], figures["offset_mean_mv"],
+        expected = read_margin_mv(model["split_mv"], figures["split_sigma_mv"], figures["offset_mean_mv"],
                                   figures["offset_sigma_mv"])
         if not math.isclose(model["margin_mv"], expected, rel_tol=1e-4, abs_tol=1e-3):
             raise BenchError(f"the model's margin {model['margin_mv']:.6g} mV is not {expected:.6g} mV from its inputs")

@@ -14,8 +14,7 @@ module bittle #(
     parameter real T_SENSE0_NS = 0.572,       // SAE at 50 % to OUT or OUTB at 50 %, at a bitline split of VDD_V
     parameter real TAU_SENSE_NS = 0.0866,     // that delay's slope against ln(VDD_V / split)
     parameter real T_OUTPUT_NS = 0.159,       // OUT or OUTB at 50 % to Q at 50 %, into an inv_2 and 10 fF
-    parameter real SPLIT_MEAN_MV = 597.2,     // the bitline split at SAE over mismatch copies of the read path
-    parameter real SPLIT_SIGMA_MV = 33.9,
+    parameter real SPLIT_SIGMA_MV = 33.9,     // the bitline split at SAE, sigma over mismatch copies of the read path
     parameter real OFFSET_MEAN_MV = -1.38,    // sense amplifier offset over 40 mismatch samples
     parameter real OFFSET_SIGMA_MV = 9.52,
 
@@ -70,7 +69,7 @@ module bittle #(
     initial begin
         split_mv = bitline_split_mv();
         spread_mv = 3.0 * $sqrt(SPLIT_SIGMA_MV ** 2 + OFFSET_SIGMA_MV ** 2);
-        margin_mv = SPLIT_MEAN_MV - (OFFSET_MEAN_MV < 0.0 ? -OFFSET_MEAN_MV : OFFSET_MEAN_MV) - spread_mv;
+        margin_mv = split_mv - (OFFSET_MEAN_MV < 0.0 ? -OFFSET_MEAN_MV : OFFSET_MEAN_MV) - spread_mv;
         access_ns = T1_NS + (split_mv > 0.0 ? sense_delay_ns(split_mv) : 0.0) + T_OUTPUT_NS;
     end
 

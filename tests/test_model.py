@@ -195,10 +195,14 @@ def run_model_margin(tmp_path, parameters):
     return [float(value) for value in output.stdout.split()]
 
 
+# 30 uA for 1 ns into 100 fF
+SPLIT_300_MV = {"I_READ_UA": 30.0, "T1_NS": 1.5, "T_WORDLINE_NS": 0.5, "C_BITLINE_FF": 100.0}
+
+
 @pytest.mark.parametrize("offset_mean", [4.0, -4.0])
 @pytest.mark.parametrize("split_sigma, offset_sigma", [(30.0, 40.0), (40.0, 30.0)])
-def test_model_margin_is_the_split_mean_less_offset_and_3_sigma(tmp_path, offset_mean, split_sigma, offset_sigma):
-    parameters = {"SPLIT_MEAN_MV": 300.0, "SPLIT_SIGMA_MV": split_sigma, "OFFSET_MEAN_MV": offset_mean,
+def test_model_margin_is_the_split_less_offset_and_3_sigma(tmp_path, offset_mean, split_sigma, offset_sigma):
+    parameters = {**SPLIT_300_MV, "SPLIT_SIGMA_MV": split_sigma, "OFFSET_MEAN_MV": offset_mean,
                   "OFFSET_SIGMA_MV": offset_sigma}
     assert run_model_margin(tmp_path, parameters) == pytest.approx([150.0, 146.0], abs=1e-6)
 
@@ -206,7 +210,7 @@ def test_model_margin_is_the_split_mean_less_offset_and_3_sigma(tmp_path, offset
 def test_a_model_margin_below_zero_makes_a_read_unknown(tmp_path):
     source = (ROOT / model.MODEL).read_text()
     assert re.search(r"end else if \(margin_mv < 0\.0\) begin\s+Q <= #\(access_ns\) 'x;", source)
-    parameters = {"SPLIT_MEAN_MV": 100.0, "SPLIT_SIGMA_MV": 30.0, "OFFSET_MEAN_MV": 0.0, "OFFSET_SIGMA_MV": 40.0}
+    parameters = {**SPLIT_300_MV, "I_READ_UA": 10.0, "SPLIT_SIGMA_MV": 30.0, "OFFSET_MEAN_MV": 0.0, "OFFSET_SIGMA_MV": 40.0}
     assert run_model_margin(tmp_path, parameters)[1] == pytest.approx(-50.0, abs=1e-6)
 
 
