@@ -7,21 +7,21 @@
 xtail tail SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.50 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 
 * input pair, gates alone on the bitlines
-* its threshold mismatch reaches the offset at a gain of about 1.3: 1.0 x 1.0 for 4.0 mV a device
-xinl di BL tail VSS sky130_fd_pr__nfet_01v8 w=1.00 l=1.00 ad=0.1400 as=0.1400 pd=0.28 ps=0.28
-xinr dib BLB tail VSS sky130_fd_pr__nfet_01v8 w=1.00 l=1.00 ad=0.1400 as=0.1400 pd=0.28 ps=0.28
+* its threshold mismatch reaches the offset at a gain of about 1.3: 1.2 x 1.0 for 3.5 mV a device.
+* 1.0 x 1.2 gave about the same offset and made a read draw 0.47 pJ more at tt
+xinl di BL tail VSS sky130_fd_pr__nfet_01v8 w=1.20 l=1.00 ad=0.1680 as=0.1680 pd=0.28 ps=0.28
+xinr dib BLB tail VSS sky130_fd_pr__nfet_01v8 w=1.20 l=1.00 ad=0.1680 as=0.1680 pd=0.28 ps=0.28
 
 * regenerative pair
 * the input pair is in triode once its drains fall below the supply less a threshold, so this pair's mismatch
 * reaches the offset at a gain of about 1.6: 2.0 x 0.5 for 3.9 mV a device, where 1.0 x 0.15 gave 20 mV.
-* 2.5 um wide cut the offset at ff by 0.4 mV and cost 0.22 pJ a read
+* 2.5 um wide cut the offset at ff by 0.9 mV and made a read draw 0.22 pJ more at tt
 xnl senseb sense di VSS sky130_fd_pr__nfet_01v8 w=2.00 l=0.50 ad=0.5400 as=0.2800 pd=4.54 ps=0.28
 xnr sense senseb dib VSS sky130_fd_pr__nfet_01v8 w=2.00 l=0.50 ad=0.5400 as=0.2800 pd=4.54 ps=0.28
 * the pmos pair turns on while the split is still small at ff, where 0.42 x 0.18 added 7.2 mV of 15.0 mV.
-* 0.84 x 0.30 halves that, and stays strong enough to resolve a split of 3 mV within 1.7 ns at ss, which
-* 0.42 x 0.50 with a 0.65 um tail did not
-xpl senseb sense VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.30 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
-xpr sense senseb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.30 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
+* 0.84 x 0.30 cut more and made a read draw 0.40 pJ more at tt, while the length costs nothing there
+xpl senseb sense VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+xpr sense senseb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 
 * reset while SAE is low, on all four nodes, so that every decision starts from the same levels
 xrl senseb SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
