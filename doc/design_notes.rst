@@ -521,8 +521,7 @@ after a decision of 1. Over 40 seeds at each corner the StrongARM gave
 an offset sigma of 18.6 to 26.4 mV, and its offsets after a 0 and after a
 1 lay 48 mV (ss) to 118 mV (ff) apart on average and 152 mV at most
 (``signoff sim`` of ``sense_offset`` on 1dbaf32, which kept the StrongARM
-beside the present amplifier, schematic). That comparison is recorded here
-once, and the testbench now holds the present amplifier alone.
+beside the isolation-coupled latch, schematic).
 
 Two causes were found with scratch decks of 40 copies of the amplifier
 (``.param MC_MM_SWITCH=1`` after the models, so that each copy draws its
@@ -540,10 +539,10 @@ sense output sat above its feedback NMOS, so its channel was inverted or
 floating according to the state the latch held, and OUT and OUTB carried
 different loads.
 
-The amplifier is now a latch coupled to the bitlines through PMOS
-isolation devices, which are on while SAE is low, so the latch nodes
-follow the bitlines. SAE turns them off, and two inverters later the tail
-turns the latch on. Its NMOS pair's threshold mismatch is then the offset
+From ec0e659 to 9084319 the amplifier was a latch coupled to the
+bitlines through PMOS isolation devices, which were on while SAE was low,
+so the latch nodes followed the bitlines. SAE turned them off, and two
+inverters later the tail turned the latch on. Its NMOS pair's threshold mismatch is then the offset
 at a gain of about 1.2, and 1.5/0.5 um devices (4.7 mV each) give an
 offset sigma of 6.7 to 7.3 mV after either decision at every corner, 40
 seeds each, with a memory of at most 1 mV (``signoff sim`` of
@@ -579,9 +578,9 @@ with 60 fF, standby inputs, ff, 85 C, VDDA at 1.98 V) gave 417 uA from
 VDDA into VDD with VDD at 0 V and 0.91 uA a bitline with VDD at 1.4 V
 (the latter with VDD's own leakage at equal supplies taken off), and
 15.7 uA from VDD into VDDA with VDDA at 0 V (a scratch copy with the old
-subcircuit behind a VDDA port). Those devices now sit in a well on VDDA
-with their sources on VDDA, so only gates cross between the domains, and
-the same testbench gives 0.0055 nA and less than 1e-9 nA (``signoff sim`` of
+subcircuit behind a VDDA port). Those devices were then moved to a well on
+VDDA with their sources on VDDA, so only gates crossed between the
+domains, and the same testbench gave 0.0055 nA and less than 1e-9 nA (``signoff sim`` of
 ``sense_domains`` at ff, schematic).
 
 Q glitched on a read that left it unchanged when the split lay within a
@@ -590,15 +589,15 @@ latch nodes at 0.73 to 0.76 V for about 500 ps, because the 0.50/0.30
 latch PMOS pair was weak, and the NOR outputs, enabled by enb before the
 tail turned on, both rose (OUT to 1.57 V, OUTB to 1.24 V), so the output
 latch reset and set again and Q fell to 67.6 % of the supply and
-recovered. The amplifier's testbench now makes two such decisions after
-its searches, one each way, and prints Q's largest excursion towards the
+recovered. The amplifier's testbench has since made two such decisions
+after its searches, one each way, and prints Q's largest excursion towards the
 other side (row sense_q_excursion). Enabling the outputs one inverter
 after en alone still glitched 2 mV from the offset. The NOR outputs' pull-
-ups now draw from en, which acts as the header that both sides share, so
-the outputs cannot rise before the tail is on, and the latch PMOS pair is
-0.42/0.18, which holds the winning node above the NOR gates' trip point.
-en's pull-up is 1.68/0.25 since it feeds the outputs too. Q then moves by
-less than 0.01 % of the supply at every corner, and the offset sigma is
+ups were then fed from en, which acted as the header that both sides
+shared, so the outputs could not rise before the tail was on, and the
+latch PMOS pair was 0.42/0.18, which holds the winning node above the NOR gates' trip point.
+en's pull-up was 1.68/0.25 since it fed the outputs too. Q then moved by
+less than 0.01 % of the supply at every corner, and the offset sigma was
 7.7 to 7.9 mV after either decision with a memory of at most 1 mV (40
 seeds a corner, ``signoff sim`` of ``sense_offset``, schematic). Within
 about 0.5 mV of the offset the fs decision still hangs for more than
@@ -616,6 +615,78 @@ so they stay at 0.84 um.
 The amplifier's testbench searches over +-64 mV in 7 steps, once after
 each decision, and costs about 1.2 s of CPU a run, against 2.2 s with the
 StrongARM's copy and a 9-step search.
+
+StrongARM latch
+---------------
+
+The isolation-coupled latch met every row, but it was not the StrongARM
+latch that the specification names, so from 9084319 each column has a
+StrongARM latch again, mended at the two causes above. Its input pair
+(1.2/1.0 um) is gated by BL and BLB alone and meets at a tail (0.42/0.5
+um) clocked by SAE. The cross-coupled NMOS (2.0/0.5 um) and PMOS
+(0.42/0.5 um) pairs sit above the pair, and PMOS devices reset all four
+nodes to VDD while SAE is low. An inverter on each output node, a
+gate-only load that does not follow the output latch's state, drives the
+output latch. The test ``tests/test_sa_structure.py`` reads the netlist
+and fails unless the bitlines reach only the gates of such a pair.
+
+With the bitlines at the supply the input pair cannot stay saturated once
+its drains fall a threshold below the supply, so the regenerative pair's
+mismatch still reaches the offset at a gain above 1. Three things keep it
+down. A long, narrow tail holds the pair at a small overdrive, so more of
+the drop lies across the pair: with a 1.0/0.15 um tail the offset sigma
+was 15.4 mV at tt, with 0.42/0.5 um 12.5 mV. The regenerative pair and
+the PMOS pair are long (0.5 um), and the input pair is wide. Splitting the
+mismatch by group (40 seeds, ``mult=1e6`` on the rest, scratch copies)
+gave, at ff with a 0.42/0.18 um PMOS pair, 8.2 mV from the input pair,
+9.3 mV from the regenerative pair and 7.2 mV from the PMOS pair, for 15.0
+mV in all, and at fs 7.6, 8.7 and 5.2 mV. The first scratch StrongARM,
+with NOR outputs and its enables, a 2.0/0.3 um input pair and a 1.0/0.5 um
+regenerative pair, gave 19.5 mV at tt, of which 15.7 mV came from the
+regenerative pair.
+
+The isolation-coupled latch's NOR outputs needed an enable two inverters
+after SAE. The StrongARM's output nodes are reset high, so inverters are
+low while SAE is low without an enable, which saves the enable's charge.
+In a scratch deck of one amplifier with its output latch (a 100 mV split,
+SAE from an ideal source, tt) a decision drew 55.8 fC from VDD, against
+51 fC for the former latch, bitline recharge included.
+
+Attempts, each with ``signoff sim`` of ``sense_offset`` (40 seeds at every
+corner, schematic) and of ``pattern`` (extracted tile):
+
+1. Regenerative pair 2.5/0.5 um, PMOS pair 0.42/0.5 um, output inverters
+   0.64/0.25 um (9084319): offset sigma 11.7 to 13.2 mV, but the worst
+   read drew 6.322 pJ at tt, over the 6.0 pJ limit, with access 1.743 ns
+   at tt and 2.539 ns at ss. Single changes gave 6.314 pJ with a
+   0.42/0.18 PMOS pair, 6.099 pJ with a 2.0/0.5 regenerative pair, and
+   5.781 pJ with both and 0.84/0.25 inverters, so the narrow inverters
+   cost about 0.3 pJ and the wider regenerative pair 0.2 pJ.
+2. Regenerative pair 2.0/0.5 um, PMOS pair 0.84/0.3 um, inverters
+   0.84/0.25 um (0a8ff72): offset sigma 11.6 (ss) to 13.9 mV (ff), memory
+   at most 1 mV, Q's excursion at most 0.10 %, but the worst read drew
+   6.183 pJ at tt, with access 1.669 ns at tt and 2.482 ns at ss. The
+   same amplifier with a 0.42/0.18 um PMOS pair had drawn 5.781 pJ, so
+   the wider PMOS pair cost 0.40 pJ, while at 0.42 um its length made no
+   difference (6.314 against 6.322 pJ in attempt 1). Its offset at ff
+   was 14.98 mV against the 15 mV limit. A PMOS pair of 0.42/0.5 um with
+   a 0.65 um tail failed the amplifier's testbench at ss: without mismatch
+   a split of 16 mV left an output at 0.76 V after 1.75 ns, and a
+   decision 3 mV from the offset came out wrong.
+3. Input pair 1.2/1.0 um, PMOS pair 0.42/0.5 um, regenerative pair
+   2.0/0.5 um, inverters 0.84/0.25 um (ca27f7e): offset sigma 11.1 (ss)
+   to 13.5 mV (ff) in scratch copies of the testbench, and the worst read
+   drew 5.879 pJ at tt with access 1.619 ns there. The same with a
+   1.0/1.2 um input pair drew 6.283 pJ, and with a 1.0/1.0 um pair 5.813
+   pJ with 14.2 mV at ff. This is the landed amplifier; its figures at
+   every corner are those of the run of ca27f7e below.
+
+The StrongARM pulls both bitlines down by up to about 170 mV while it
+decides, through its input pair's gate capacitance, after SAE has risen.
+The read margin takes the split at SAE's rise, and the precharge restores
+both bitlines. The timing block still fires SAE a short unit after the
+read wordline's end, which the isolation devices' lag once needed. Firing
+at t1 would win back some access but was not tried.
 
 Output latch
 ------------
@@ -697,10 +768,12 @@ with ngspice's default charge tolerance the step control took 80 ps
 across the enable's rise, so the figure depended on where the points fell:
 45 mV rms a column against a run with a 5 ps step cap at sf, and 40 mV
 rms against ``chgtol=1e-16`` at ss, which costs 265 s a sample instead of
-105 s. The split is now taken where the latch nodes hold it, as the
-enable leaves rest (10 % of the supply, below the tail's threshold), and
-the sample stops with an error unless SAE has by then passed 75 % of the
-supply, where the isolation devices are off.
+105 s. Until 9084319 the split was then taken where the latch nodes held
+it, as the enable left rest (10 % of the supply, below the tail's
+threshold), and the sample stopped with an error unless SAE had by then
+passed 75 % of the supply, where the isolation devices were off. With the
+StrongARM latch the split is the bitlines' own at SAE's rise (StrongARM
+latch, below).
 
 The split's spread comes from the timing block. On 8 seeds at fs the split
 followed the window from the read wordline to SAE, and the window's sigma
@@ -1188,3 +1261,30 @@ clean-clone CI run of 3984cf8, the fault takes the model's margin to
 160.3 mV at the other corners, while the transistors still read and the
 model's access stays within 1.7 % of theirs, so the fault is caught by
 model_margin.
+
+Model with the StrongARM latch
+------------------------------
+
+With the StrongARM latch the split that the amplifier resolves is the
+bitlines' own, so the chain block, the split copies and the whole-macro
+read take BL less BLB at SAE's rise, signed the way each read must go,
+and the sense delay runs from SAE's rise to OUT or OUTB. Near its offset
+the StrongARM was still deciding 2 ns after SAE at ss, sf and fs, so the
+model's offset search holds SAE high for 4 ns in a 6 ns period, about
+what a read gives from T2 until CLK falls.
+
+The copies then read 9 to 11 % above the chain block without mismatch at
+tt and fs, and under the planted fault far more: at ss the copies gave
+120 mV, the chain block 62 mV and the whole macro 57.6 mV, which still
+read without error, and the model's margin stayed at 31.3 mV, so the
+fault was not caught (``signoff sim`` of the model testbench on a patched
+copy of 9084319 with the model's first changes). The copies' read
+wordline, a lumped capacitor at the chain block's measured load, rises
+faster than the real one and stays high about 12 ps longer, which weighs
+most when the window from RWL to SAE is short. The model's margin now
+takes the model's own split, the one that model_split holds against the
+transistors, with the copies' sigma and the offset's mean and sigma. With
+the model testbench of 0d1a4c5 (the amplifier of 0a8ff72) the fault gives
+a margin of -27.3 mV at ss and makes the model's access fail there at
+100 %, while the unpatched testbench gives 248.0 mV (``signoff sim`` at
+ss). FAULTRUN

@@ -259,12 +259,13 @@ Findings of the review of the second landing
      - serious
      - The memory came from the NAND output latch's state-dependent load,
        and the large offsets from the regenerative pair working at a gain
-       above 1 with its input pair in triode. The amplifier is now a latch
-       behind PMOS isolation, with NOR outputs that share one header, and
-       the output latch a NOR latch.
+       above 1 with its input pair in triode. The StrongARM now has a long
+       tail, so its pair runs at a small overdrive, a 2.0/0.5 um
+       regenerative pair, and inverter outputs, gate-only loads that do not
+       follow the output latch's state.
      - ``sense_offset_after0``, ``sense_offset_after1`` (sigma of 40 seeds
        at every corner) and ``sense_memory`` (every corner, no mismatch).
-       The StrongARM's figures beside it are recorded once in the design
+       The first StrongARM's figures are recorded in the design
        notes (Sense amplifier).
    * - E3
      - The sense timing does not track the cell; the window from the read
@@ -281,10 +282,9 @@ Findings of the review of the second landing
        row 15 into held bitlines.
      - serious
      - The model's offset mean and sigma come from a block run of 40
-       copies at the corner, its split's mean and sigma from a block run of
-       28 copies of the read path with mismatch (F3), and its split without
-       mismatch is row 0's into floating bitlines, compared with the
-       transistors'.
+       copies at the corner, its split's sigma from a block run of 28
+       copies of the read path with mismatch (F3), and its split is row 0's
+       into floating bitlines, compared with the transistors'.
      - ``model_split`` (split_error_pct, every corner), ``model_margin``
        and ``model_access``.
    * - E5
@@ -392,8 +392,8 @@ Findings of the review of the third landing
        them whenever VDD was lower: 0.9 uA a bitline at VDD = 1.4 V and
        about 0.4 mA a column at VDD = 0 V (ff, 1.98 V, 85 C).
      - serious
-     - The isolation devices and the latch PMOS sit in a well on VDDA with
-       their sources on VDDA, so only gates cross between the domains.
+     - The bitlines reach only the gates of the StrongARM's input pair, so
+       only gates cross between the domains.
      - ``sense_domain_vdda_into_vdd`` (one column, VDD at 0 V and 1.4 V
        against VDDA at 1.98 V, at most 1 nA). The supply-order run of the
        whole macro belongs to the retention and interface work and is
@@ -407,9 +407,9 @@ Findings of the review of the third landing
    * - F3
      - The model's read check left out the split's spread.
      - serious
-     - The model's margin is the split's mean less the offset's mean
-       magnitude less 3 times the root sum of squares of both sigmas, each
-       from a block run with mismatch at the corner.
+     - The model's margin is its split less the offset's mean magnitude
+       less 3 times the root sum of squares of the split's and the
+       offset's sigmas, each from a block run with mismatch at the corner.
      - ``model_margin`` and ``model_split`` at every corner, and the
        planted fault ``delay_unit_short``.
    * - F4
@@ -426,8 +426,9 @@ Findings of the review of the third landing
      - Q glitched on a read that left it unchanged when the split lay
        within a few mV of the offset (fs).
      - moderate
-     - The output gates' pull-ups draw from the latch's own enable, and the
-       latch PMOS pair holds the winning node above their trip point.
+     - The outputs are inverters on the StrongARM's output nodes, which
+       are reset to VDD, so both outputs stay low until the latch
+       resolves.
      - ``sense_q_excursion`` (every corner, at most 50 % of the supply).
    * - F6
      - The read-margin testbench gave four of the sixteen columns their
@@ -457,6 +458,13 @@ Findings of the review of the third landing
        periphery is held at its standby levels through the operating
        point.
      - ``read_margin``.
+   * - F10
+     - The amplifier was not the StrongARM latch that the specification
+       names.
+     - moderate
+     - A StrongARM latch with its input pair on the bitlines.
+     - ``tests/test_sa_structure.py`` and the sense, pattern and
+       read-margin rows.
 
 Findings of the review of the sleep plan
 ----------------------------------------

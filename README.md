@@ -125,9 +125,7 @@ every reverse-biased junction.
 The same array with its tails held on draws 5.69 nA from VDDA at tt, 85 C,
 so the tails save 54.2 %. The worst total, 0.295 nA a bit at ff, 1.98 V,
 85 C, holds the project's 3.0 nA row (macro_leak_ff), and the rows
-macro_leak_25 and macro_leak_85 hold it at every corner. The amplifiers'
-output gates now draw from the latch's own enable, which is low in
-standby, so VDD at ff, 85 C fell from 121.8 nA to 69.8 nA. Each row's VSSV
+macro_leak_25 and macro_leak_85 hold it at every corner. Each row's VSSV
 starts at or below ground after an access and relaxes to its standby level
 with a time constant that the model gives (below): 27 us at ff, 149 us at
 fs, 2.0 ms at tt and tens of milliseconds cold, so the hold figures apply
@@ -141,23 +139,18 @@ characterized (design review, E5).
 The read-margin testbench reads a word and its inverse from settled
 standby through the real timing, decoder and row drivers, with every
 column's whole bitline of extracted tiles, and finds each sense
-amplifier's offset in the same sample. Its margin is the split that the
-amplifier's latch nodes hold as its latch turns on, less the offset,
-smallest over the 16 columns and both reads. CI runs the row's 40 seeds at
-ss, the corner of the least margin, and `make read-margin` runs them at
-every corner. The figures below come from `make read-margin` on commit
-3984cf8 (extracted tile), with the same seeds as CI's row.
+amplifier's offset in the same sample. Its margin is the bitline split at
+SAE's rise less the offset, smallest over the 16 columns and both reads.
+CI runs the row's 40 seeds at ss. With the StrongARM latch, `make
+read-margin` (every corner) has not been run, so only ss is given here,
+from the run of RUNREF (extracted tile).
 
 | Corner | Split, mean and sigma (mV) | Offset sigma (mV) | Margin, mean and sigma (mV) | Mean minus 3 sigma (mV) |
 |---|---|---|---|---|
-| tt, 1.80 V, 25 C | 356.8, 18.1 | 7.62 | 353.4, 15.1 | 308.0 |
-| ss, 1.62 V, -40 C | 222.7, 20.3 | 7.36 | 218.8, 18.1 | 164.4 |
-| ff, 1.98 V, 85 C | 487.8, 17.1 | 7.87 | 485.1, 14.7 | 441.1 |
-| sf, 1.62 V, -40 C | 341.2, 21.4 | 7.42 | 339.2, 20.7 | 277.0 |
-| fs, 1.62 V, 85 C | 247.1, 16.0 | 7.73 | 243.5, 13.4 | 203.3 |
+RMROW
 
-The limit is 20 mV. No read failed, and the read lifts VSSV by up to
-215 mV (ss). A sample costs about 100 to 115 s of CPU and 3.3 GB.
+The limit is 20 mV. No read failed. A sample costs about RMCPU s of CPU
+and 3.3 GB.
 
 ### Tile
 
@@ -172,8 +165,8 @@ The limit is 20 mV. No read failed, and the read lifts VSSV by up to
 | DRC (KLayout deck, Magic full rules), LVS | 0 and 0 errors, match |
 
 The periphery is not drawn. Taken at the drawn tile's density of 3.39 um2
-per um of gate width, its 1,888 um of gate width would need about
-6,400 um2, so the macro is estimated at 13,200 um2 (52 um2 a bit) until the
+per um of gate width, its 1,876 um of gate width would need about
+6,360 um2, so the macro is estimated at 13,200 um2 (51 um2 a bit) until the
 periphery is drawn (datasheet, Area).
 
 ![hold and read butterflies](doc/butterfly.png)
@@ -222,13 +215,13 @@ raises WWL. The row's XOR raises XWL to turn its four tails on. A chain of
 long-channel inverters started by the clock ends RDEN at its tap T1, so
 the read wordline falls and the bitlines stop well above ground, and fires
 the sense enable SAE at tap T2, a short unit later. A write's WLEN ends at
-T2 too. Each column's sense amplifier is a latch whose nodes follow the
-bitlines through PMOS isolation devices until SAE rises. SAE turns them
-off, two inverters later the latch resolves the split that they hold, and
-a NOR gate on each latch node, fed from the latch's own enable, pulls one
-side of a cross-coupled output latch low, which drives Q and holds it until
-the next read. The isolation devices and the latch's PMOS sit in a well on
-VDDA, so that only gates cross from the bitlines into the VDD domain. A write pulls BL or BLB
+T2 too. Each column's sense amplifier is a StrongARM latch whose input
+pair is gated by BL and BLB. Its four nodes are reset to VDD while SAE is
+low, SAE turns its tail on, and the latch resolves the split on the
+bitlines. An inverter on each of its output nodes then pulls one side of a
+cross-coupled output latch low, which drives Q and holds it until the next
+read. The bitlines reach only the input pair's gates, so only gates cross
+from the VDDA domain into VDD. A write pulls BL or BLB
 of every column low through a stacked pull-down for the WLEN pulse while
 cross-coupled PMOS keepers hold the other bitline at VDDA. CLK low or CEN high is standby, with every tail off. The
 standby figures below are taken with CLK low and CEN high. With CLK stopped
@@ -269,10 +262,10 @@ model/bittle.sv is a real-number SystemVerilog model of the macro, module
 from CLK, plus the sense amplifier's delay at the split it is given, plus
 the output stage. The split is the read current times the time from the
 read wordline's arrival to T1, over the bitline capacitance. The read
-check takes the split's mean and sigma from 28 copies of the read path
-with mismatch, and the amplifier's offset mean and sigma from 40 copies,
-and Q goes unknown where the split's mean less the offset's mean magnitude
-less 3 times the root sum of squares of the two sigmas falls below zero.
+check takes that split, its sigma from 28 copies of the read path with
+mismatch, and the amplifier's offset mean and sigma from 40 copies, and Q
+goes unknown where the split less the offset's mean magnitude less 3 times
+the root sum of squares of the two sigmas falls below zero.
 The standby current is the rows' and columns' leakage on VDDA plus the
 periphery's on VDD, and each row's VSSV relaxes to its standby level after
 an access with the time constant of its capacitance against its leakage.

@@ -170,15 +170,16 @@ row's tails on. The read stacks of the row discharge BL or BLB of every
 column. A chain of long-channel inverters started by the clock ends RDEN at
 its tap T1, so the read wordline falls and the falling bitline stops well
 above ground, and fires the sense enable SAE at tap T2, a short unit later.
-Each column's sense amplifier is a latch whose nodes follow the bitlines
-through PMOS isolation devices while SAE is low. SAE turns the isolation
-off, two inverters later the latch resolves the split that its nodes hold,
-and a NOR gate on each latch node, whose pull-up is fed from the latch's
-own enable, pulls one side of a cross-coupled output latch low through a
-single NMOS. The output latch drives Q and holds it until the next read.
-The gates stay low while SAE is low, so a write leaves Q unchanged. The
-isolation devices and the latch's PMOS sit in a well on VDDA with their
-sources on VDDA.
+Each column's sense amplifier is a StrongARM latch whose input pair is
+gated by BL and BLB. While SAE is low its four nodes are reset to VDD. SAE
+turns its tail on, the pair discharges its two drains at rates that the
+split sets, and the cross-coupled NMOS and PMOS pairs above the pair
+regenerate. An inverter on each of the latch's output nodes then pulls one
+side of a cross-coupled output latch low through a single NMOS. The output
+latch drives Q and holds it until the next read. The inverters' outputs
+are low while SAE is low, so a write leaves Q unchanged. The bitlines
+reach only the input pair's gates, so only gates cross from the VDDA
+domain into VDD.
 
 On a write the timing block raises the write enable WLEN and the decoder
 raises WWL of the addressed row, with XWL as on a read. Every column's write
@@ -262,21 +263,16 @@ nothing. The run is the CI run unless the Run column says otherwise.
 | model_split: model's split against the transistors' smallest (%) | at most 15 | 9.49 | 1.69 | 1.14 | 9.55 | 5.72 | model against the extracted tile | CI |
 | model_margin: model's split less the offset, both spreads at 3 sigma (mV) | at least 20 | 293.0 | 187.6 | 391.2 | 298.8 | 182.6 | model | CI |
 
-Every row of the CI run holds its limit. CI runs the read margin's 40
-seeds at ss, the corner of the least margin in the five-corner run, which
-`make read-margin` makes on the same seeds.
+Every row of the run holds its limit. CI runs the read margin's 40 seeds
+at ss. With the StrongARM latch, `make read-margin` (every corner) has not
+been run, so the read margin is given at ss alone.
 
-| Corner | Split on the latch nodes, mean and sigma (mV) | Offset sigma (mV) | Margin, mean and sigma (mV) | Mean minus 3 sigma (mV) | Run |
+| Corner | Split, mean and sigma (mV) | Offset sigma (mV) | Margin, mean and sigma (mV) | Mean minus 3 sigma (mV) | Run |
 |---|---|---|---|---|---|
-| tt, 1.80 V, 25 C | 356.8, 18.1 | 7.62 | 353.4, 15.1 | 308.0 | make read-margin, 3984cf8 |
-| ss, 1.62 V, -40 C | 222.7, 20.3 | 7.36 | 218.8, 18.1 | 164.4 | CI |
-| ff, 1.98 V, 85 C | 487.8, 17.1 | 7.87 | 485.1, 14.7 | 441.1 | make read-margin, 3984cf8 |
-| sf, 1.62 V, -40 C | 341.2, 21.4 | 7.42 | 339.2, 20.7 | 277.0 | make read-margin, 3984cf8 |
-| fs, 1.62 V, 85 C | 247.1, 16.0 | 7.73 | 243.5, 13.4 | 203.3 | make read-margin, 3984cf8 |
+RMROWDS
 
-The split is the one that each amplifier's latch nodes hold as its latch
-turns on, smallest over the 16 columns of a word and its inverse, and the
-offset pools every column's search.
+The split is the bitline split at SAE's rise, smallest over the 16 columns
+of a word and its inverse, and the offset pools every column's search.
 
 ![hold and read butterflies](butterfly.png)
 
@@ -387,8 +383,8 @@ setup slack and 0.105 ns of hold slack over the slow and fast corners with a
 | Tile pitch (four cells and the 5.40 um tail column, four rows and two 1.50 um tap rows) | 37.2 x 11.44 um, 425.6 um2 |
 | Tile bounding box, as signoff reports it | 37.4 x 11.49 um, 429.7 um2, 26.9 um2 a bit |
 | Array of 4 x 4 tiles at the tile's pitch (estimate) | 148.8 x 45.8 um, 6,809 um2 |
-| Periphery (estimate) | 6,400 um2 |
-| Macro (estimate) | 13,200 um2, 52 um2 a bit |
+| Periphery (estimate) | 6,360 um2 |
+| Macro (estimate) | 13,200 um2, 51 um2 a bit |
 
 The tile was drawn, and the CI run gave it zero DRC errors (KLayout deck,
 Magic full rules) and an LVS match of 168 devices and 26 ports. Its
@@ -399,19 +395,19 @@ The array has not been placed or checked by DRC, so its figure assumes that
 the tiles abut at their pitch with each tile keeping its own tap rows.
 
 The periphery has not been drawn, and its area is an estimate until it is.
-It has 1,262 devices with 1,888 um of gate width in its schematics
-(spice/), counted from the top level less the array. The drawn tile holds
+It has 1,262 devices with 1,876 um of gate width in its schematics
+(spice/ of ca27f7e), counted from the top level less the array. The drawn tile holds
 168 devices with 125.4 um of gate width in its pitch, 3.39 um2 per um of
 width, and the estimate takes the periphery at that density.
 
 | Periphery block | Devices | Gate width (um) | Estimate (um2) |
 |---|---|---|---|
 | Input latches (6) | 60 | 48.0 | 160 |
-| Timing | 58 | 119.1 | 400 |
+| Timing | 58 | 135.3 | 460 |
 | Decoder | 248 | 369.0 | 1,250 |
-| Row drivers (16) | 192 | 656.0 | 2,230 |
-| Columns (16), each with precharge, write driver, sense amplifier, output latch and data latch | 704 | 696.0 | 2,360 |
-| Total | 1,262 | 1,888.1 | 6,400 |
+| Row drivers (16) | 192 | 656.0 | 2,220 |
+| Columns (16), each with precharge, write driver, sense amplifier, output latch and data latch | 704 | 667.8 | 2,260 |
+| Total | 1,262 | 1,876.1 | 6,360 |
 
 The estimate scales with gate width rather than device count, because the
 periphery's devices average 1.50 um against the tile's 0.75 um. By device
