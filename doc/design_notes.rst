@@ -173,6 +173,20 @@ cores, of which the planted model fault's five corners took 14 minutes
 after the rows. Not yet tried: the read margin's offset search as a second
 transient after a ``reset``, which is about half a sample.
 
+In the clean-clone run of 37bfec1, with the StrongARM latch, the rows of
+signoff/bittle.toml took 61 minutes (3638 s) and about 300 CPU-minutes by
+the same measure: read_margin 111.8 (40 samples of about 168 s), pattern
+97.2 (about 19 minutes a corner), the model testbench 34.6, standby 23.7,
+cell_snm and write_margin 14.8, address 8.4, sense_offset 6.5 and
+bist_flow 3.1. The planted faults followed, the model's fault one corner
+at a time at about 7 minutes a corner. The cell testbenches, which the
+amplifier does not enter, took 14.8 minutes against 7.9 with the same
+decks, so the machine ran about 1.9 times slower that day, and most of
+the rise is not the circuit's. Only the model testbench grew faster (2.5
+times), because its offset search now holds SAE high for 4 ns in 6 ns
+cycles instead of 2 ns in 4 ns. The budget of about 180 CPU-minutes is not
+met.
+
 Butterfly sweeps
 ----------------
 
@@ -678,11 +692,58 @@ corner, schematic) and of ``pattern`` (extracted tile):
    to 13.5 mV (ff) in scratch copies of the testbench, and the worst read
    drew 5.879 pJ at tt with access 1.619 ns there. The same with a
    1.0/1.2 um input pair drew 6.283 pJ, and with a 1.0/1.0 um pair 5.813
-   pJ with 14.2 mV at ff. This is the landed amplifier; its figures at
-   every corner are those of the run of ca27f7e below.
+   pJ with 14.2 mV at ff. This is the landed amplifier.
 
-The StrongARM pulls both bitlines down by up to about 170 mV while it
-decides, through its input pair's gate capacitance, after SAE has risen.
+In the clean-clone CI run of 37bfec1 (the amplifier of ca27f7e) every row
+holds. Against the isolation-coupled latch in the CI run of 3984cf8:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Access (ns)
+     - Offset sigma after a 0 and a 1 (mV)
+     - Q's excursion (%)
+     - Read energy (pJ)
+   * - tt
+     - 1.293 -> 1.619
+     - 7.81, 7.78 -> 12.06, 12.16
+     - 0.141 -> 0.098
+     - 5.907 -> 5.884
+   * - ss
+     - 2.036 -> 2.477
+     - 7.71, 7.71 -> 11.12, 11.12
+     - 0.124 -> 0.081
+     - 4.537 -> 4.683
+   * - ff
+     - 0.989 -> 1.288
+     - 7.92, 7.92 -> 13.40, 13.40
+     - 0.136 -> 0.109
+     - 8.137 -> 8.596
+   * - sf
+     - 1.805 -> 2.074
+     - 7.61, 7.63 -> 11.46, 11.40
+     - 0.178 -> 0.070
+     - 4.554 -> 4.601
+   * - fs
+     - 1.633 -> 2.236
+     - 7.92, 7.92 -> 12.67, 12.68
+     - 0.124 -> 0.101
+     - 4.910 -> 5.154
+
+The memory is at most 1 mV, and the current from VDDA into VDD a column is
+0.00018 nA against 0.0055 nA. The read margin at ss, mean minus 3 sigma of 40 seeds, is 214.1 mV against 164.4 mV, from a bitline split of 316.7 mV (sigma 32.8 mV) at SAE's rise, where the former latch resolved 222.7 mV on its latch nodes. The access
+is 0.27 to 0.60 ns slower, because the weak tail that keeps the offset
+down also slows the decision (in the scratch decks a 1.0/0.15 um tail
+decided a 100 mV split in 364 ps at tt, the 0.42/0.5 um tail in 626 ps).
+The offset
+sigma is 1.5 to 1.7 times the former latch's and stays 1.6 mV or more
+below the 15 mV row.
+
+The StrongARM pulls both bitlines down while it decides, through its input
+pair's gate capacitance, after SAE has risen: over the reads of the
+pattern testbench at tt the high bitline falls by 0.21 to 0.25 V and the
+falling one by 0.12 to 0.14 V more.
 The read margin takes the split at SAE's rise, and the precharge restores
 both bitlines. The timing block still fires SAE a short unit after the
 read wordline's end, which the isolation devices' lag once needed. Firing
@@ -1151,14 +1212,14 @@ clean-clone run).
 The model's read check first compared that split, taken without
 mismatch, with the amplifier's offset at its mean plus 3 sigma, while the
 split's own sigma over mismatch is several times the offset's. The model
-now takes the split's mean and sigma from a block deck of 28 copies of the
+then took the split's mean and sigma from a block deck of 28 copies of the
 read path in one run, each drawing its own mismatch
 (``benches/model/split.sp``): the timing block, row 0's final gate and
 row driver, four whole cells holding 0 on one tail, and an amplifier, with
 the loads that a copy leaves out lumped at the values that the chain block
-measures at the corner through 0 V probes. Its margin is the split's mean
+measures at the corner through 0 V probes. Its margin was the split's mean
 less the offset's mean magnitude less 3 times the root sum of squares of
-the two sigmas, and a read is unknown where that is below zero. 28 copies
+the two sigmas, and a read is unknown where the margin is below zero. 28 copies
 take 3.0 GB (40 would take about 4.3 GB), which leaves the sigma a standard
 error of 13.6 % against 11.3 % for 40. On the way:
 
@@ -1178,7 +1239,7 @@ error of 13.6 % against 11.3 % for 40. On the way:
 4. With mismatch the copies' mean lies 6 to 13 % above the same copy
    without it (451.4 against 408.3 mV at tt). Freeing one group of devices
    at a time from mismatch moved the mean by less than 10 mV each, so no
-   single group carries the shift, and the model takes the mean as it is.
+   single group carries the shift, and the model took the mean as it was.
 
 A copy without mismatch agrees with the chain block within -5.4 to +6.0 %
 over the corners (a capacitor charged on RDEN's rise stands for 15 final
@@ -1287,4 +1348,7 @@ transistors, with the copies' sigma and the offset's mean and sigma. With
 the model testbench of 0d1a4c5 (the amplifier of 0a8ff72) the fault gives
 a margin of -27.3 mV at ss and makes the model's access fail there at
 100 %, while the unpatched testbench gives 248.0 mV (``signoff sim`` at
-ss). FAULTRUN
+ss). In the clean-clone run of 37bfec1 the fault gave a margin of 88.1
+mV at tt and -27.0 mV at ss, with the model's access failing at 100 %
+there, so model_margin and model_access fail at ss and the fault is
+caught.

@@ -35,7 +35,7 @@ section 2.4. None of that paper's figures is used here.
 
 The figures below come from `signoff run` of signoff/bittle.toml and
 signoff/bittle_tile.toml under `.ci/run` on a clean clone with an empty
-HOME (2026-12-26, eight cores, five workers, commit 3984cf8), except where
+HOME (2026-12-27, eight cores, five workers, commit 37bfec1), except where
 a row says otherwise. The whole-macro testbenches simulate the extracted tile
 in all 16 positions of the array, so the far rows of the critical column
 are extracted too, with the periphery on its schematic. The cell
@@ -46,15 +46,15 @@ whose junction areas come from the drawing. Mismatch rows give mean minus
 | Row | Limit | Worst | Corner | View |
 |---|---|---|---|---|
 | Pattern written, held 1 us with tails off, read back | 0 bit errors | 0 | every corner | extracted tile |
-| Clock-to-Q read access | at most 4.0 ns | 2.036 ns | ss, 1.62 V, -40 C | extracted tile |
-| Read access, stretch | at most 3.0 ns | 2.036 ns | ss, 1.62 V, -40 C | extracted tile |
+| Clock-to-Q read access | at most 4.0 ns | 2.477 ns | ss, 1.62 V, -40 C | extracted tile |
+| Read access, stretch | at most 3.0 ns | 2.477 ns | ss, 1.62 V, -40 C | extracted tile |
 | Hold SNM, tail off, 1.62 V, 85 C | at least 150 mV | 491.7 mV | sf | schematic cell, 40 seeds |
 | Write margin, wordline sweep, 1.62 V | at least 120 mV | 640.4 mV | fs, 85 C | schematic cell, 40 seeds |
 | Hold leakage per bit (VDDA), ff, 1.98 V, 85 C | at most 3.0 nA | 0.0222 nA | ff | extracted tile |
 | Hold leakage per bit, stretch | at most 1.5 nA | 0.0222 nA | ff | extracted tile |
-| Leakage below tails held on, tt, 85 C | at least 25 % | 54.2 % | tt | extracted tile |
-| Energy per 16-bit read, tt, 1.8 V | at most 6.0 pJ | 5.907 pJ | tt | extracted tile |
-| Model's read access against the transistors | at most 10 % | 0.984 % | ss | model against the extracted tile |
+| Leakage below tails held on, tt, 85 C | at least 25 % | 54.9 % | tt | extracted tile |
+| Energy per 16-bit read, tt, 1.8 V | at most 6.0 pJ | 5.884 pJ | tt | extracted tile |
+| Model's read access against the transistors | at most 10 % | 1.79 % | fs | model against the extracted tile |
 | March C- controller against the model: wrong verdicts | 0 | 0 | logic, no corner | RTL against the model |
 | Controller reset test: unknown outputs | 0 | 0 | logic, no corner | RTL in Icarus |
 | Controller, worst setup slack over slow and fast, 5 % derate | at least 0 ns | 0.086 ns | ss, -40 C, 1.60 V library | routed, stock flow |
@@ -63,38 +63,41 @@ whose junction areas come from the drawing. Mismatch rows give mean minus
 
 Read energy counts the charge drawn from VDD and VDDA and the charge that
 the CLK pin draws from its buffer, over the worst read cycle. The address,
-data and control pins draw another 0.281 pJ a read at tt from their
+data and control pins draw another 0.284 pJ a read at tt from their
 drivers, printed apart. The read wordline ends just before SAE, so bit 0's
-falling bitline stops between 1.17 and 1.26 V over the reads at tt
-(design notes, Read energy and Access won back).
+falling bitline stands between 1.11 and 1.20 V at SAE's rise over the
+reads at tt. The amplifier's input pair then pulls both bitlines further
+down through its gate capacitance until the precharge, the high one by
+0.21 to 0.25 V and the falling one by 0.12 to 0.14 V, to 0.98 to 1.07 V
+(design notes, Read energy and StrongARM latch).
 
 The project holds these rows of its own.
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
-| Whole macro's standby current, VDD and VDDA, per bit | at most 3.0 nA | 0.295 nA | ff, 1.98 V, 85 C |
+| Whole macro's standby current, VDD and VDDA, per bit | at most 3.0 nA | 0.294 nA | ff, 1.98 V, 85 C |
 | One-hot word at every address, read back | 0 bit errors | 0 | tt |
 | Write margin, fs, 1.62 V, -40 C | at least 120 mV | 615.1 mV | fs, -40 C |
 | Read, write and read back from settled standby | 0 bit errors | 0 | tt and ff, 85 C |
 | Settled standby VSSV, fs, 1.62 V, 85 C | at most 450 mV | 33.4 mV | fs |
 | Extracted tile written, held 1 us, read back (tile_pattern) | 0 bit errors | 0 | every corner |
-| Read margin, split on the latch nodes less the amplifier's offset, 40 seeds | at least 20 mV | 164.4 mV | ss |
-| Sense amplifier offset sigma after either decision, 40 seeds | at most 15 mV | 7.92 mV | ff |
-| Sense amplifier memory, without mismatch | at most 5 mV | 1 mV | ff, fs |
-| Q's excursion on a decision 3 mV from the offset that leaves it unchanged | at most 50 % of the supply | 0.178 % | sf |
-| Current from VDDA into VDD, one column, VDD at 0 V and 1.4 V | at most 1 nA | 0.0055 nA | ff, 1.98 V, 85 C |
-| Model's split against the transistors' smallest | at most 15 % | 9.55 % | sf |
-| Model's read margin, split less offset with both spreads | at least 20 mV | 182.6 mV | fs |
+| Read margin, bitline split at SAE less the amplifier's offset, 40 seeds | at least 20 mV | 214.1 mV | ss |
+| Sense amplifier offset sigma after either decision, 40 seeds | at most 15 mV | 13.40 mV | ff |
+| Sense amplifier memory, without mismatch | at most 5 mV | 1 mV | tt, ff |
+| Q's excursion on a decision 3 mV from the offset that leaves it unchanged | at most 50 % of the supply | 0.109 % | ff |
+| Current from VDDA into VDD, one column, VDD at 0 V and 1.4 V | at most 1 nA | 0.00018 nA | ff, 1.98 V, 85 C |
+| Model's split against the transistors' smallest | at most 15 % | 6.79 % | ff |
+| Model's read margin, split less offset with both spreads | at least 20 mV | 245.1 mV | ss |
 
 Per corner, from the same run:
 
 | Corner | Access (ns) | Read energy (pJ) | Lowest bitline (mV) | Hold SNM (mV) | Write margin (mV) |
 |---|---|---|---|---|---|
-| tt, 1.80 V, 25 C | 1.293 | 5.907 | -42.4 | 558.0 | 718.8 |
-| ss, 1.62 V, -40 C | 2.036 | 4.537 | -36.2 | 570.4 | 668.4 |
-| ff, 1.98 V, 85 C | 0.989 | 8.137 | -46.6 | 544.5 | 751.0 |
-| sf, 1.62 V, -40 C | 1.805 | 4.554 | -49.0 | 491.7 | 787.9 |
-| fs, 1.62 V, 85 C | 1.633 | 4.910 | -25.1 | 614.5 | 640.4 |
+| tt, 1.80 V, 25 C | 1.619 | 5.884 | -50.6 | 558.0 | 718.8 |
+| ss, 1.62 V, -40 C | 2.477 | 4.683 | -37.0 | 570.4 | 668.4 |
+| ff, 1.98 V, 85 C | 1.288 | 8.596 | -60.8 | 544.5 | 751.0 |
+| sf, 1.62 V, -40 C | 2.074 | 4.601 | -46.1 | 491.7 | 787.9 |
+| fs, 1.62 V, 85 C | 2.236 | 5.154 | -36.6 | 614.5 | 640.4 |
 
 Hold SNM is taken at 1.62 V and 85 C at each corner's process, and write
 margin at 1.62 V and the corner's temperature. Access runs from CLK at
@@ -111,19 +114,19 @@ every reverse-biased junction.
 
 | Corner | Temperature | VDDA (nA) | VDD (nA) | Total per bit (nA) | VSSV (mV) |
 |---|---|---|---|---|---|
-| tt, 1.80 V | 25 C | 0.0882 | 0.271 | 0.00140 | 108.0 |
-| tt, 1.80 V | 85 C | 2.607 | 10.35 | 0.0506 | 66.4 |
-| ss, 1.62 V | 25 C | 0.0359 | 0.0679 | 0.000405 | 95.1 |
-| ss, 1.62 V | 85 C | 1.578 | 2.153 | 0.0146 | 40.6 |
-| ff, 1.98 V | 25 C | 0.257 | 1.759 | 0.00788 | 115.1 |
-| ff, 1.98 V | 85 C | 5.679 | 69.84 | 0.295 | 93.6 |
-| sf, 1.62 V | 25 C | 0.203 | 0.176 | 0.00148 | 81.2 |
-| sf, 1.62 V | 85 C | 5.736 | 4.845 | 0.0413 | 84.2 |
-| fs, 1.62 V | 25 C | 0.0265 | 0.557 | 0.00228 | 102.2 |
-| fs, 1.62 V | 85 C | 1.454 | 43.23 | 0.175 | 33.4 |
+| tt, 1.80 V | 25 C | 0.0870 | 0.197 | 0.00111 | 108.0 |
+| tt, 1.80 V | 85 C | 2.566 | 10.34 | 0.0504 | 66.4 |
+| ss, 1.62 V | 25 C | 0.0319 | 0.0465 | 0.000306 | 95.1 |
+| ss, 1.62 V | 85 C | 1.541 | 2.184 | 0.0145 | 40.6 |
+| ff, 1.98 V | 25 C | 0.256 | 1.507 | 0.00689 | 115.1 |
+| ff, 1.98 V | 85 C | 5.626 | 69.55 | 0.294 | 93.6 |
+| sf, 1.62 V | 25 C | 0.199 | 0.151 | 0.00137 | 81.2 |
+| sf, 1.62 V | 85 C | 5.669 | 4.719 | 0.0406 | 84.2 |
+| fs, 1.62 V | 25 C | 0.0228 | 0.537 | 0.00219 | 102.2 |
+| fs, 1.62 V | 85 C | 1.418 | 43.49 | 0.175 | 33.4 |
 
 The same array with its tails held on draws 5.69 nA from VDDA at tt, 85 C,
-so the tails save 54.2 %. The worst total, 0.295 nA a bit at ff, 1.98 V,
+so the tails save 54.9 %. The worst total, 0.294 nA a bit at ff, 1.98 V,
 85 C, holds the project's 3.0 nA row (macro_leak_ff), and the rows
 macro_leak_25 and macro_leak_85 hold it at every corner. Each row's VSSV
 starts at or below ground after an access and relaxes to its standby level
@@ -143,13 +146,13 @@ amplifier's offset in the same sample. Its margin is the bitline split at
 SAE's rise less the offset, smallest over the 16 columns and both reads.
 CI runs the row's 40 seeds at ss. With the StrongARM latch, `make
 read-margin` (every corner) has not been run, so only ss is given here,
-from the run of RUNREF (extracted tile).
+from the CI run of 37bfec1 (extracted tile).
 
 | Corner | Split, mean and sigma (mV) | Offset sigma (mV) | Margin, mean and sigma (mV) | Mean minus 3 sigma (mV) |
 |---|---|---|---|---|
-RMROW
+| ss, 1.62 V, -40 C | 316.7, 32.8 | 9.00 | 313.8, 33.2 | 214.1 |
 
-The limit is 20 mV. No read failed. A sample costs about RMCPU s of CPU
+The limit is 20 mV. No read failed. A sample costs about 170 s of CPU
 and 3.3 GB.
 
 ### Tile
@@ -247,7 +250,7 @@ been characterized, so a user must keep to this table.
 | CLK high | 5 ns |
 | Setup of CEN, WEN, A and D before CLK rises | 2.5 ns |
 | Hold of CEN, WEN, A and D after CLK rises | until CLK falls |
-| Access, CLK rising to Q | 2.036 ns at most over the corners (results) |
+| Access, CLK rising to Q | 2.477 ns at most over the corners (results) |
 | Q held | until the access of the next read |
 
 The model (model/bittle.sv) holds a user to the same setup and hold: an
@@ -282,23 +285,24 @@ simulates a short whole-macro read at that corner, runs the model in Icarus
 with those parameters and prints the model's access against the
 transistors'.
 
-| Corner | Model (ns) | Transistors (ns) | Error (%) | Split, model and transistors (mV) | Split with mismatch, mean and sigma (mV) | Model's margin (mV) | VSSV time constant |
+| Corner | Model (ns) | Transistors (ns) | Error (%) | Split, model and transistors (mV) | Split of the mismatch copies, mean and sigma (mV) | Model's margin (mV) | VSSV time constant |
 |---|---|---|---|---|---|---|---|
-| tt, 1.80 V, 25 C | 1.228 | 1.220 | 0.66 | 367, 336 | 361.7, 20.8 | 293.0 | 2.0 ms |
-| ss, 1.62 V, -40 C | 1.892 | 1.874 | 0.98 | 243, 239 | 260.9, 22.5 | 187.6 | 25 ms |
-| ff, 1.98 V, 85 C | 0.937 | 0.932 | 0.55 | 446, 441 | 461.8, 21.0 | 391.2 | 27 us |
-| sf, 1.62 V, -40 C | 1.710 | 1.694 | 0.93 | 356, 325 | 369.0, 21.4 | 298.8 | 15 ms |
-| fs, 1.62 V, 85 C | 1.547 | 1.539 | 0.52 | 250, 237 | 252.1, 20.9 | 182.6 | 149 us |
+| tt, 1.80 V, 25 C | 1.620 | 1.606 | 0.90 | 533, 507 | 587.9, 33.4 | 427.4 | 2.0 ms |
+| ss, 1.62 V, -40 C | 2.361 | 2.355 | 0.26 | 371, 352 | 441.4, 40.4 | 245.1 | 25 ms |
+| ff, 1.98 V, 85 C | 1.265 | 1.258 | 0.58 | 742, 695 | 778.2, 31.9 | 638.9 | 27 us |
+| sf, 1.62 V, -40 C | 2.085 | 2.066 | 0.92 | 571, 543 | 681.7, 55.9 | 400.0 | 15 ms |
+| fs, 1.62 V, 85 C | 2.194 | 2.155 | 1.79 | 331, 314 | 359.5, 25.4 | 247.5 | 149 us |
 
 The transistors' access here is that of the model testbench's own short
 read (a write and three reads, `reltol=1e-4`), not the pattern testbench's
-worst read. The model's split without mismatch runs 1 to 10 % above the
-transistors' smallest (row model_split). The model's margin is the split's
-mean with mismatch less the offset's mean magnitude (1.8 to 1.9 mV) less 3
-times the root sum of squares of the split's sigma and the offset's (7.7
-to 9.2 mV over 40 copies), against 164.4 to 308.0 mV for the transistors'
-read margin over the same corners (design notes, Model). The settling time
-to the hold figure is three time constants.
+worst read. The split is the bitline split at SAE's rise. The model's
+split runs 5 to 7 % above the transistors' smallest (row model_split). The
+model's margin is that split less the offset's mean magnitude (1.2 to 2.2
+mV) less 3 times the root sum of squares of the copies' split sigma and
+the offset's (9.1 to 10.7 mV over 40 copies). The copies' mean runs 5 to
+19 % above the model's split and is not used (design notes, Model with
+the StrongARM latch). The settling time to the hold figure is three time
+constants.
 
 ## Self-test controller
 
@@ -364,13 +368,17 @@ runs the measurements, and pytest their tests.
 
 `make test` gives signoff one worker a core, at most five, because a
 whole-macro run takes about 3.3 GB and one core (`make test JOBS=N`
-overrides it). A whole `make test` took 50 minutes on eight cores and
-about 193 CPU-minutes on a clean clone of commit 3984cf8 (the sum of its
-runs' spans), an estimated 100 minutes on two cores, not timed there. The
-read-margin row's 40 samples take 75 CPU-minutes of it, the pattern
-testbench at five corners 53, and the model testbench with its planted
-fault 28 (design notes, CI budget). `make read-margin` takes about six
-CPU-hours.
+overrides it). In the clean-clone run of commit 37bfec1 on eight cores
+the rows of signoff/bittle.toml took 61 minutes, and the spans of their
+runs sum to about 300 CPU-minutes. The planted faults run after the rows,
+the model's fault one corner at a time at about 7 minutes a corner. That
+machine ran the unchanged cell testbenches about 1.9 times slower than on
+the day of the previous figure (193 CPU-minutes for the whole run, commit
+3984cf8). The read-margin row's 40 samples take 112 CPU-minutes, the
+pattern testbench at five corners 97 and the model testbench 35 (design
+notes, CI budget). On two cores the rows alone would take about 150
+minutes, over the 120 that CI allows there. `make read-margin` takes about
+nine CPU-hours.
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed stands in

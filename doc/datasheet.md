@@ -16,9 +16,9 @@ drives XWL and turns the row's four tails on for any access. The macro
 operates from 1.62 to 1.98 V and from -40 to 85 C.
 
 The figures below name their run. Most come from the clean-clone CI run of
-commit 3984cf8 (`signoff run` of signoff/bittle.toml and
-signoff/bittle_tile.toml under `.ci/run`, 2026-12-26, eight cores, 50
-minutes), called the CI run below. Each figure also names its view, which is
+commit 37bfec1 (`signoff run` of signoff/bittle.toml and
+signoff/bittle_tile.toml under `.ci/run`, 2026-12-27, eight cores),
+called the CI run below. Each figure also names its view, which is
 one of the following.
 
 | View | What the deck contains |
@@ -125,7 +125,7 @@ Q         == old =========X============= word a ========================
 | CLK high | 5 ns |
 | Setup of CEN, WEN, A and D before CLK rises | 2.5 ns |
 | Hold of CEN, WEN, A and D after CLK rises | until CLK falls |
-| Access, CLK rising to Q (acc) | 2.036 ns at most over the corners |
+| Access, CLK rising to Q (acc) | 2.477 ns at most over the corners |
 | Q held | until the access of the next read |
 
 Access is taken from CLK at 50 % to each toggling Q at 50 %, worst over
@@ -134,11 +134,11 @@ every read of the pattern testbench, with each Q loaded by a kit inv_2 and
 
 | Corner | Access, transistors (ns) | Access, model (ns) |
 |---|---|---|
-| tt, 1.80 V, 25 C | 1.293 | 1.228 (1.220) |
-| ss, 1.62 V, -40 C | 2.036 | 1.892 (1.874) |
-| ff, 1.98 V, 85 C | 0.989 | 0.937 (0.932) |
-| sf, 1.62 V, -40 C | 1.805 | 1.710 (1.694) |
-| fs, 1.62 V, 85 C | 1.633 | 1.547 (1.539) |
+| tt, 1.80 V, 25 C | 1.619 | 1.620 (1.606) |
+| ss, 1.62 V, -40 C | 2.477 | 2.361 (2.355) |
+| ff, 1.98 V, 85 C | 1.288 | 1.265 (1.258) |
+| sf, 1.62 V, -40 C | 2.074 | 2.085 (2.066) |
+| fs, 1.62 V, 85 C | 2.236 | 2.194 (2.155) |
 
 The transistor figures are from the pattern testbench of the CI run
 (extracted tile). The model's figures come from the model testbench of the
@@ -196,7 +196,10 @@ Both waveforms come from the pattern testbench at tt, 1.80 V, 25 C
 for them. The read is the first read of word 0 after the 1 us hold. VSSV0 is still about 50 mV below ground from the write of word 0
 before the hold, rises to 0.20 V as the read starts and returns to ground
 through the tails. Over every read of that run, bit 0's falling bitline
-stops between 1.17 and 1.26 V. The write is that of word 0 in the second
+stands between 1.11 and 1.20 V at SAE's rise. The amplifier's input pair
+then pulls both bitlines lower until the precharge, the high one by 0.21
+to 0.25 V and the falling one by 0.12 to 0.14 V. The
+write is that of word 0 in the second
 pass, which flips bit 0.
 
 ### Standby
@@ -230,15 +233,15 @@ nothing. The run is the CI run unless the Run column says otherwise.
 |---|---|---|---|---|---|---|---|---|
 | pattern_tt: checkerboard and inverse written, held 1 us with tails off, read back (bit errors) | 0 | 0 | | | | | extracted tile | CI |
 | pattern: the same at every corner (bit errors) | 0 | 0 | 0 | 0 | 0 | 0 | extracted tile | CI |
-| access: clock-to-Q read access (ns) | at most 4.0 | 1.293 | 2.036 | 0.989 | 1.805 | 1.633 | extracted tile | CI |
-| access_stretch (ns), stretch | at most 3.0 | 1.293 | 2.036 | 0.989 | 1.805 | 1.633 | extracted tile | CI |
+| access: clock-to-Q read access (ns) | at most 4.0 | 1.619 | 2.477 | 1.288 | 2.074 | 2.236 | extracted tile | CI |
+| access_stretch (ns), stretch | at most 3.0 | 1.619 | 2.477 | 1.288 | 2.074 | 2.236 | extracted tile | CI |
 | hold_snm: hold SNM, tail off, 1.62 V, 85 C (mV) | at least 150 | 558.0 | 570.4 | 544.5 | 491.7 | 614.5 | schematic | CI |
 | write_margin: wordline-sweep write margin, 1.62 V (mV) | at least 120 | 718.8 | 668.4 | 751.0 | 787.9 | 640.4 | schematic | CI |
 | leak_ff: hold leakage per bit from VDDA, read stacks included (nA) | at most 3.0 | | | 0.0222 | | | extracted tile | CI |
 | leak_ff_stretch (nA), stretch | at most 1.5 | | | 0.0222 | | | extracted tile | CI |
-| leak_reduction: hold leakage below the array with its tails held on, 85 C (%) | at least 25 | 54.2 | | | | | extracted tile | CI |
-| read_energy: energy per 16-bit read (pJ) | at most 6.0 | 5.907 | | | | | extracted tile | CI |
-| model_access: model's read access against the transistors (%) | at most 10 | 0.66 | 0.98 | 0.55 | 0.93 | 0.52 | model against the extracted tile | CI |
+| leak_reduction: hold leakage below the array with its tails held on, 85 C (%) | at least 25 | 54.9 | | | | | extracted tile | CI |
+| read_energy: energy per 16-bit read (pJ) | at most 6.0 | 5.884 | | | | | extracted tile | CI |
+| model_access: model's read access against the transistors (%) | at most 10 | 0.90 | 0.26 | 0.58 | 0.92 | 1.79 | model against the extracted tile | CI |
 | bist: March C- controller against the model (failures) | 0 | 0 | | | | | RTL against the model | CI |
 | bist_reset: unknown outputs after reset in Icarus | 0 | 0 | | | | | RTL | CI |
 | bist_setup_slack: worst setup slack, slow and fast corners, 5 % derate (ns) | at least 0 | 0.086 | | | | | routed controller | CI |
@@ -249,19 +252,18 @@ nothing. The run is the CI run unless the Run column says otherwise.
 | standby_wake: read, write and read back from settled standby, 85 C (bit errors) | 0 | 0 | | | | | extracted tile | CI |
 | standby_wake_ff: the same at 1.98 V, 85 C (bit errors) | 0 | | | 0 | | | extracted tile | CI |
 | standby_vssv_fs: settled standby VSSV (mV) | at most 450 | | | | | 33.4 | extracted tile | CI |
-| macro_leak_ff: whole macro's standby current from VDD and VDDA, per bit, 1.98 V, 85 C (nA) | at most 3.0 | | | 0.295 | | | extracted tile | CI |
-| macro_leak_25: the same at 25 C (nA) | at most 3.0 | 0.00140 | 0.000405 | 0.00788 | 0.00148 | 0.00228 | extracted tile | CI |
-| macro_leak_85: the same at 85 C; at ff the run of macro_leak_ff (nA) | at most 3.0 | 0.0506 | 0.0146 | 0.295 | 0.0413 | 0.175 | extracted tile | CI |
+| macro_leak_ff: whole macro's standby current from VDD and VDDA, per bit, 1.98 V, 85 C (nA) | at most 3.0 | | | 0.294 | | | extracted tile | CI |
+| macro_leak_25: the same at 25 C (nA) | at most 3.0 | 0.00111 | 0.000306 | 0.00689 | 0.00137 | 0.00219 | extracted tile | CI |
+| macro_leak_85: the same at 85 C; at ff the run of macro_leak_ff (nA) | at most 3.0 | 0.0504 | 0.0145 | 0.294 | 0.0406 | 0.175 | extracted tile | CI |
 | tile_pattern: the drawn tile with its row drivers and column periphery, written, held 1 us, read back (bit errors) | 0 | 0 | 0 | 0 | 0 | 0 | extracted tile (signoff/bittle_tile.toml) | CI |
-| read_margin: split on the latch nodes less the amplifier's offset, 40 seeds (mV) | at least 20 | | 164.4 | | | | extracted tile | CI |
-| read_margin at the other corners, 40 seeds (mV) | at least 20 | 308.0 | | 441.1 | 277.0 | 203.3 | extracted tile | `make read-margin` on commit 3984cf8 |
-| sense_offset_after0: amplifier's offset sigma after a 0, 40 seeds (mV) | at most 15 | 7.81 | 7.71 | 7.92 | 7.61 | 7.92 | schematic | CI |
-| sense_offset_after1: the same after a 1 (mV) | at most 15 | 7.78 | 7.71 | 7.92 | 7.63 | 7.92 | schematic | CI |
-| sense_memory: offset after a 1 less after a 0, without mismatch (mV) | at most 5 | 0 | 0 | 1 | 0 | 1 | schematic | CI |
-| sense_q_excursion: Q's excursion on a decision 3 mV from the offset that leaves it unchanged (% of the supply) | at most 50 | 0.141 | 0.124 | 0.136 | 0.178 | 0.124 | schematic | CI |
-| sense_domain_vdda_into_vdd: current from VDDA into VDD, one column, VDD at 0 V and 1.4 V (nA) | at most 1 | | | 0.0055 | | | schematic | CI |
-| model_split: model's split against the transistors' smallest (%) | at most 15 | 9.49 | 1.69 | 1.14 | 9.55 | 5.72 | model against the extracted tile | CI |
-| model_margin: model's split less the offset, both spreads at 3 sigma (mV) | at least 20 | 293.0 | 187.6 | 391.2 | 298.8 | 182.6 | model | CI |
+| read_margin: bitline split at SAE less the amplifier's offset, 40 seeds (mV) | at least 20 | | 214.1 | | | | extracted tile | CI |
+| sense_offset_after0: amplifier's offset sigma after a 0, 40 seeds (mV) | at most 15 | 12.06 | 11.12 | 13.40 | 11.46 | 12.67 | schematic | CI |
+| sense_offset_after1: the same after a 1 (mV) | at most 15 | 12.16 | 11.12 | 13.40 | 11.40 | 12.68 | schematic | CI |
+| sense_memory: offset after a 1 less after a 0, without mismatch (mV) | at most 5 | 1 | 0 | 1 | 0 | 0 | schematic | CI |
+| sense_q_excursion: Q's excursion on a decision 3 mV from the offset that leaves it unchanged (% of the supply) | at most 50 | 0.098 | 0.081 | 0.109 | 0.070 | 0.101 | schematic | CI |
+| sense_domain_vdda_into_vdd: current from VDDA into VDD, one column, VDD at 0 V and 1.4 V (nA) | at most 1 | | | 0.00018 | | | schematic | CI |
+| model_split: model's split against the transistors' smallest (%) | at most 15 | 5.18 | 5.11 | 6.79 | 5.30 | 5.23 | model against the extracted tile | CI |
+| model_margin: model's split less the offset, both sigmas at 3 sigma (mV) | at least 20 | 427.4 | 245.1 | 638.9 | 400.0 | 247.5 | model | CI |
 
 Every row of the run holds its limit. CI runs the read margin's 40 seeds
 at ss. With the StrongARM latch, `make read-margin` (every corner) has not
@@ -269,7 +271,7 @@ been run, so the read margin is given at ss alone.
 
 | Corner | Split, mean and sigma (mV) | Offset sigma (mV) | Margin, mean and sigma (mV) | Mean minus 3 sigma (mV) | Run |
 |---|---|---|---|---|---|
-RMROWDS
+| ss, 1.62 V, -40 C | 316.7, 32.8 | 9.00 | 313.8, 33.2 | 214.1 | CI |
 
 The split is the bitline split at SAE's rise, smallest over the 16 columns
 of a word and its inverse, and the offset pools every column's search.
@@ -291,21 +293,21 @@ over 256 bits.
 
 | Corner | Temperature | VDD (nA) | VDDA (nA) | Total per bit (nA) | VSSV (mV) |
 |---|---|---|---|---|---|
-| tt, 1.80 V | 25 C | 0.271 | 0.0882 | 0.00140 | 108.0 |
-| tt, 1.80 V | 85 C | 10.35 | 2.607 | 0.0506 | 66.4 |
-| ss, 1.62 V | 25 C | 0.0679 | 0.0359 | 0.000405 | 95.1 |
-| ss, 1.62 V | 85 C | 2.153 | 1.578 | 0.0146 | 40.6 |
-| ff, 1.98 V | 25 C | 1.759 | 0.257 | 0.00788 | 115.1 |
-| ff, 1.98 V | 85 C | 69.84 | 5.679 | 0.295 | 93.6 |
-| sf, 1.62 V | 25 C | 0.176 | 0.203 | 0.00148 | 81.2 |
-| sf, 1.62 V | 85 C | 4.845 | 5.736 | 0.0413 | 84.2 |
-| fs, 1.62 V | 25 C | 0.557 | 0.0265 | 0.00228 | 102.2 |
-| fs, 1.62 V | 85 C | 43.23 | 1.454 | 0.175 | 33.4 |
+| tt, 1.80 V | 25 C | 0.197 | 0.0870 | 0.00111 | 108.0 |
+| tt, 1.80 V | 85 C | 10.34 | 2.566 | 0.0504 | 66.4 |
+| ss, 1.62 V | 25 C | 0.0465 | 0.0319 | 0.000306 | 95.1 |
+| ss, 1.62 V | 85 C | 2.184 | 1.541 | 0.0145 | 40.6 |
+| ff, 1.98 V | 25 C | 1.507 | 0.256 | 0.00689 | 115.1 |
+| ff, 1.98 V | 85 C | 69.55 | 5.626 | 0.294 | 93.6 |
+| sf, 1.62 V | 25 C | 0.151 | 0.199 | 0.00137 | 81.2 |
+| sf, 1.62 V | 85 C | 4.719 | 5.669 | 0.0406 | 84.2 |
+| fs, 1.62 V | 25 C | 0.537 | 0.0228 | 0.00219 | 102.2 |
+| fs, 1.62 V | 85 C | 43.49 | 1.418 | 0.175 | 33.4 |
 
 Every figure comes from the standby testbench of the CI run. The periphery
 on VDD draws most of the standby current where it is hot. The same array
 with its tails held on draws 5.69 nA from VDDA at tt, 85 C, so the tails
-save 54.2 % there. These figures hold with CLK parked low, from the
+save 54.9 % there. These figures hold with CLK parked low, from the
 power-up state of the inputs.
 
 The hold figures apply once each row's VSSV has relaxed from its level
@@ -343,20 +345,20 @@ cycle of its kind in the pattern testbench (extracted tile).
 
 | Corner | Read (pJ) | Other pins on a read (pJ) | Run |
 |---|---|---|---|
-| tt, 1.80 V, 25 C | 5.907 | 0.281 | CI |
-| ss, 1.62 V, -40 C | 4.537 | 0.128 | CI |
-| ff, 1.98 V, 85 C | 8.137 | 0.361 | CI |
-| sf, 1.62 V, -40 C | 4.554 | 0.222 | CI |
-| fs, 1.62 V, 85 C | 4.910 | 0.156 | CI |
+| tt, 1.80 V, 25 C | 5.884 | 0.284 | CI |
+| ss, 1.62 V, -40 C | 4.683 | 0.129 | CI |
+| ff, 1.98 V, 85 C | 8.596 | 0.372 | CI |
+| sf, 1.62 V, -40 C | 4.601 | 0.226 | CI |
+| fs, 1.62 V, 85 C | 5.154 | 0.158 | CI |
 
 | Corner | Write (pJ) | Mean of the 32 writes (pJ) | Other pins on a write (pJ) | Run |
 |---|---|---|---|---|
-| tt, 1.80 V, 25 C | 6.162 | 5.809 | 0.612 | computed from the CI run's tt pattern.dat |
+| tt, 1.80 V, 25 C | 6.057 | 5.701 | 0.612 | computed from the CI run's tt pattern.dat |
 
 The write figures were computed from the tt pattern folder of the CI run
 with `read_energy_pj` and `pin_energy_pj` of measure.pattern, given the 32
 write cycles of benches/pattern.schedule.csv in place of its reads. The same
-call over the reads gives 5.907 pJ, the figure that the run printed. The
+call over the reads gives 5.884 pJ, the figure that the run printed. The
 worst write is that of word 7 in the second pass (cycle 41), which flips all
 16 bits of the word. The writes of the first pass flip only the bits that
 differ from the cells' start at zero.
