@@ -473,9 +473,9 @@ stored 1 through the operating point (``.ic``) and checks every pair
 afterwards. Widening long-channel devices for the same drive costs gate
 area, and with the output stage widened access rose 65 to 76 ps and read
 energy 0.26 pJ, so the output stage and the sense-enable driver kept their
-widths. With CLK stopped high and CEN high the 22 latches' clock pull-ups
-leak about 0.8 uA at ff (estimated, not simulated), so the standby figures
-hold for CLK low.
+widths. With CLK stopped high the 22 input and data latches draw far more
+from VDD than with CLK low (not characterized), so the standby figures hold
+for CLK low.
 
 Standby operating point at fs
 -----------------------------
@@ -1117,9 +1117,9 @@ global wire loads and the extracted tile took the worst read at tt, 1.8 V
 from 5.42 pJ to 7.18 pJ (pattern testbench, the long-channel periphery).
 Of that, VDD gave 4.40 pJ, VDDA 2.13 pJ and the input pins 0.66 pJ, of
 which the clock 0.35 pJ. The address, data and control pins' charge
-(0.3 pJ) belongs to the logic that drives them and is printed apart as
-``input_pins_energy_pj``. Until the third attempt below, each bitline fell
-to ground in a read, because the read wordline stayed on until T2.
+belongs to the logic that drives them and is not counted. Until the third
+attempt below, each bitline fell to ground in a read, because the read
+wordline stayed on until T2.
 
 Attempts at the read energy, each with the pattern testbench at tt, 1.8 V
 (extracted tile):

@@ -465,6 +465,13 @@ Findings of the review of the third landing
      - A StrongARM latch with its input pair on the bitlines.
      - ``tests/test_sa_structure.py`` and the sense, pattern and
        read-margin rows.
+   * - F11
+     - Four document statements claimed more than their runs: standby
+       current without Q's state, an estimate for CLK parked high, read
+       energy without D's condition, and pin energies from ringing currents.
+     - minor
+     - Conditions stated, figures withdrawn.
+     - README and datasheet.
 
 Findings of the review of the sleep plan
 ----------------------------------------

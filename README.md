@@ -53,7 +53,7 @@ whose junction areas come from the drawing. Mismatch rows give mean minus
 | Hold leakage per bit (VDDA), ff, 1.98 V, 85 C | at most 3.0 nA | 0.0222 nA | ff | extracted tile |
 | Hold leakage per bit, stretch | at most 1.5 nA | 0.0222 nA | ff | extracted tile |
 | Leakage below tails held on, tt, 85 C | at least 25 % | 54.9 % | tt | extracted tile |
-| Energy per 16-bit read, tt, 1.8 V | at most 6.0 pJ | 5.884 pJ | tt | extracted tile |
+| Energy per 16-bit read, tt, 1.8 V, D held | at most 6.0 pJ | 5.884 pJ | tt | extracted tile |
 | Model's read access against the transistors | at most 10 % | 1.79 % | fs | model against the extracted tile |
 | March C- controller against the model: wrong verdicts | 0 | 0 | logic, no corner | RTL against the model |
 | Controller reset test: unknown outputs | 0 | 0 | logic, no corner | RTL in Icarus |
@@ -62,9 +62,11 @@ whose junction areas come from the drawing. Mismatch rows give mean minus
 | Controller, routing and antenna violations | 0 | 0 | | routed, stock flow |
 
 Read energy counts the charge drawn from VDD and VDDA and the charge that
-the CLK pin draws from its buffer, over the worst read cycle. The address,
-data and control pins draw another 0.284 pJ a read at tt from their
-drivers, printed apart. The read wordline ends just before SAE, so bit 0's
+the CLK pin draws from its buffer, over the worst read cycle. Read energy
+is taken with D held through the read. A read whose D changes while CLK is
+low draws more, and with every D bit changing before each read, as the
+self-test controller drives D, a read exceeds the specification's 6.0 pJ
+limit. The read wordline ends just before SAE, so bit 0's
 falling bitline stands between 1.11 and 1.20 V at SAE's rise over the
 reads at tt. The amplifier's input pair then pulls both bitlines further
 down through its gate capacitance until the precharge, the high one by
@@ -75,7 +77,7 @@ The project holds these rows of its own.
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
-| Whole macro's standby current, VDD and VDDA, per bit | at most 3.0 nA | 0.294 nA | ff, 1.98 V, 85 C |
+| Whole macro's standby current, VDD and VDDA, per bit, every Q high | at most 3.0 nA | 0.294 nA | ff, 1.98 V, 85 C |
 | One-hot word at every address, read back | 0 bit errors | 0 | tt |
 | Write margin, fs, 1.62 V, -40 C | at least 120 mV | 615.1 mV | fs, -40 C |
 | Read, write and read back from settled standby | 0 bit errors | 0 | tt and ff, 85 C |
@@ -133,9 +135,10 @@ starts at or below ground after an access and relaxes to its standby level
 with a time constant that the model gives (below): 27 us at ff, 149 us at
 fs, 2.0 ms at tt and tens of milliseconds cold, so the hold figures apply
 once that time has passed (design notes, Model). These figures hold with
-CLK parked low, from the power-up state of the inputs; the standby current
-after real accesses and with CLK parked high is larger and not yet
-characterized (design review, E5).
+CLK parked low, from the power-up state of the inputs and with every Q
+high. VDD draws more with Q low, because the output latches' leakage
+follows their state. The standby current after real accesses is larger and
+not yet characterized (design review, E5).
 
 ### Read margin
 
@@ -227,11 +230,10 @@ read. The bitlines reach only the input pair's gates, so only gates cross
 from the VDDA domain into VDD. A write pulls BL or BLB
 of every column low through a stacked pull-down for the WLEN pulse while
 cross-coupled PMOS keepers hold the other bitline at VDDA. CLK low or CEN high is standby, with every tail off. The
-standby figures below are taken with CLK low and CEN high. With CLK stopped
-high the 22 input latches' clock pull-ups, which stay short for speed,
-leak about 0.8 uA at ff, 85 C (an estimate, not simulated), so CLK should
-be parked low. Q is
-undefined after power-up until the first read.
+standby figures are taken with CLK low and CEN high. With CLK stopped
+high the 22 input and data latches draw far more from VDD than with CLK low
+(not characterized), so CLK should be parked low. Q is undefined after
+power-up until the first read.
 
 The macro has no feedback amplifier, bias network or reference, so it has no
 stability or start-up figure.

@@ -210,9 +210,9 @@ each row's VSSV starts at or below ground and takes from tens of
 microseconds (ff, 85 C) to tens of milliseconds (cold) to reach its standby
 level (design notes, Virtual ground below VSS after an access),
 so the standby current figures apply once that time has passed. The standby
-figures are taken with CLK low and CEN high. With CLK stopped high the clock
-pull-ups of the 22 input and data latches leak about 0.8 uA at ff, 1.98 V,
-85 C (an estimate, not simulated), so CLK should be parked low.
+figures are taken with CLK low and CEN high. With CLK stopped high the 22
+input and data latches draw far more from VDD than with CLK low (not
+characterized), so CLK should be parked low.
 
 ### Power-up
 
@@ -240,7 +240,7 @@ nothing. The run is the CI run unless the Run column says otherwise.
 | leak_ff: hold leakage per bit from VDDA, read stacks included (nA) | at most 3.0 | | | 0.0222 | | | extracted tile | CI |
 | leak_ff_stretch (nA), stretch | at most 1.5 | | | 0.0222 | | | extracted tile | CI |
 | leak_reduction: hold leakage below the array with its tails held on, 85 C (%) | at least 25 | 54.9 | | | | | extracted tile | CI |
-| read_energy: energy per 16-bit read (pJ) | at most 6.0 | 5.884 | | | | | extracted tile | CI |
+| read_energy: energy per 16-bit read, D held through the read (pJ) | at most 6.0 | 5.884 | | | | | extracted tile | CI |
 | model_access: model's read access against the transistors (%) | at most 10 | 0.90 | 0.26 | 0.58 | 0.92 | 1.79 | model against the extracted tile | CI |
 | bist: March C- controller against the model (failures) | 0 | 0 | | | | | RTL against the model | CI |
 | bist_reset: unknown outputs after reset in Icarus | 0 | 0 | | | | | RTL | CI |
@@ -252,7 +252,7 @@ nothing. The run is the CI run unless the Run column says otherwise.
 | standby_wake: read, write and read back from settled standby, 85 C (bit errors) | 0 | 0 | | | | | extracted tile | CI |
 | standby_wake_ff: the same at 1.98 V, 85 C (bit errors) | 0 | | | 0 | | | extracted tile | CI |
 | standby_vssv_fs: settled standby VSSV (mV) | at most 450 | | | | | 33.4 | extracted tile | CI |
-| macro_leak_ff: whole macro's standby current from VDD and VDDA, per bit, 1.98 V, 85 C (nA) | at most 3.0 | | | 0.294 | | | extracted tile | CI |
+| macro_leak_ff: whole macro's standby current from VDD and VDDA, per bit, every Q high, 1.98 V, 85 C (nA) | at most 3.0 | | | 0.294 | | | extracted tile | CI |
 | macro_leak_25: the same at 25 C (nA) | at most 3.0 | 0.00111 | 0.000306 | 0.00689 | 0.00137 | 0.00219 | extracted tile | CI |
 | macro_leak_85: the same at 85 C; at ff the run of macro_leak_ff (nA) | at most 3.0 | 0.0504 | 0.0145 | 0.294 | 0.0406 | 0.175 | extracted tile | CI |
 | tile_pattern: the drawn tile with its row drivers and column periphery, written, held 1 us, read back (bit errors) | 0 | 0 | 0 | 0 | 0 | 0 | extracted tile (signoff/bittle_tile.toml) | CI |
@@ -308,7 +308,8 @@ Every figure comes from the standby testbench of the CI run. The periphery
 on VDD draws most of the standby current where it is hot. The same array
 with its tails held on draws 5.69 nA from VDDA at tt, 85 C, so the tails
 save 54.9 % there. These figures hold with CLK parked low, from the
-power-up state of the inputs.
+power-up state of the inputs and with every Q high. VDD draws more with Q
+low, because the output latches' leakage follows their state.
 
 The hold figures apply once each row's VSSV has relaxed from its level
 after an access (at or below ground) to its standby level. The model gives
@@ -340,23 +341,27 @@ from the standby runs of the CI run.
 The energy of a cycle counts the charge drawn from VDD and VDDA times the
 supply, and the charge that the CLK pin draws from its buffer. The charge
 that the address, data and control pins draw from their drivers belongs to
-the driving logic and is given apart. Every figure but the mean is the worst
-cycle of its kind in the pattern testbench (extracted tile).
+the driving logic and is not counted. Every figure but the mean is the worst
+cycle of its kind in the pattern testbench (extracted tile). Read energy is
+taken with D held through the read. A read whose D changes while CLK is low
+draws more, and with every D bit changing before each read, as the
+self-test controller drives D, a read exceeds the specification's 6.0 pJ
+limit.
 
-| Corner | Read (pJ) | Other pins on a read (pJ) | Run |
+| Corner | Read (pJ) | Run |
+|---|---|---|
+| tt, 1.80 V, 25 C | 5.884 | CI |
+| ss, 1.62 V, -40 C | 4.683 | CI |
+| ff, 1.98 V, 85 C | 8.596 | CI |
+| sf, 1.62 V, -40 C | 4.601 | CI |
+| fs, 1.62 V, 85 C | 5.154 | CI |
+
+| Corner | Write (pJ) | Mean of the 32 writes (pJ) | Run |
 |---|---|---|---|
-| tt, 1.80 V, 25 C | 5.884 | 0.284 | CI |
-| ss, 1.62 V, -40 C | 4.683 | 0.129 | CI |
-| ff, 1.98 V, 85 C | 8.596 | 0.372 | CI |
-| sf, 1.62 V, -40 C | 4.601 | 0.226 | CI |
-| fs, 1.62 V, 85 C | 5.154 | 0.158 | CI |
-
-| Corner | Write (pJ) | Mean of the 32 writes (pJ) | Other pins on a write (pJ) | Run |
-|---|---|---|---|---|
-| tt, 1.80 V, 25 C | 6.057 | 5.701 | 0.612 | computed from the CI run's tt pattern.dat |
+| tt, 1.80 V, 25 C | 6.057 | 5.701 | computed from the CI run's tt pattern.dat |
 
 The write figures were computed from the tt pattern folder of the CI run
-with `read_energy_pj` and `pin_energy_pj` of measure.pattern, given the 32
+with `read_energy_pj` of measure.pattern, given the 32
 write cycles of benches/pattern.schedule.csv in place of its reads. The same
 call over the reads gives 5.884 pJ, the figure that the run printed. The
 worst write is that of word 7 in the second pass (cycle 41), which flips all
