@@ -7,7 +7,7 @@ JOBS ?= $(shell cores=$$(nproc); echo $$(( cores < 5 ? cores : 5 )))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all pattern generate check-generated pytest layout signoff read-margin test clean
+.PHONY: all pattern generate check-generated pytest layout signoff read-margin read-energy-convergence test clean
 
 all: pattern
 
@@ -50,6 +50,19 @@ read-margin: layout
 	    $(SIGNOFF) sim benches/read_margin.toml read_margin --corner $$corner -j $(JOBS) \
 	        --out build/read_margin/$$corner || status=1; \
 	done; exit $$status
+
+# the pattern testbench at tt against the same deck with the trapezoidal rule, outside CI: the read energies must
+# agree within 1 %. Two whole-macro runs side by side, about an hour each
+CONVERGENCE := build/read_energy_convergence
+read-energy-convergence: layout
+	rm -rf $(CONVERGENCE)
+	$(PYTHON) benches/read_energy_convergence.py write $(CONVERGENCE)
+	@$(SIGNOFF) sim signoff/bittle.toml pattern --corner tt --out $(CONVERGENCE)/gear > $(CONVERGENCE)/gear.log 2>&1 & gear=$$!; \
+	$(SIGNOFF) sim benches/read_energy_convergence.toml pattern_trapezoidal --corner tt \
+	    --out $(CONVERGENCE)/trapezoidal > $(CONVERGENCE)/trapezoidal.log 2>&1; trapezoidal=$$?; \
+	wait $$gear; gear=$$?; cat $(CONVERGENCE)/gear.log $(CONVERGENCE)/trapezoidal.log; \
+	[ $$gear -eq 0 ] && [ $$trapezoidal -eq 0 ] || { echo "a run of read-energy-convergence failed" >&2; exit 1; }
+	$(PYTHON) benches/read_energy_convergence.py compare $(CONVERGENCE)/gear.log $(CONVERGENCE)/trapezoidal.log
 
 test: check-generated pytest signoff
 

@@ -11,8 +11,11 @@ BITTLE pattern: checkerboard and its inverse written, held 1 us with the tails o
 .include benches/cells_zero.ic.spice
 .include benches/pattern.stim.spice
 
-* default reltol with bypass: against reltol=1e-4 a short run at tt moved the access 3 % for 2.6 times fewer points
-.options bypass=1
+* gear at reltol=1e-4, so that the read energy has converged: the trapezoidal rule at the default reltol gave
+* the worst read at tt 0.30 pJ lower on the same circuit. The trapezoidal rule at reltol=1e-4 with a 0.2 ns step
+* cap must agree within 1 % (make read-energy-convergence); in a scratch deck of 11 reads, bypass and the step
+* cap moved the worst read by less than 1 fJ at this reltol
+.options method=gear reltol=1e-4 bypass=1
 
 * supplies
 vdd vdd 0 {vdd}

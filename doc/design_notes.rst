@@ -47,9 +47,10 @@ described under CI on two cores below. In a
 70 ns run at tt (two writes, three reads), ``reltol=1e-4`` took 1,215
 points and ``reltol=1e-3`` 468 points, and the worst access differed by
 3 % (2.513 ns against 2.586 ns, before the chain fix). The whole-macro
-benches use the default ``reltol`` with ``bypass=1`` so that the pattern
-bench fits 30 minutes on one thread, and a 5 ns step cap so that the 1 us
-stops cost a few hundred points.
+benches use ``bypass=1`` and a 5 ns step cap, so that the 1 us stops cost a
+few hundred points. The pattern bench integrates with the gear method at
+``reltol=1e-4``, because its read energy had not converged at the default
+``reltol`` (Read energy at a converged integration, below).
 
 CI on two cores
 ---------------
