@@ -52,7 +52,7 @@ read-margin: layout
 	done; exit $$status
 
 # the pattern testbench at tt against the same deck with the trapezoidal rule, outside CI: the read energies must
-# agree within 1 %. Two whole-macro runs side by side, about an hour each
+# agree within 1 %. Two whole-macro runs side by side, 35 to 40 minutes each
 CONVERGENCE := build/read_energy_convergence
 read-energy-convergence: layout
 	rm -rf $(CONVERGENCE)

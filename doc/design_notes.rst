@@ -188,6 +188,17 @@ times), because its offset search now holds SAE high for 4 ns in 6 ns
 cycles instead of 2 ns in 4 ns. The budget of about 180 CPU-minutes is not
 met.
 
+With the pattern testbench at gear and ``reltol=1e-4`` (Read energy at a
+converged integration), ``signoff run --only spec`` of ee2f0ca on a fresh
+clone (eight cores, five workers, with the trapezoidal pattern deck running
+beside it) took 3617 s for the rows, and their spans summed to about 300
+CPU-minutes by the same measure: pattern 177.1 (about 35 minutes a
+corner, against 26 for tt when the machine was less loaded), read_margin
+70.0 (40 samples of about 105 s), model 15.3, standby 15.0, cell_snm and
+write_margin 10.0, address 5.1, sense_offset 4.8 and bist_flow 2.3. The
+pattern testbench now costs about 80 CPU-minutes more than before, and
+the budget is further from being met.
+
 Butterfly sweeps
 ----------------
 
@@ -638,8 +649,8 @@ The isolation-coupled latch met every row, but it was not the StrongARM
 latch that the specification names, so from 9084319 each column has a
 StrongARM latch again, mended at the two causes above. Its input pair
 (1.2/1.0 um) is gated by BL and BLB alone and meets at a tail (0.42/0.5
-um) clocked by SAE. The cross-coupled NMOS (2.0/0.5 um) and PMOS
-(0.42/0.5 um) pairs sit above the pair, and PMOS devices reset all four
+um) clocked by SAE. The cross-coupled NMOS (1.6/0.4 um) and PMOS
+(0.42/0.3 um) pairs sit above the pair, and PMOS devices reset all four
 nodes to VDD while SAE is low. An inverter on each output node, a
 gate-only load that does not follow the output latch's state, drives the
 output latch. The test ``tests/test_sa_structure.py`` reads the netlist
@@ -651,7 +662,7 @@ mismatch still reaches the offset at a gain above 1. Three things keep it
 down. A long, narrow tail holds the pair at a small overdrive, so more of
 the drop lies across the pair: with a 1.0/0.15 um tail the offset sigma
 was 15.4 mV at tt, with 0.42/0.5 um 12.5 mV. The regenerative pair and
-the PMOS pair are long (0.5 um), and the input pair is wide. Splitting the
+the PMOS pair are long (0.4 and 0.3 um), and the input pair is wide. Splitting the
 mismatch by group (40 seeds, ``mult=1e6`` on the rest, scratch copies)
 gave, at ff with a 0.42/0.18 um PMOS pair, 8.2 mV from the input pair,
 9.3 mV from the regenerative pair and 7.2 mV from the PMOS pair, for 15.0
@@ -668,7 +679,8 @@ SAE from an ideal source, tt) a decision drew 55.8 fC from VDD, against
 51 fC for the former latch, bitline recharge included.
 
 Attempts, each with ``signoff sim`` of ``sense_offset`` (40 seeds at every
-corner, schematic) and of ``pattern`` (extracted tile):
+corner, schematic) and of ``pattern`` (extracted tile, at the testbench's
+former default tolerances, whose read energy had not converged):
 
 1. Regenerative pair 2.5/0.5 um, PMOS pair 0.42/0.5 um, output inverters
    0.64/0.25 um (9084319): offset sigma 11.7 to 13.2 mV, but the worst
@@ -693,7 +705,8 @@ corner, schematic) and of ``pattern`` (extracted tile):
    to 13.5 mV (ff) in scratch copies of the testbench, and the worst read
    drew 5.879 pJ at tt with access 1.619 ns there. The same with a
    1.0/1.2 um input pair drew 6.283 pJ, and with a 1.0/1.0 um pair 5.813
-   pJ with 14.2 mV at ff. This is the landed amplifier.
+   pJ with 14.2 mV at ff. This amplifier landed; the attempts under Read
+   energy at a converged integration changed its sizes.
 
 In the clean-clone CI run of 37bfec1 (the amplifier of ca27f7e) every row
 holds. Against the isolation-coupled latch in the CI run of 3984cf8:
@@ -743,8 +756,9 @@ below the 15 mV row.
 
 The StrongARM pulls both bitlines down while it decides, through its input
 pair's gate capacitance, after SAE has risen: over the reads of the
-pattern testbench at tt the high bitline falls by 0.21 to 0.25 V and the
-falling one by 0.12 to 0.14 V more.
+pattern testbench at tt the high bitline falls by 0.24 to 0.27 V and the
+falling one by 0.13 to 0.14 V more, and the charge returns when the
+amplifier resets (Read energy at a converged integration).
 The read margin takes the split at SAE's rise, and the precharge restores
 both bitlines. The timing block still fires SAE a short unit after the
 read wordline's end, which the isolation devices' lag once needed. Firing
@@ -1162,6 +1176,99 @@ access 2.043 ns at ss against 2.026 ns before, so the row is met. The decoder's 
 enable gate (WLEN and the decoder's own complement of WEN_L) is redundant
 since WLEN pulses on writes only; it stays until a whole run can check its
 removal.
+
+Read energy at a converged integration
+--------------------------------------
+
+The pattern testbench integrated with the trapezoidal rule at the default
+``reltol`` and ``bypass=1``, and printed 5.884 pJ for the worst read at tt
+with the StrongARM latch of ca27f7e (CI run of 9905dc6). The same testbench
+with the gear method at ``reltol=1e-4`` gave 6.182 pJ on the same circuit,
+with access 1.607 ns against 1.619 ns (``signoff sim`` of the pattern
+testbench at tt, 26 CPU-minutes, where the five corners had taken about 90
+in all), so the row was missed
+and the error of the old settings was larger than the row's headroom. The
+testbench now integrates with gear at ``reltol=1e-4``.
+
+In a scratch deck of rows 0 to 3 of the macro (four extracted tiles in every
+column, the periphery on its schematic, 10 fF more on each bitline for the
+other rows, words 0 to 3 read in turn from stored data, 11 reads, not kept),
+the worst read was 5.798 pJ with gear at ``reltol=1e-4``, the same to 1 fJ
+with ``vntol=1e-7`` and ``abstol=1e-13``, with a 0.5, 1 or 5 ns step cap and
+with or without bypass, and 5.793 to 5.797 pJ at ``reltol=2e-4``. The
+trapezoidal rule at ``reltol=1e-4`` (``vntol=1e-7``, ``abstol=1e-13``) with a
+0.2 ns cap gave 5.842 pJ (0.8 % above), and the old settings 5.864 pJ. ``make read-energy-convergence`` runs the pattern
+testbench at tt against the same deck with the trapezoidal rule at
+``reltol=1e-4`` and a 0.2 ns cap, and fails unless the two read energies
+agree within 1 %. On the landed amplifier the pattern testbench in
+``signoff run --only spec`` of ee2f0ca on a fresh clone gave 5.943 pJ, and
+the trapezoidal deck, run by ``signoff sim`` beside it, 5.988 pJ (+0.76 %,
+as ``read_energy_convergence.py compare`` prints); the make target itself,
+which runs both, was not run.
+
+Per block in the scratch deck, from a 0 V source on each block's supply, a read
+drew 1.41 pJ in the sense amplifiers, 1.17 pJ in the output latches, 2.11
+pJ in the rest of VDD (timing, decoder, row drivers, latches), 0.62 pJ from
+VDDA and 0.33 pJ through the clock pin. The amplifier's input pair pulls
+both floating bitlines down after SAE, but that charge returns when the
+amplifier resets: in a block deck of one column (the amplifier, precharge
+and output latch on two 26 fF bitlines, a 60 uA read current for 0.4 ns on
+alternate bitlines, SAE and PCHB from ideal sources at the macro's timing,
+gear at ``reltol=1e-4``, tt, not kept) a 1.2/0.8 um input pair moved the
+charge from VDDA by 0.4 % and saved 4.5 fJ a column, nearly all from VDD:
+the pair's channel charge, which the reset restores. Precharging only after
+SAE had fallen (PCHB's pull-down gated by SAE's complement, a scratch change
+to the timing block) raised the scratch deck's worst read by 11 fJ. So the amplifier's
+read energy lies in the gate and channel charge of its pairs and in its
+output stage, which the reset restores from VDD in every read, and its
+offset sets how far they can shrink. In the block deck the amplifier drew
+88.1 fJ a column from VDD and the whole column 203.5 fJ, and over the 16
+columns the whole macro's read fell by 14.6 times the block's saving a
+column in the runs below.
+
+Attempts, each with the block deck at tt, ``signoff sim`` of
+``sense_offset`` (40 seeds, schematic) and, where given, of ``pattern``
+(extracted tile) at tt:
+
+1. Regenerative pair 1.8/0.4 um, input pair 1.2/0.9 um, PMOS pair
+   0.42/0.30 um, the output inverters kept: 11.1 fJ a column less, offset
+   sigma at ff 14.2 mV, and the worst read 6.020 pJ with access 1.518 ns
+   at tt. With the output inverters' pull-ups at 0.42/0.25 um in place of
+   0.84/0.25 um the output latch drew 3.9 fJ more and the amplifier 2.9 fJ
+   less.
+2. The same without the resets of di and dib, so that the input pair's
+   drains charge only to a threshold below VDD through the regenerative
+   pair: 17.2 fJ a column less than before and an offset sigma at ff of
+   11.6 mV, but at sf a decision 3 mV from the offset came out the wrong
+   way on 1 of 40 seeds (2 of 40 in an earlier variant with a 2.0/0.4 um
+   regenerative pair and minimum output inverters); the cause was not
+   analysed. The amplifier keeps its four resets, and this was not run on
+   the whole macro.
+3. Regenerative pair 1.6/0.4 um, PMOS pair 0.42/0.30 um, output inverters
+   at minimum size (0.42/0.15 um both), input pair 1.2/1.0 um: 16.0 fJ a
+   column less in the block deck, offset sigma 12.3 (ss) to 14.7 mV (ff),
+   and the worst read 5.943 pJ with access 1.484 ns at tt. With the
+   junction areas of the former, larger devices left in the netlist the
+   worst read had been 5.972 pJ. The output pull-ups are
+   off in standby and leak 3.7 nA each at ff, 1.98 V, 85 C against 6 pA at
+   0.84/0.25 um, so the whole macro's standby current there rose from
+   0.294 to 0.753 nA a bit, and at fs, 85 C from 0.175 to 0.757 nA
+   (standby testbench in ``signoff run --only spec`` of ee2f0ca), within the 3.0 nA
+   rows. Pull-ups of 0.55/0.20 um, as strong, would leak 0.40 nA at ff and
+   0.62 nA at fs, 85 C (operating point of one device), and cost 2.7 fJ a
+   column more in the block deck, about 0.04 pJ a read; they were not run
+   on the whole macro. Pull-ups of 0.42/0.18 or 0.42/0.20 um, which leak 0.64 and 0.24
+   nA, cost 2.3 to 2.7 fJ a column more, most of it in the output latch.
+   This is the landed amplifier.
+
+Single changes in the block deck against the amplifier of ca27f7e, with the
+offset sigma at ff (13.4 mV before): regenerative pair 1.5/0.5 um 7.7 fJ
+less at 15.0 mV, 2.0/0.4 um 4.5 fJ at 13.7 mV; input pair 1.2/0.8 um 4.5
+fJ at 14.5 mV; PMOS pair 0.42/0.30 um 1.6 fJ at 13.2 mV; the output
+pull-ups at 0.42/0.15 um 2.6 fJ at 13.4 mV. A longer tail (0.42/0.7 um)
+drew 1.4 fJ more and slowed the decision by 71 ps, and a wider, shorter
+input pair of the same area (2.0/0.6 or 1.6/0.75 um, with a 1.6/0.4 um
+regenerative pair) raised the offset at ff to 15.4 and 14.9 mV against 14.6 mV.
 
 Self-test controller timing
 ---------------------------

@@ -476,6 +476,13 @@ Findings of the review of the third landing
      - minor
      - Conditions stated, figures withdrawn.
      - README and datasheet.
+   * - F12
+     - The read energy at tt exceeded 6.0 pJ once integrated to
+       convergence (6.182 pJ); the default tolerances had given 5.884 pJ.
+     - moderate
+     - Gear at ``reltol=1e-4``, and a smaller regenerative pair and
+       output inverters.
+     - ``read_energy`` and ``make read-energy-convergence``.
 
 Findings of the review of the sleep plan
 ----------------------------------------

@@ -9,14 +9,14 @@ module bittle #(
     // read path
     parameter real T1_NS = 0.837,             // CLK at 50 % to SAE at 50 %
     parameter real T_WORDLINE_NS = 0.583,     // CLK at 50 % to row 0's RWL at 50 %
-    parameter real I_READ_UA = 73.28,         // row 0's bitline split times C_BITLINE_FF over T1_NS - T_WORDLINE_NS
+    parameter real I_READ_UA = 73.36,         // row 0's bitline split times C_BITLINE_FF over T1_NS - T_WORDLINE_NS
     parameter real C_BITLINE_FF = 34.88,      // one bitline: four extracted tiles and its column
-    parameter real T_SENSE0_NS = 0.527,       // SAE at 50 % to OUT or OUTB at 50 %, at a bitline split of VDD_V
-    parameter real TAU_SENSE_NS = 0.0846,     // that delay's slope against ln(VDD_V / split)
-    parameter real T_OUTPUT_NS = 0.152,       // OUT or OUTB at 50 % to Q at 50 %, into an inv_2 and 10 fF
+    parameter real T_SENSE0_NS = 0.432,       // SAE at 50 % to OUT or OUTB at 50 %, at a bitline split of VDD_V
+    parameter real TAU_SENSE_NS = 0.0624,     // that delay's slope against ln(VDD_V / split)
+    parameter real T_OUTPUT_NS = 0.150,       // OUT or OUTB at 50 % to Q at 50 %, into an inv_2 and 10 fF
     parameter real SPLIT_SIGMA_MV = 33.4,     // the bitline split at SAE, sigma over mismatch copies of the read path
-    parameter real OFFSET_MEAN_MV = -1.65,    // sense amplifier offset over 40 mismatch samples
-    parameter real OFFSET_SIGMA_MV = 9.65,
+    parameter real OFFSET_MEAN_MV = -2.20,    // sense amplifier offset over 40 mismatch samples
+    parameter real OFFSET_SIGMA_MV = 10.75,
 
     // not fitted by the model bench: the setup time that the testbenches apply
     parameter real T_SETUP_NS = 2.5,
@@ -24,7 +24,7 @@ module bittle #(
     // standby
     parameter real I_ROW_VDDA_NA = 0.0047,      // one settled row, its bitline leakage included
     parameter real I_COLUMNS_VDDA_NA = 0.0122,  // the 16 columns
-    parameter real I_PERIPHERY_VDD_NA = 0.197,
+    parameter real I_PERIPHERY_VDD_NA = 0.598,
     parameter real V_VSSV_STANDBY_MV = 108.0,   // one row's settled virtual ground
     parameter real C_VSSV_FF = 224.2,           // one row's virtual ground, the storage nodes that follow it included
     parameter real I_VSSV_LEAK_NA = 0.0060      // net current into one row's virtual ground held at half its level

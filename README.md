@@ -33,10 +33,11 @@ section 2.4. None of that paper's figures is used here.
 
 ## Results
 
-The figures below come from `signoff run` of signoff/bittle.toml and
-signoff/bittle_tile.toml under `.ci/run` on a clean clone with an empty
-HOME (2026-12-27, eight cores, five workers, commit 37bfec1), except where
-a row says otherwise. The whole-macro testbenches simulate the extracted tile
+The figures below come from `signoff run --only spec` of
+signoff/bittle.toml on a fresh clone of commit ee2f0ca (2026-12-27, eight
+cores, five workers), the rows that CI runs, except where a row says
+otherwise; the tile's DRC, LVS and extraction come from the clean-clone CI
+run of commit 37bfec1, whose tile is unchanged since. The whole-macro testbenches simulate the extracted tile
 in all 16 positions of the array, so the far rows of the critical column
 are extracted too, with the periphery on its schematic. The cell
 testbenches (hold SNM, write margin) simulate the schematic cell and tail,
@@ -46,15 +47,15 @@ whose junction areas come from the drawing. Mismatch rows give mean minus
 | Row | Limit | Worst | Corner | View |
 |---|---|---|---|---|
 | Pattern written, held 1 us with tails off, read back | 0 bit errors | 0 | every corner | extracted tile |
-| Clock-to-Q read access | at most 4.0 ns | 2.477 ns | ss, 1.62 V, -40 C | extracted tile |
-| Read access, stretch | at most 3.0 ns | 2.477 ns | ss, 1.62 V, -40 C | extracted tile |
+| Clock-to-Q read access | at most 4.0 ns | 2.188 ns | ss, 1.62 V, -40 C | extracted tile |
+| Read access, stretch | at most 3.0 ns | 2.188 ns | ss, 1.62 V, -40 C | extracted tile |
 | Hold SNM, tail off, 1.62 V, 85 C | at least 150 mV | 491.7 mV | sf | schematic cell, 40 seeds |
 | Write margin, wordline sweep, 1.62 V | at least 120 mV | 640.4 mV | fs, 85 C | schematic cell, 40 seeds |
 | Hold leakage per bit (VDDA), ff, 1.98 V, 85 C | at most 3.0 nA | 0.0222 nA | ff | extracted tile |
 | Hold leakage per bit, stretch | at most 1.5 nA | 0.0222 nA | ff | extracted tile |
 | Leakage below tails held on, tt, 85 C | at least 25 % | 54.9 % | tt | extracted tile |
-| Energy per 16-bit read, tt, 1.8 V, D held | at most 6.0 pJ | 5.884 pJ | tt | extracted tile |
-| Model's read access against the transistors | at most 10 % | 1.79 % | fs | model against the extracted tile |
+| Energy per 16-bit read, tt, 1.8 V, D held | at most 6.0 pJ | 5.943 pJ | tt | extracted tile |
+| Model's read access against the transistors | at most 10 % | 1.65 % | fs | model against the extracted tile |
 | March C- controller against the model: wrong verdicts | 0 | 0 | logic, no corner | RTL against the model |
 | Controller reset test: unknown outputs | 0 | 0 | logic, no corner | RTL in Icarus |
 | Controller, worst setup slack over slow and fast, 5 % derate | at least 0 ns | 0.086 ns | ss, -40 C, 1.60 V library | routed, stock flow |
@@ -62,44 +63,50 @@ whose junction areas come from the drawing. Mismatch rows give mean minus
 | Controller, routing and antenna violations | 0 | 0 | | routed, stock flow |
 
 Read energy counts the charge drawn from VDD and VDDA and the charge that
-the CLK pin draws from its buffer, over the worst read cycle. Read energy
+the CLK pin draws from its buffer, over the worst read cycle. The pattern
+testbench integrates with the gear method at `reltol=1e-4`, where the read
+energy has converged; `make read-energy-convergence` holds it within 1 % of
+the trapezoidal rule at the same tolerance. Read energy
 is taken with D held through the read. A read whose D changes while CLK is
-low draws more, and with every D bit changing before each read, as the
-self-test controller drives D, a read exceeds the specification's 6.0 pJ
-limit. The read wordline ends just before SAE, so bit 0's
-falling bitline stands between 1.11 and 1.20 V at SAE's rise over the
+low draws more: with every D bit changing before each read, as the self-test
+controller drives D, a read of the former amplifier drew 0.37 pJ more
+(pattern testbench at its former tolerances), which would take a read
+over the specification's 6.0 pJ limit; it was not run on this one. The read wordline ends just before SAE, so bit 0's
+falling bitline stands between 1.15 and 1.22 V at SAE's rise over the
 reads at tt. The amplifier's input pair then pulls both bitlines further
 down through its gate capacitance until the precharge, the high one by
-0.21 to 0.25 V and the falling one by 0.12 to 0.14 V, to 0.98 to 1.07 V
-(design notes, Read energy and StrongARM latch).
+0.24 to 0.27 V and the falling one by 0.13 to 0.14 V, to 1.02 to 1.08 V.
+That charge returns when the amplifier resets; a read's energy lies
+mostly in the amplifiers' and output latches' own nodes and in the
+periphery (design notes, Read energy at a converged integration).
 
 The project holds these rows of its own.
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
-| Whole macro's standby current, VDD and VDDA, per bit, every Q high | at most 3.0 nA | 0.294 nA | ff, 1.98 V, 85 C |
+| Whole macro's standby current, VDD and VDDA, per bit, every Q high | at most 3.0 nA | 0.757 nA | fs, 1.62 V, 85 C |
 | One-hot word at every address, read back | 0 bit errors | 0 | tt |
 | Write margin, fs, 1.62 V, -40 C | at least 120 mV | 615.1 mV | fs, -40 C |
 | Read, write and read back from settled standby | 0 bit errors | 0 | tt and ff, 85 C |
 | Settled standby VSSV, fs, 1.62 V, 85 C | at most 450 mV | 33.4 mV | fs |
 | Extracted tile written, held 1 us, read back (tile_pattern) | 0 bit errors | 0 | every corner |
-| Read margin, bitline split at SAE less the amplifier's offset, 40 seeds | at least 20 mV | 214.1 mV | ss |
-| Sense amplifier offset sigma after either decision, 40 seeds | at most 15 mV | 13.40 mV | ff |
-| Sense amplifier memory, without mismatch | at most 5 mV | 1 mV | tt, ff |
-| Q's excursion on a decision 3 mV from the offset that leaves it unchanged | at most 50 % of the supply | 0.109 % | ff |
+| Read margin, bitline split at SAE less the amplifier's offset, 40 seeds | at least 20 mV | 211.0 mV | ss |
+| Sense amplifier offset sigma after either decision, 40 seeds | at most 15 mV | 14.72 mV | ff |
+| Sense amplifier memory, without mismatch | at most 5 mV | 1 mV | tt, ff, fs |
+| Q's excursion on a decision 3 mV from the offset that leaves it unchanged | at most 50 % of the supply | 0.125 % | fs |
 | Current from VDDA into VDD, one column, VDD at 0 V and 1.4 V | at most 1 nA | 0.00018 nA | ff, 1.98 V, 85 C |
 | Model's split against the transistors' smallest | at most 15 % | 6.79 % | ff |
-| Model's read margin, split less offset with both spreads | at least 20 mV | 245.1 mV | ss |
+| Model's read margin, split less offset with both spreads | at least 20 mV | 243.9 mV | ss |
 
 Per corner, from the same run:
 
 | Corner | Access (ns) | Read energy (pJ) | Lowest bitline (mV) | Hold SNM (mV) | Write margin (mV) |
 |---|---|---|---|---|---|
-| tt, 1.80 V, 25 C | 1.619 | 5.884 | -50.6 | 558.0 | 718.8 |
-| ss, 1.62 V, -40 C | 2.477 | 4.683 | -37.0 | 570.4 | 668.4 |
-| ff, 1.98 V, 85 C | 1.288 | 8.596 | -60.8 | 544.5 | 751.0 |
-| sf, 1.62 V, -40 C | 2.074 | 4.601 | -46.1 | 491.7 | 787.9 |
-| fs, 1.62 V, 85 C | 2.236 | 5.154 | -36.6 | 614.5 | 640.4 |
+| tt, 1.80 V, 25 C | 1.484 | 5.943 | -49.0 | 558.0 | 718.8 |
+| ss, 1.62 V, -40 C | 2.188 | 4.496 | -37.9 | 570.4 | 668.4 |
+| ff, 1.98 V, 85 C | 1.162 | 7.880 | -58.4 | 544.5 | 751.0 |
+| sf, 1.62 V, -40 C | 1.967 | 4.515 | -45.7 | 491.7 | 787.9 |
+| fs, 1.62 V, 85 C | 1.956 | 4.899 | -37.0 | 614.5 | 640.4 |
 
 Hold SNM is taken at 1.62 V and 85 C at each corner's process, and write
 margin at 1.62 V and the corner's temperature. Access runs from CLK at
@@ -116,21 +123,26 @@ every reverse-biased junction.
 
 | Corner | Temperature | VDDA (nA) | VDD (nA) | Total per bit (nA) | VSSV (mV) |
 |---|---|---|---|---|---|
-| tt, 1.80 V | 25 C | 0.0870 | 0.197 | 0.00111 | 108.0 |
-| tt, 1.80 V | 85 C | 2.566 | 10.34 | 0.0504 | 66.4 |
-| ss, 1.62 V | 25 C | 0.0319 | 0.0465 | 0.000306 | 95.1 |
-| ss, 1.62 V | 85 C | 1.541 | 2.184 | 0.0145 | 40.6 |
-| ff, 1.98 V | 25 C | 0.256 | 1.507 | 0.00689 | 115.1 |
-| ff, 1.98 V | 85 C | 5.626 | 69.55 | 0.294 | 93.6 |
-| sf, 1.62 V | 25 C | 0.199 | 0.151 | 0.00137 | 81.2 |
-| sf, 1.62 V | 85 C | 5.669 | 4.719 | 0.0406 | 84.2 |
-| fs, 1.62 V | 25 C | 0.0228 | 0.537 | 0.00219 | 102.2 |
-| fs, 1.62 V | 85 C | 1.418 | 43.49 | 0.175 | 33.4 |
+| tt, 1.80 V | 25 C | 0.0870 | 0.598 | 0.00268 | 108.0 |
+| tt, 1.80 V | 85 C | 2.566 | 25.67 | 0.110 | 66.4 |
+| ss, 1.62 V | 25 C | 0.0319 | 0.0846 | 0.000455 | 95.1 |
+| ss, 1.62 V | 85 C | 1.541 | 3.808 | 0.0209 | 40.6 |
+| ff, 1.98 V | 25 C | 0.256 | 7.547 | 0.0305 | 115.1 |
+| ff, 1.98 V | 85 C | 5.626 | 187.1 | 0.753 | 93.6 |
+| sf, 1.62 V | 25 C | 0.199 | 0.166 | 0.00143 | 81.2 |
+| sf, 1.62 V | 85 C | 5.669 | 5.292 | 0.0428 | 84.2 |
+| fs, 1.62 V | 25 C | 0.0228 | 9.866 | 0.0386 | 102.2 |
+| fs, 1.62 V | 85 C | 1.418 | 192.3 | 0.757 | 33.4 |
 
 The same array with its tails held on draws 5.69 nA from VDDA at tt, 85 C,
-so the tails save 54.9 %. The worst total, 0.294 nA a bit at ff, 1.98 V,
-85 C, holds the project's 3.0 nA row (macro_leak_ff), and the rows
-macro_leak_25 and macro_leak_85 hold it at every corner. Each row's VSSV
+so the tails save 54.9 %. The worst total, 0.757 nA a bit at fs, 1.62 V,
+85 C, holds the project's 3.0 nA row (macro_leak_85), and the rows
+macro_leak_ff and macro_leak_25 hold it at every corner. Where it is hot
+most of VDD's current is the sense amplifiers' 32 output pull-ups, which
+are off in standby at minimum length so that a read stays within 6.0 pJ:
+a single one leaks 3.7 nA at ff, 1.98 V, 85 C and 4.7 nA at fs, 85 C,
+against 187 and 192 nA for the whole of VDD there (design notes, Read
+energy at a converged integration). Each row's VSSV
 starts at or below ground after an access and relaxes to its standby level
 with a time constant that the model gives (below): 27 us at ff, 149 us at
 fs, 2.0 ms at tt and tens of milliseconds cold, so the hold figures apply
@@ -149,11 +161,11 @@ amplifier's offset in the same sample. Its margin is the bitline split at
 SAE's rise less the offset, smallest over the 16 columns and both reads.
 CI runs the row's 40 seeds at ss. With the StrongARM latch, `make
 read-margin` (every corner) has not been run, so only ss is given here,
-from the CI run of 37bfec1 (extracted tile).
+from the run of ee2f0ca named above (extracted tile).
 
 | Corner | Split, mean and sigma (mV) | Offset sigma (mV) | Margin, mean and sigma (mV) | Mean minus 3 sigma (mV) |
 |---|---|---|---|---|
-| ss, 1.62 V, -40 C | 316.7, 32.8 | 9.00 | 313.8, 33.2 | 214.1 |
+| ss, 1.62 V, -40 C | 316.1, 33.3 | 10.95 | 312.0, 33.7 | 211.0 |
 
 The limit is 20 mV. No read failed. A sample costs about 170 s of CPU
 and 3.3 GB.
@@ -252,7 +264,7 @@ been characterized, so a user must keep to this table.
 | CLK high | 5 ns |
 | Setup of CEN, WEN, A and D before CLK rises | 2.5 ns |
 | Hold of CEN, WEN, A and D after CLK rises | until CLK falls |
-| Access, CLK rising to Q | 2.477 ns at most over the corners (results) |
+| Access, CLK rising to Q | 2.188 ns at most over the corners (results) |
 | Q held | until the access of the next read |
 
 The model (model/bittle.sv) holds a user to the same setup and hold: an
@@ -289,19 +301,19 @@ transistors'.
 
 | Corner | Model (ns) | Transistors (ns) | Error (%) | Split, model and transistors (mV) | Split of the mismatch copies, mean and sigma (mV) | Model's margin (mV) | VSSV time constant |
 |---|---|---|---|---|---|---|---|
-| tt, 1.80 V, 25 C | 1.620 | 1.606 | 0.90 | 533, 507 | 587.9, 33.4 | 427.4 | 2.0 ms |
-| ss, 1.62 V, -40 C | 2.361 | 2.355 | 0.26 | 371, 352 | 441.4, 40.4 | 245.1 | 25 ms |
-| ff, 1.98 V, 85 C | 1.265 | 1.258 | 0.58 | 742, 695 | 778.2, 31.9 | 638.9 | 27 us |
-| sf, 1.62 V, -40 C | 2.085 | 2.066 | 0.92 | 571, 543 | 681.7, 55.9 | 400.0 | 15 ms |
-| fs, 1.62 V, 85 C | 2.194 | 2.155 | 1.79 | 331, 314 | 359.5, 25.4 | 247.5 | 149 us |
+| tt, 1.80 V, 25 C | 1.495 | 1.476 | 1.31 | 534, 507 | 587.8, 33.4 | 426.4 | 2.0 ms |
+| ss, 1.62 V, -40 C | 2.204 | 2.195 | 0.41 | 371, 353 | 441.4, 40.4 | 243.9 | 25 ms |
+| ff, 1.98 V, 85 C | 1.164 | 1.152 | 1.05 | 742, 695 | 778.2, 31.9 | 637.3 | 27 us |
+| sf, 1.62 V, -40 C | 1.975 | 1.952 | 1.18 | 571, 542 | 681.7, 55.9 | 399.1 | 15 ms |
+| fs, 1.62 V, 85 C | 1.973 | 1.941 | 1.65 | 331, 314 | 359.5, 25.4 | 245.9 | 149 us |
 
 The transistors' access here is that of the model testbench's own short
 read (a write and three reads, `reltol=1e-4`), not the pattern testbench's
 worst read. The split is the bitline split at SAE's rise. The model's
 split runs 5 to 7 % above the transistors' smallest (row model_split). The
-model's margin is that split less the offset's mean magnitude (1.2 to 2.2
+model's margin is that split less the offset's mean magnitude (1.8 to 2.6
 mV) less 3 times the root sum of squares of the copies' split sigma and
-the offset's (9.1 to 10.7 mV over 40 copies). The copies' mean runs 5 to
+the offset's (10.0 to 11.9 mV over 40 copies). The copies' mean runs 5 to
 19 % above the model's split and is not used (design notes, Model with
 the StrongARM latch). The settling time to the hold figure is three time
 constants.
@@ -365,22 +377,23 @@ runs the measurements, and pytest their tests.
 | `make layout` | draws the tile in Magic into build/layout (bittle_tile.gds and the three cells) |
 | `make test` | regeneration check, the measurement tests, the layout, then `signoff run` on every configuration in signoff/, and the pending list |
 | `make read-margin` | the read-margin testbench with 40 seeds at every corner, outside CI, into build/read_margin |
+| `make read-energy-convergence` | the pattern testbench at tt beside the same deck with the trapezoidal rule at the same `reltol`, outside CI, into build/read_energy_convergence; fails unless the read energies agree within 1 % |
 | `python3 benches/bist.py` | the March C- controller against the model in Icarus, printing failures and unknown_outputs |
 | `python3 benches/bist_flow.py` | the controller through the stock flow into build/bist_flow, printing setup_slack_ns, hold_slack_ns and violations |
 
 `make test` gives signoff one worker a core, at most five, because a
 whole-macro run takes about 3.3 GB and one core (`make test JOBS=N`
-overrides it). In the clean-clone run of commit 37bfec1 on eight cores
-the rows of signoff/bittle.toml took 61 minutes, and the spans of their
-runs sum to about 300 CPU-minutes. The planted faults run after the rows,
-the model's fault one corner at a time at about 7 minutes a corner. That
-machine ran the unchanged cell testbenches about 1.9 times slower than on
-the day of the previous figure (193 CPU-minutes for the whole run, commit
-3984cf8). The read-margin row's 40 samples take 112 CPU-minutes, the
-pattern testbench at five corners 97 and the model testbench 35 (design
-notes, CI budget). On two cores the rows alone would take about 150
-minutes, over the 120 that CI allows there. `make read-margin` takes about
-nine CPU-hours.
+overrides it). In `signoff run --only spec` of commit ee2f0ca on eight
+cores, with one more whole-macro run beside it, the rows of
+signoff/bittle.toml took 60 minutes, and the spans of their runs sum to
+about 300 CPU-minutes: the pattern testbench at five corners 177 (gear at
+`reltol=1e-4`, about 35 a corner), the read-margin row's 40 samples 70,
+the model testbench 15, standby 15 and the rest 23 (design notes, CI
+budget). The planted faults run after the rows, the model's fault one
+corner at a time at about 7 minutes a corner. On two cores the rows alone
+would take about 150 minutes, over the 120 that CI allows there. `make
+read-margin` takes about nine CPU-hours, and `make
+read-energy-convergence` two whole-macro runs of 35 to 40 minutes side by side.
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed stands in

@@ -15,11 +15,14 @@ where the pull-ups leak most. An AOI22 per row, the XOR of RWL and WWL,
 drives XWL and turns the row's four tails on for any access. The macro
 operates from 1.62 to 1.98 V and from -40 to 85 C.
 
-The figures below name their run. Most come from the clean-clone CI run of
-commit 37bfec1 (`signoff run` of signoff/bittle.toml and
-signoff/bittle_tile.toml under `.ci/run`, 2026-12-27, eight cores),
-called the CI run below. Each figure also names its view, which is
-one of the following.
+The figures below name their run. Most come from `signoff run --only spec`
+of signoff/bittle.toml on a fresh clone of commit ee2f0ca (2026-12-27,
+eight cores, five workers), called the sign-off run below: the rows that
+CI runs, on the circuit and testbenches of this version. The tile's DRC,
+LVS and extraction come from the clean-clone CI run of commit 37bfec1,
+whose tile is unchanged since, and tile_pattern from `signoff sim` of
+signoff/bittle_tile.toml on ee2f0ca. Each figure also names its view, which
+is one of the following.
 
 | View | What the deck contains |
 |---|---|
@@ -29,7 +32,7 @@ one of the following.
 
 Signoff's own table marks every row of signoff/bittle.toml "met on the
 schematic", because that configuration is of kind models. The whole-macro
-decks of the CI run include the extracted tile all the same (the
+decks of the sign-off run include the extracted tile all the same (the
 `cells.spice` of each run folder).
 
 ## Block diagram
@@ -125,7 +128,7 @@ Q         == old =========X============= word a ========================
 | CLK high | 5 ns |
 | Setup of CEN, WEN, A and D before CLK rises | 2.5 ns |
 | Hold of CEN, WEN, A and D after CLK rises | until CLK falls |
-| Access, CLK rising to Q (acc) | 2.477 ns at most over the corners |
+| Access, CLK rising to Q (acc) | 2.188 ns at most over the corners |
 | Q held | until the access of the next read |
 
 Access is taken from CLK at 50 % to each toggling Q at 50 %, worst over
@@ -134,13 +137,13 @@ every read of the pattern testbench, with each Q loaded by a kit inv_2 and
 
 | Corner | Access, transistors (ns) | Access, model (ns) |
 |---|---|---|
-| tt, 1.80 V, 25 C | 1.619 | 1.620 (1.606) |
-| ss, 1.62 V, -40 C | 2.477 | 2.361 (2.355) |
-| ff, 1.98 V, 85 C | 1.288 | 1.265 (1.258) |
-| sf, 1.62 V, -40 C | 2.074 | 2.085 (2.066) |
-| fs, 1.62 V, 85 C | 2.236 | 2.194 (2.155) |
+| tt, 1.80 V, 25 C | 1.484 | 1.495 (1.476) |
+| ss, 1.62 V, -40 C | 2.188 | 2.204 (2.195) |
+| ff, 1.98 V, 85 C | 1.162 | 1.164 (1.152) |
+| sf, 1.62 V, -40 C | 1.967 | 1.975 (1.952) |
+| fs, 1.62 V, 85 C | 1.956 | 1.973 (1.941) |
 
-The transistor figures are from the pattern testbench of the CI run
+The transistor figures are from the pattern testbench of the sign-off run
 (extracted tile). The model's figures come from the model testbench of the
 same run, with the access of that testbench's own short transistor read in
 parentheses, against which the row model_access is judged. That read has a
@@ -151,7 +154,7 @@ the whole memory too.
 
 ![access over the corners](access.png)
 
-The plot shows the pattern testbench's access at each corner of the CI run
+The plot shows the pattern testbench's access at each corner of the sign-off run
 against the specification's limit and its stretch limit, with the model's
 access and the model testbench's own transistor read beside them.
 
@@ -192,13 +195,13 @@ at VDDA.
 ![a write of word 0 at tt](write_cycle.png)
 
 Both waveforms come from the pattern testbench at tt, 1.80 V, 25 C
-(extracted tile) of the CI run, which saves word 0's row and bit 0's column
+(extracted tile) of the sign-off run, which saves word 0's row and bit 0's column
 for them. The read is the first read of word 0 after the 1 us hold. VSSV0 is still about 50 mV below ground from the write of word 0
 before the hold, rises to 0.20 V as the read starts and returns to ground
 through the tails. Over every read of that run, bit 0's falling bitline
-stands between 1.11 and 1.20 V at SAE's rise. The amplifier's input pair
-then pulls both bitlines lower until the precharge, the high one by 0.21
-to 0.25 V and the falling one by 0.12 to 0.14 V. The
+stands between 1.15 and 1.22 V at SAE's rise. The amplifier's input pair
+then pulls both bitlines lower until the precharge, the high one by 0.24
+to 0.27 V and the falling one by 0.13 to 0.14 V. The
 write is that of word 0 in the second
 pass, which flips bit 0.
 
@@ -227,43 +230,43 @@ stability or start-up figure.
 The table gives every row of the specification and of the project, with
 its limit and its figure at each corner that the row names. Mismatch rows
 give mean minus 3 sigma of 40 seeds. A stretch row is printed and gates
-nothing. The run is the CI run unless the Run column says otherwise.
+nothing. The run is the sign-off run unless the Run column says otherwise.
 
 | Row | Limit | tt | ss | ff | sf | fs | View | Run |
 |---|---|---|---|---|---|---|---|---|
-| pattern_tt: checkerboard and inverse written, held 1 us with tails off, read back (bit errors) | 0 | 0 | | | | | extracted tile | CI |
-| pattern: the same at every corner (bit errors) | 0 | 0 | 0 | 0 | 0 | 0 | extracted tile | CI |
-| access: clock-to-Q read access (ns) | at most 4.0 | 1.619 | 2.477 | 1.288 | 2.074 | 2.236 | extracted tile | CI |
-| access_stretch (ns), stretch | at most 3.0 | 1.619 | 2.477 | 1.288 | 2.074 | 2.236 | extracted tile | CI |
-| hold_snm: hold SNM, tail off, 1.62 V, 85 C (mV) | at least 150 | 558.0 | 570.4 | 544.5 | 491.7 | 614.5 | schematic | CI |
-| write_margin: wordline-sweep write margin, 1.62 V (mV) | at least 120 | 718.8 | 668.4 | 751.0 | 787.9 | 640.4 | schematic | CI |
-| leak_ff: hold leakage per bit from VDDA, read stacks included (nA) | at most 3.0 | | | 0.0222 | | | extracted tile | CI |
-| leak_ff_stretch (nA), stretch | at most 1.5 | | | 0.0222 | | | extracted tile | CI |
-| leak_reduction: hold leakage below the array with its tails held on, 85 C (%) | at least 25 | 54.9 | | | | | extracted tile | CI |
-| read_energy: energy per 16-bit read, D held through the read (pJ) | at most 6.0 | 5.884 | | | | | extracted tile | CI |
-| model_access: model's read access against the transistors (%) | at most 10 | 0.90 | 0.26 | 0.58 | 0.92 | 1.79 | model against the extracted tile | CI |
-| bist: March C- controller against the model (failures) | 0 | 0 | | | | | RTL against the model | CI |
-| bist_reset: unknown outputs after reset in Icarus | 0 | 0 | | | | | RTL | CI |
-| bist_setup_slack: worst setup slack, slow and fast corners, 5 % derate (ns) | at least 0 | 0.086 | | | | | routed controller | CI |
-| bist_hold_slack: worst hold slack, slow and fast corners, 5 % derate (ns) | at least 0 | 0.105 | | | | | routed controller | CI |
-| bist_route: routing and antenna violations | 0 | 0 | | | | | routed controller | CI |
-| address_tt: one-hot word at every address, read back (bit errors) | 0 | 0 | | | | | extracted tile | CI |
-| write_margin_fs_cold: write margin, 1.62 V, -40 C (mV) | at least 120 | | | | | 614.9 | schematic | CI |
-| standby_wake: read, write and read back from settled standby, 85 C (bit errors) | 0 | 0 | | | | | extracted tile | CI |
-| standby_wake_ff: the same at 1.98 V, 85 C (bit errors) | 0 | | | 0 | | | extracted tile | CI |
-| standby_vssv_fs: settled standby VSSV (mV) | at most 450 | | | | | 33.4 | extracted tile | CI |
-| macro_leak_ff: whole macro's standby current from VDD and VDDA, per bit, every Q high, 1.98 V, 85 C (nA) | at most 3.0 | | | 0.294 | | | extracted tile | CI |
-| macro_leak_25: the same at 25 C (nA) | at most 3.0 | 0.00111 | 0.000306 | 0.00689 | 0.00137 | 0.00219 | extracted tile | CI |
-| macro_leak_85: the same at 85 C; at ff the run of macro_leak_ff (nA) | at most 3.0 | 0.0504 | 0.0145 | 0.294 | 0.0406 | 0.175 | extracted tile | CI |
-| tile_pattern: the drawn tile with its row drivers and column periphery, written, held 1 us, read back (bit errors) | 0 | 0 | 0 | 0 | 0 | 0 | extracted tile (signoff/bittle_tile.toml) | CI |
-| read_margin: bitline split at SAE less the amplifier's offset, 40 seeds (mV) | at least 20 | | 214.1 | | | | extracted tile | CI |
-| sense_offset_after0: amplifier's offset sigma after a 0, 40 seeds (mV) | at most 15 | 12.06 | 11.12 | 13.40 | 11.46 | 12.67 | schematic | CI |
-| sense_offset_after1: the same after a 1 (mV) | at most 15 | 12.16 | 11.12 | 13.40 | 11.40 | 12.68 | schematic | CI |
-| sense_memory: offset after a 1 less after a 0, without mismatch (mV) | at most 5 | 1 | 0 | 1 | 0 | 0 | schematic | CI |
-| sense_q_excursion: Q's excursion on a decision 3 mV from the offset that leaves it unchanged (% of the supply) | at most 50 | 0.098 | 0.081 | 0.109 | 0.070 | 0.101 | schematic | CI |
-| sense_domain_vdda_into_vdd: current from VDDA into VDD, one column, VDD at 0 V and 1.4 V (nA) | at most 1 | | | 0.00018 | | | schematic | CI |
-| model_split: model's split against the transistors' smallest (%) | at most 15 | 5.18 | 5.11 | 6.79 | 5.30 | 5.23 | model against the extracted tile | CI |
-| model_margin: model's split less the offset, both sigmas at 3 sigma (mV) | at least 20 | 427.4 | 245.1 | 638.9 | 400.0 | 247.5 | model | CI |
+| pattern_tt: checkerboard and inverse written, held 1 us with tails off, read back (bit errors) | 0 | 0 | | | | | extracted tile | sign-off |
+| pattern: the same at every corner (bit errors) | 0 | 0 | 0 | 0 | 0 | 0 | extracted tile | sign-off |
+| access: clock-to-Q read access (ns) | at most 4.0 | 1.484 | 2.188 | 1.162 | 1.967 | 1.956 | extracted tile | sign-off |
+| access_stretch (ns), stretch | at most 3.0 | 1.484 | 2.188 | 1.162 | 1.967 | 1.956 | extracted tile | sign-off |
+| hold_snm: hold SNM, tail off, 1.62 V, 85 C (mV) | at least 150 | 558.0 | 570.4 | 544.5 | 491.7 | 614.5 | schematic | sign-off |
+| write_margin: wordline-sweep write margin, 1.62 V (mV) | at least 120 | 718.8 | 668.4 | 751.0 | 787.9 | 640.4 | schematic | sign-off |
+| leak_ff: hold leakage per bit from VDDA, read stacks included (nA) | at most 3.0 | | | 0.0222 | | | extracted tile | sign-off |
+| leak_ff_stretch (nA), stretch | at most 1.5 | | | 0.0222 | | | extracted tile | sign-off |
+| leak_reduction: hold leakage below the array with its tails held on, 85 C (%) | at least 25 | 54.9 | | | | | extracted tile | sign-off |
+| read_energy: energy per 16-bit read, D held through the read (pJ) | at most 6.0 | 5.943 | | | | | extracted tile | sign-off |
+| model_access: model's read access against the transistors (%) | at most 10 | 1.31 | 0.41 | 1.05 | 1.18 | 1.65 | model against the extracted tile | sign-off |
+| bist: March C- controller against the model (failures) | 0 | 0 | | | | | RTL against the model | sign-off |
+| bist_reset: unknown outputs after reset in Icarus | 0 | 0 | | | | | RTL | sign-off |
+| bist_setup_slack: worst setup slack, slow and fast corners, 5 % derate (ns) | at least 0 | 0.086 | | | | | routed controller | sign-off |
+| bist_hold_slack: worst hold slack, slow and fast corners, 5 % derate (ns) | at least 0 | 0.105 | | | | | routed controller | sign-off |
+| bist_route: routing and antenna violations | 0 | 0 | | | | | routed controller | sign-off |
+| address_tt: one-hot word at every address, read back (bit errors) | 0 | 0 | | | | | extracted tile | sign-off |
+| write_margin_fs_cold: write margin, 1.62 V, -40 C (mV) | at least 120 | | | | | 614.9 | schematic | sign-off |
+| standby_wake: read, write and read back from settled standby, 85 C (bit errors) | 0 | 0 | | | | | extracted tile | sign-off |
+| standby_wake_ff: the same at 1.98 V, 85 C (bit errors) | 0 | | | 0 | | | extracted tile | sign-off |
+| standby_vssv_fs: settled standby VSSV (mV) | at most 450 | | | | | 33.4 | extracted tile | sign-off |
+| macro_leak_ff: whole macro's standby current from VDD and VDDA, per bit, every Q high, 1.98 V, 85 C (nA) | at most 3.0 | | | 0.753 | | | extracted tile | sign-off |
+| macro_leak_25: the same at 25 C (nA) | at most 3.0 | 0.00268 | 0.000455 | 0.0305 | 0.00143 | 0.0386 | extracted tile | sign-off |
+| macro_leak_85: the same at 85 C; at ff the run of macro_leak_ff (nA) | at most 3.0 | 0.110 | 0.0209 | 0.753 | 0.0428 | 0.757 | extracted tile | sign-off |
+| tile_pattern: the drawn tile with its row drivers and column periphery, written, held 1 us, read back (bit errors) | 0 | 0 | 0 | 0 | 0 | 0 | extracted tile (signoff/bittle_tile.toml) | signoff sim |
+| read_margin: bitline split at SAE less the amplifier's offset, 40 seeds (mV) | at least 20 | | 211.0 | | | | extracted tile | sign-off |
+| sense_offset_after0: amplifier's offset sigma after a 0, 40 seeds (mV) | at most 15 | 13.26 | 12.34 | 14.72 | 12.62 | 13.70 | schematic | sign-off |
+| sense_offset_after1: the same after a 1 (mV) | at most 15 | 13.27 | 12.36 | 14.72 | 12.62 | 13.65 | schematic | sign-off |
+| sense_memory: offset after a 1 less after a 0, without mismatch (mV) | at most 5 | 1 | 0 | 1 | 0 | 1 | schematic | sign-off |
+| sense_q_excursion: Q's excursion on a decision 3 mV from the offset that leaves it unchanged (% of the supply) | at most 50 | 0.114 | 0.102 | 0.112 | 0.091 | 0.125 | schematic | sign-off |
+| sense_domain_vdda_into_vdd: current from VDDA into VDD, one column, VDD at 0 V and 1.4 V (nA) | at most 1 | | | 0.00018 | | | schematic | sign-off |
+| model_split: model's split against the transistors' smallest (%) | at most 15 | 5.28 | 5.11 | 6.79 | 5.36 | 5.23 | model against the extracted tile | sign-off |
+| model_margin: model's split less the offset, both sigmas at 3 sigma (mV) | at least 20 | 426.4 | 243.9 | 637.3 | 399.1 | 245.9 | model | sign-off |
 
 Every row of the run holds its limit. CI runs the read margin's 40 seeds
 at ss. With the StrongARM latch, `make read-margin` (every corner) has not
@@ -271,7 +274,7 @@ been run, so the read margin is given at ss alone.
 
 | Corner | Split, mean and sigma (mV) | Offset sigma (mV) | Margin, mean and sigma (mV) | Mean minus 3 sigma (mV) | Run |
 |---|---|---|---|---|---|
-| ss, 1.62 V, -40 C | 316.7, 32.8 | 9.00 | 313.8, 33.2 | 214.1 | CI |
+| ss, 1.62 V, -40 C | 316.1, 33.3 | 10.95 | 312.0, 33.7 | 211.0 | sign-off |
 
 The split is the bitline split at SAE's rise, smallest over the 16 columns
 of a word and its inverse, and the offset pools every column's search.
@@ -279,7 +282,7 @@ of a word and its inverse, and the offset pools every column's search.
 ![hold and read butterflies](butterfly.png)
 
 The butterflies are those of the seed with the lowest hold SNM of the 40 at
-sf, 1.62 V, 85 C (cell_snm of the CI run, schematic), the worst corner of
+sf, 1.62 V, 85 C (cell_snm of the sign-off run, schematic), the worst corner of
 the hold_snm row. The hold butterfly has the tail off and VSSV at its
 standby level, and the read butterfly has RWL high with the tails on.
 
@@ -293,19 +296,25 @@ over 256 bits.
 
 | Corner | Temperature | VDD (nA) | VDDA (nA) | Total per bit (nA) | VSSV (mV) |
 |---|---|---|---|---|---|
-| tt, 1.80 V | 25 C | 0.197 | 0.0870 | 0.00111 | 108.0 |
-| tt, 1.80 V | 85 C | 10.34 | 2.566 | 0.0504 | 66.4 |
-| ss, 1.62 V | 25 C | 0.0465 | 0.0319 | 0.000306 | 95.1 |
-| ss, 1.62 V | 85 C | 2.184 | 1.541 | 0.0145 | 40.6 |
-| ff, 1.98 V | 25 C | 1.507 | 0.256 | 0.00689 | 115.1 |
-| ff, 1.98 V | 85 C | 69.55 | 5.626 | 0.294 | 93.6 |
-| sf, 1.62 V | 25 C | 0.151 | 0.199 | 0.00137 | 81.2 |
-| sf, 1.62 V | 85 C | 4.719 | 5.669 | 0.0406 | 84.2 |
-| fs, 1.62 V | 25 C | 0.537 | 0.0228 | 0.00219 | 102.2 |
-| fs, 1.62 V | 85 C | 43.49 | 1.418 | 0.175 | 33.4 |
+| tt, 1.80 V | 25 C | 0.598 | 0.0870 | 0.00268 | 108.0 |
+| tt, 1.80 V | 85 C | 25.67 | 2.566 | 0.110 | 66.4 |
+| ss, 1.62 V | 25 C | 0.0846 | 0.0319 | 0.000455 | 95.1 |
+| ss, 1.62 V | 85 C | 3.808 | 1.541 | 0.0209 | 40.6 |
+| ff, 1.98 V | 25 C | 7.547 | 0.256 | 0.0305 | 115.1 |
+| ff, 1.98 V | 85 C | 187.1 | 5.626 | 0.753 | 93.6 |
+| sf, 1.62 V | 25 C | 0.166 | 0.199 | 0.00143 | 81.2 |
+| sf, 1.62 V | 85 C | 5.292 | 5.669 | 0.0428 | 84.2 |
+| fs, 1.62 V | 25 C | 9.866 | 0.0228 | 0.0386 | 102.2 |
+| fs, 1.62 V | 85 C | 192.3 | 1.418 | 0.757 | 33.4 |
 
-Every figure comes from the standby testbench of the CI run. The periphery
-on VDD draws most of the standby current where it is hot. The same array
+Every figure comes from the standby testbench of the sign-off run. The periphery
+on VDD draws most of the standby current where it is hot, and most of that
+is the sense amplifiers' 32 output pull-ups, minimum-length devices that
+are off in standby: one leaks 3.7 nA at ff, 1.98 V, 85 C and 4.7 nA at fs,
+85 C (operating point of one device), so they cost about 118 of VDD's 187
+nA at ff and 149 of its 192 nA at fs. Longer pull-ups would cut that
+leakage but make a read draw more (design notes, Read energy at a
+converged integration). The same array
 with its tails held on draws 5.69 nA from VDDA at tt, 85 C, so the tails
 save 54.9 % there. These figures hold with CLK parked low, from the
 power-up state of the inputs and with every Q high. VDD draws more with Q
@@ -319,11 +328,11 @@ three time constants, at each corner's own temperature:
 
 | Corner | VSSV time constant | Settling time | Run |
 |---|---|---|---|
-| tt, 1.80 V, 25 C | 2.0 ms | 6.1 ms | model testbench, CI |
-| ss, 1.62 V, -40 C | 25 ms | 76 ms | model testbench, CI |
-| ff, 1.98 V, 85 C | 27 us | 82 us | model testbench, CI |
-| sf, 1.62 V, -40 C | 15 ms | 44 ms | model testbench, CI |
-| fs, 1.62 V, 85 C | 149 us | 447 us | model testbench, CI |
+| tt, 1.80 V, 25 C | 2.0 ms | 6.1 ms | model testbench, sign-off run |
+| ss, 1.62 V, -40 C | 25 ms | 76 ms | model testbench, sign-off run |
+| ff, 1.98 V, 85 C | 27 us | 82 us | model testbench, sign-off run |
+| sf, 1.62 V, -40 C | 15 ms | 44 ms | model testbench, sign-off run |
+| fs, 1.62 V, 85 C | 149 us | 447 us | model testbench, sign-off run |
 
 Two transistor runs check it (design notes, Model). A 15 ms transient of one
 row of four extracted tiles at tt put VSSV at 95 % of its level after
@@ -334,7 +343,7 @@ read, where the model's exponential gives 3.0 and 8.6 mV.
 ![standby current against temperature](standby.png)
 
 The plot shows the current from each supply at every corner at 25 and 85 C,
-from the standby runs of the CI run.
+from the standby runs of the sign-off run.
 
 ## Energy
 
@@ -342,28 +351,34 @@ The energy of a cycle counts the charge drawn from VDD and VDDA times the
 supply, and the charge that the CLK pin draws from its buffer. The charge
 that the address, data and control pins draw from their drivers belongs to
 the driving logic and is not counted. Every figure but the mean is the worst
-cycle of its kind in the pattern testbench (extracted tile). Read energy is
+cycle of its kind in the pattern testbench (extracted tile), which
+integrates with the gear method at `reltol=1e-4`. The same deck with the
+trapezoidal rule at that `reltol` and a 0.2 ns step cap gave 5.988 pJ for
+the worst read at tt, 0.76 % above (`signoff sim` of
+benches/read_energy_convergence.toml on ee2f0ca, the second run of `make
+read-energy-convergence`). Read energy is
 taken with D held through the read. A read whose D changes while CLK is low
-draws more, and with every D bit changing before each read, as the
-self-test controller drives D, a read exceeds the specification's 6.0 pJ
-limit.
+draws more: with every D bit changing before each read, as the self-test
+controller drives D, a read of the former amplifier drew 0.37 pJ more
+(pattern testbench at its former tolerances), which would take a read
+over the specification's 6.0 pJ limit; it was not run on this one.
 
 | Corner | Read (pJ) | Run |
 |---|---|---|
-| tt, 1.80 V, 25 C | 5.884 | CI |
-| ss, 1.62 V, -40 C | 4.683 | CI |
-| ff, 1.98 V, 85 C | 8.596 | CI |
-| sf, 1.62 V, -40 C | 4.601 | CI |
-| fs, 1.62 V, 85 C | 5.154 | CI |
+| tt, 1.80 V, 25 C | 5.943 | sign-off |
+| ss, 1.62 V, -40 C | 4.496 | sign-off |
+| ff, 1.98 V, 85 C | 7.880 | sign-off |
+| sf, 1.62 V, -40 C | 4.515 | sign-off |
+| fs, 1.62 V, 85 C | 4.899 | sign-off |
 
 | Corner | Write (pJ) | Mean of the 32 writes (pJ) | Run |
 |---|---|---|---|
-| tt, 1.80 V, 25 C | 6.057 | 5.701 | computed from the CI run's tt pattern.dat |
+| tt, 1.80 V, 25 C | 5.947 | 5.617 | computed from the sign-off run's tt pattern.dat |
 
-The write figures were computed from the tt pattern folder of the CI run
+The write figures were computed from the tt pattern folder of the sign-off run
 with `read_energy_pj` of measure.pattern, given the 32
 write cycles of benches/pattern.schedule.csv in place of its reads. The same
-call over the reads gives 5.884 pJ, the figure that the run printed. The
+call over the reads gives 5.943 pJ, the figure that the run printed. The
 worst write is that of word 7 in the second pass (cycle 41), which flips all
 16 bits of the word. The writes of the first pass flip only the bits that
 differ from the cells' start at zero.
@@ -380,7 +395,7 @@ address and inter-word coupling fault of its testbench at the right address,
 and six of the eight coupling faults within a word. The stock OpenROAD flow
 on sky130hd places and routes it in a die of 83.3 x 83.3 um with 0.086 ns of
 setup slack and 0.105 ns of hold slack over the slow and fast corners with a
-5 % derate, and no routing or antenna violation (CI run).
+5 % derate, and no routing or antenna violation (sign-off run).
 
 ## Area
 
@@ -393,7 +408,7 @@ setup slack and 0.105 ns of hold slack over the slow and fast corners with a
 | Periphery (estimate) | 6,360 um2 |
 | Macro (estimate) | 13,200 um2, 51 um2 a bit |
 
-The tile was drawn, and the CI run gave it zero DRC errors (KLayout deck,
+The tile was drawn, and the clean-clone CI run of 37bfec1 gave it zero DRC errors (KLayout deck,
 Magic full rules) and an LVS match of 168 devices and 26 ports. Its
 extracted wiring is 158.3 fF. The bounding box exceeds the pitch by the
 metal 1 and metal 3 rails, which start 0.2 um left of the first cell, and
@@ -443,6 +458,6 @@ python3 doc/plots.py --cell-snm build/signoff/bittle/spec/cell_snm/sf_temp_85_vd
     --standby build/signoff/bittle/spec/standby/*
 ```
 
-The plots above were drawn from the CI run's folders with these options,
+The plots above were drawn from the sign-off run's folders with these options,
 the standby folders being those at 25 and 85 C. A pattern folder without pattern_nodes.dat
 gives a read plot of CLK, Q0 and Q1 only, and no write plot.
