@@ -137,7 +137,8 @@ every reverse-biased junction.
 The same array with its tails held on draws 5.69 nA from VDDA at tt, 85 C,
 so the tails save 54.9 %. The worst total, 0.757 nA a bit at fs, 1.62 V,
 85 C, holds the project's 3.0 nA row (macro_leak_85), and the rows
-macro_leak_ff and macro_leak_25 hold it at every corner. Where it is hot
+macro_leak_ff, macro_leak_25 and macro_leak_85 hold the same limit at ff
+and at every corner. Where it is hot
 most of VDD's current is the sense amplifiers' 32 output pull-ups, which
 are off in standby at minimum length so that a read stays within 6.0 pJ:
 a single one leaks 3.7 nA at ff, 1.98 V, 85 C and 4.7 nA at fs, 85 C,
