@@ -402,9 +402,9 @@ Findings of the review of the third landing
      - With CLK parked high after a read the amplifiers stay enabled. The
        isolation-coupled amplifiers leaked 5.05 uA at ff, 1.98 V, 85 C.
        The StrongARM latch with its output latch and Q's inv_2 draws
-       12.5 nA a column there with SAE high, against 1.5 nA with SAE low
-       (operating point of one column's blocks, BL at 1.98 V and BLB at
-       1.2 to 1.98 V, a block deck not kept).
+       16.2 nA a column there with SAE high, against 8.8 nA with SAE low
+       (operating point of one column's blocks, BL at 1.98 V, BLB at
+       1.2 V, Q high, a block deck not kept).
      - serious
      - Not built yet (standby in every state).
      - Open.
