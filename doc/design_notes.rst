@@ -197,7 +197,12 @@ corner, against 26 for tt when the machine was less loaded), read_margin
 70.0 (40 samples of about 105 s), model 15.3, standby 15.0, cell_snm and
 write_margin 10.0, address 5.1, sense_offset 4.8 and bist_flow 2.3. The
 pattern testbench now costs about 80 CPU-minutes more than before, and
-the budget is further from being met.
+the budget is further from being met. Two scratch runs of the pattern
+testbench at tt with tighter settings (gear with ``vntol=1e-7``,
+``abstol=1e-13`` and a 0.5 ns cap, and the trapezoidal rule with a 0.2 ns
+cap) ran into the bench's 30-minute time-out and gave no figure, so the
+bench now allows 90 minutes, and the trapezoidal deck of ``make
+read-energy-convergence`` 120.
 
 Butterfly sweeps
 ----------------
